@@ -6,9 +6,9 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim sequencer wake unit signoff test clean
+.PHONY: all netlist sim layout sequencer wake unit signoff test clean
 
-all: netlist sim
+all: netlist sim layout
 
 # ------------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -21,6 +21,23 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
 	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
+	test -s $@
+
+# ------------------------------------------------------------------------------
+# Core layouts from their Magic scripts
+# ------------------------------------------------------------------------------
+# Each script draws one cell and writes build/layout/CELL.gds. Nothing of the
+# layout is committed but the script.
+
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS   := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1 \
+	    || { cat $*.log; exit 1; }
 	test -s $@
 
 # ------------------------------------------------------------------------------
@@ -62,7 +79,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
-signoff: netlist sim
+signoff: netlist sim layout
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
