@@ -18,6 +18,7 @@ TRIM_TEMP = 27
 TRIM_VDD = 1.8
 TRIM_VDDH = 3.3
 K_REPLICA = 20
+STRENGTH_BITS = 5
 TRIM_TARGET = 48e-3 * (1 + 1 / K_REPLICA)   # vddh current above idle, replica sink included
 RUN_MINUTES = 20
 
@@ -44,7 +45,7 @@ def environment():
 
 
 def code_params(code):
-    return " ".join(f"s{bit}={(code >> bit) & 1}" for bit in range(4))
+    return " ".join(f"s{bit}={(code >> bit) & 1}" for bit in range(STRENGTH_BITS))
 
 
 def deck(title, header, netlist, params, body, trim=False, extra=()):
@@ -117,10 +118,10 @@ def trim(current_above_idle):
         return seen[code]
 
     code = 0
-    for bit in (8, 4, 2, 1):
+    for bit in (16, 8, 4, 2, 1):
         if current(code | bit) <= TRIM_TARGET:
             code |= bit
-    if code < 15 and abs(current(code + 1) - TRIM_TARGET) < abs(current(code) - TRIM_TARGET):
+    if code < 2 ** STRENGTH_BITS - 1 and abs(current(code + 1) - TRIM_TARGET) < abs(current(code) - TRIM_TARGET):
         code += 1
     neighbour = code - 1 if code > 0 else code + 1
     return code, current(code), abs(current(code) - current(neighbour))

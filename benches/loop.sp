@@ -16,7 +16,7 @@ xref       vddh  0  ibias iramp loop_out loop_in bias_reference
 * ibias and iramp load the driver's sink diode and ramp mirror, as at the
 * top level. inject is low, so the hold gate joins the sink gates to ibias.
 xshifter   vddh vdd 0 sw_en kgate  level_shifter
-xdriver    vddh vdd 0 0 0 0 vdd 0 0 0 ibias iramp kgate pg sw_en  gate_driver
+xdriver    vddh vdd 0 0 0 0 vdd 0 0 0 0 ibias iramp kgate pg sw_en  gate_driver
 
 * ------------------------------------------------------------------------------
 * Loop break

@@ -16,11 +16,12 @@ xpackage      board_vdd board_vss board_vddh vdd vss vddh  package_network
 * ------------------------------------------------------------------------------
 
 vout_sense    vdd  out  0
-xdut          vddh vdd vss out inject toff1 toff0 strength3 strength2 strength1 strength0
+xdut          vddh vdd vss out inject toff1 toff0 strength4 strength3 strength2 strength1 strength0
 +             droop_canceller
 
 vtoff1        toff1      vss  {t1 * supply_vdd}
 vtoff0        toff0      vss  {t0 * supply_vdd}
+vstrength4    strength4  vss  {s4 * supply_vdd}
 vstrength3    strength3  vss  {s3 * supply_vdd}
 vstrength2    strength2  vss  {s2 * supply_vdd}
 vstrength1    strength1  vss  {s1 * supply_vdd}

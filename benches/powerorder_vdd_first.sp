@@ -43,7 +43,7 @@ xpackage     board_vdd board_vss board_vddh vdd vss vddh  package_network
 vvdd_sense   vdd   vdd_pin   0
 vvddh_sense  vddh  vddh_pin  0
 vout_sense   vdd   out       0
-xdut         vddh_pin vdd_pin vss out inject vss vss vdd_pin vss vss vss  droop_canceller
+xdut         vddh_pin vdd_pin vss out inject vss vss vdd_pin vss vss vss vss  droop_canceller
 
 * ------------------------------------------------------------------------------
 * Inject held low through kit buffers

@@ -22,11 +22,11 @@ vboard_vddh  board_vddh  0  dc {vddh}  pwl(0 0 {t_ramp} {vddh})
 xpackage     board_vdd board_vss board_vddh vdd vss vddh  package_network
 
 * ------------------------------------------------------------------------------
-* Canceller, code 1000 and toff 00 tied to the rails
+* Canceller, code 10000 and toff 00 tied to the rails
 * ------------------------------------------------------------------------------
 
 vout_sense   vdd  out  0
-xdut         vddh vdd vss out inject vss vss vdd vss vss vss  droop_canceller
+xdut         vddh vdd vss out inject vss vss vdd vss vss vss vss  droop_canceller
 
 * ------------------------------------------------------------------------------
 * Inject held low through kit buffers

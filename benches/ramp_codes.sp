@@ -23,15 +23,16 @@ xpackage     board_vdd board_vss board_vddh vdd vss vddh  package_network
 * ------------------------------------------------------------------------------
 * Canceller, out through a zero-volt source
 * ------------------------------------------------------------------------------
-* Strength 1000, untrimmed. toff_code holds toff1 and toff0 as one number.
+* Strength 10000, untrimmed. toff_code holds toff1 and toff0 as one number.
 
 vout_sense   vdd  out  0
-xdut         vddh vdd vss out inject toff1 toff0 strength3 strength2 strength1 strength0
+xdut         vddh vdd vss out inject toff1 toff0 strength4 strength3 strength2 strength1 strength0
 +            droop_canceller
 
 vtoff1       toff1      vss  {floor(toff_code / 2) * vdd}
 vtoff0       toff0      vss  {(toff_code - 2 * floor(toff_code / 2)) * vdd}
-vstrength3   strength3  vss  {vdd}
+vstrength4   strength4  vss  {vdd}
+vstrength3   strength3  vss  0
 vstrength2   strength2  vss  0
 vstrength1   strength1  vss  0
 vstrength0   strength0  vss  0
@@ -55,11 +56,6 @@ bload_ramp   0 load_ramp  i = 0.8m * (v(inject, vss) > {0.5 * vdd} ? 1 : 0) * (v
 cload_ramp   load_ramp  0  1p
 rload_ramp   load_ramp  0  1g
 bload        vdd vss      i = 60m * min(max(v(load_ramp), 0), 1)
-
-* The active latch has no reset, and the operating point can land on its
-* metastable point with the hold gate half open. The nodeset starts it in the
-* idle state that the end of a ramp leaves.
-.nodeset v(xdut.xdriver.active)=0 v(xdut.xdriver.active_b)={vdd}
 
 * The tighter absolute tolerances clear a timestep failure at the first
 * transient point that some toff codes hit with the default values.

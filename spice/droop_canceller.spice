@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt droop_canceller vddh vdd vss out inject toff1 toff0
-+    strength3 strength2 strength1 strength0
++    strength4 strength3 strength2 strength1 strength0
 
 * ------------------------------------------------------------------------------
 * Reference
@@ -21,7 +21,7 @@ xshifter    vddh vdd vss sw_en kgate  level_shifter
 * Driver and array
 * ------------------------------------------------------------------------------
 
-xdriver     vddh vdd vss inject toff1 toff0 strength3 strength2 strength1 strength0
+xdriver     vddh vdd vss inject toff1 toff0 strength4 strength3 strength2 strength1 strength0
 +           ibias iramp kgate pg_driver sw_en  gate_driver
 
 * The driver sits at the port end of the array, 40 um of met2 away.
