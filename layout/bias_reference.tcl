@@ -21,7 +21,7 @@ proc rect {layer x1 y1 x2 y2} {
 
 set nets        {vddh ibias iramp loop_in loop_out ncas start sense ndrain ngate vres vss}
 set ports       {vddh vss ibias iramp loop_out loop_in}
-set track_top   -2.9
+set track_top   -3.9
 set track_pitch 0.6
 
 # Rings stand 3 um apart, which keeps the two 5 V n-wells of the upper row
@@ -123,7 +123,7 @@ set mp2     {vddh loop_in ncas}
 set mirror [list $dummy_p $out_b $out_r $out_b $out_b $diode $out_r $out_b \
     $out_b $out_r $mp2 $out_b $out_b $out_r $out_b $dummy_p]
 
-set x [row pfet_g5v0d10v5 2 4 $mirror 0 0 1 left]
+set x [row pfet_g5v0d10v5 4 8 $mirror 0 0 1 left]
 set x [row pfet_g5v0d10v5 0.42 20 [list {vddh ncas start}] $x 0 1 left]
 
 # ------------------------------------------------------------------------------
@@ -164,10 +164,15 @@ set mn1     {vss ngate ngate}
 # MN1 at the centre of the eight MN2 units
 set core [list $dummy_n $mn2 $mn2 $mn2 $mn2 $mn1 $mn2 $mn2 $mn2 $mn2 $dummy_n]
 
-set x [row nfet_01v8 1 1 $core $x $lower_top -1 left]
-set x [row nfet_01v8 1 1 [list {vss ngate sense}] $x $lower_top -1 left]
+set x [row nfet_01v8 4 4 $core $x $lower_top -1 left]
+set x [row nfet_01v8 4 4 [list {vss ngate sense}] $x $lower_top -1 left]
 set x [row nfet_g5v0d10v5 2 1 [list $dummy_n {ngate ncas ncas} {ndrain ncas loop_out} $dummy_n] \
     $x $lower_top -1 left]
+
+# The pair is moved 0.5 um right so that the loop_out drop of MS3 clears the
+# loop_out gate drop of the mirror unit above it. Both run past the loop_out
+# track, and side by side they would break met1.2.
+set x [expr {$x + 0.5}]
 set x [row nfet_g5v0d10v5 0.42 1 [list {sense ncas start} {loop_out start vss}] \
     $x $lower_top -1 right]
 
