@@ -21,6 +21,9 @@ TRIM_STOP = 750e-9
 TRIM_IDLE = (100e-9, 300e-9)
 TRIM_HELD = (650e-9, 750e-9)
 
+# The on-time current is read after the kick has settled
+ON_CURRENT_FROM = 3e-9
+
 
 def stimulus(hold):
     """Clock, reset, request and test_hold into the sequencer, which drives inject and pwr_en.
@@ -113,6 +116,7 @@ wrdata {name}.txt {' '.join(signals)}
         "trim_step_ma": step * 1e3,
         "edge_ns": edge / NS,
         "peak_current_ma": measure.largest(time, wave["injection"], edge, fall) * 1e3,
+        "on_current_ma": measure.mean(time, wave["injection"], edge + ON_CURRENT_FROM, fall) * 1e3,
         "first_droop_mv": droop * 1e3,
         "uncancelled_droop_mv": droop_reference * 1e3,
         "first_droop_ratio": droop / droop_reference,
