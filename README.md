@@ -93,7 +93,7 @@ bash .ci/run
 
 | Folder | Contents |
 |---|---|
-| xschem/ | Leaf schematics and symbols. gate_driver.sch is written by tools/gen_gate_driver.py |
+| xschem/ | Leaf schematics and symbols, the sources of the leaf cells |
 | spice/ | Hand SPICE above the leaves: array, top level, package network, sequencer wrapper |
 | rtl/, tb/ | Sequencer RTL and its Icarus benches |
 | benches/ | ngspice decks and the command benches with their measurement module |
