@@ -73,6 +73,7 @@ let reference = v(xdut.xreference.vres)
 let supply_current = -i(vboard_vdd) - i(vboard_vddh)
 let start_level = 0.9 * $reference_op
 
+let t_start = -1
 meas tran t_start when reference=$&start_level rise=last
 meas tran reference_settled avg reference from=30u to=40u
 meas tran idle_current avg supply_current from=30u to=40u
@@ -80,7 +81,7 @@ meas tran reference_end find reference at=40u
 
 * ngspice keeps going after a failed measure, so the run stops here. A
 * missing vector makes length() fail, which only the else branch catches.
-foreach measured t_start reference_settled idle_current reference_end
+foreach measured reference_settled idle_current reference_end
   if length($measured) > 0
   else
     echo $measured not measured
@@ -88,11 +89,13 @@ foreach measured t_start reference_settled idle_current reference_end
   end
 end
 
-* The last rising crossing only counts if the reference ends above it.
-if reference_end > start_level
+* A reference that never crosses 90%, or falls below it again, has not
+* started within the run. Its start-up time is then given as the whole run
+* after the ramp, a lower bound that fails the row.
+if t_start > 0 & reference_end > start_level
 else
-  echo reference below 90% at the end of the run
-  quit 1
+  echo reference below 90% at the end of the run, start-up time is at least the run after the ramp
+  let t_start = 40u
 end
 
 * ------------------------------------------------------------------------------

@@ -1,14 +1,14 @@
 droop canceller second wake at the shortest gap
 * ==============================================================================
-* refire.sp: second wake 315 ns after inject falls, toff 11
+* refire.sp: second wake at the shortest gap, toff 11
 * ==============================================================================
 
 .include $ROOT/spice/injection_array.spice
 .include $ROOT/spice/droop_canceller.spice
 .include $ROOT/spice/package_network.spice
 
-* The sequencer lets a new fire start 63 cycles of 5 ns after inject falls.
-.param  t_edge = 2n  t_on = 10n  t_gap = 315n  t_sleep = 230n
+* The sequencer lets a new fire start 127 cycles of 5 ns after inject falls.
+.param  t_edge = 2n  t_on = 10n  t_gap = 635n  t_sleep = 230n
 .param  t_second = {t_edge + t_on + t_gap}
 .csparam half_vdd = {0.5 * vdd}
 .csparam second_edge = {t_second}
@@ -24,7 +24,7 @@ xpackage      board_vdd board_vss board_vddh vdd vss vddh  package_network
 xpackage_ref  board_vdd board_vss board_vddh vdd_ref vss_ref vddh_ref  package_network
 
 * ------------------------------------------------------------------------------
-* Canceller at toff 11 and strength 10000, untrimmed
+* Canceller at toff 11 and strength 01100, near the trimmed code at every corner
 * ------------------------------------------------------------------------------
 
 vout_sense   vdd  out  0
@@ -33,9 +33,9 @@ xdut         vddh vdd vss out inject toff1 toff0 strength4 strength3 strength2 s
 
 vtoff1       toff1      vss  {vdd}
 vtoff0       toff0      vss  {vdd}
-vstrength4   strength4  vss  {vdd}
-vstrength3   strength3  vss  0
-vstrength2   strength2  vss  0
+vstrength4   strength4  vss  0
+vstrength3   strength3  vss  {vdd}
+vstrength2   strength2  vss  {vdd}
 vstrength1   strength1  vss  0
 vstrength0   strength0  vss  0
 
@@ -65,12 +65,12 @@ rload_ramp   load_ramp  0  1g
 bload        vdd vss          i = 60m * min(max(v(load_ramp), 0), 1)
 bload_ref    vdd_ref vss_ref  i = 60m * min(max(v(load_ramp), 0), 1)
 
-.option method=gear abstol=1e-11 vntol=1e-5
+.option method=gear
 
 .control
 save i(vout_sense) v(inject) v(vdd) v(vss) v(vdd_ref) v(vss_ref)
 
-tran 20p 360n
+tran 20p 680n
 
 * ------------------------------------------------------------------------------
 * Second wake edge and first droops

@@ -16,10 +16,12 @@ module wake_sequencer (
     output logic      awake
 );
 
-    // A new fire waits 63 cycles (315 ns) after inject falls or reset ends,
-    // so the slowest full turn-off ramp has finished. The counter is loaded
-    // on the falling edge itself, hence one less.
-    localparam logic [5:0] BLOCK_LOAD = 6'd62;
+    // A new fire waits 127 cycles (635 ns) after inject falls, so that the
+    // slowest turn-off ramp has ended and the driver's sink gate is back at
+    // its bias, and 63 cycles (315 ns) after reset ends. The counter is
+    // loaded on the edge itself, hence one less.
+    localparam logic [6:0] FIRE_BLOCK_LOAD  = 7'd126;
+    localparam logic [6:0] RESET_BLOCK_LOAD = 7'd62;
 
     typedef enum logic [1:0] {
         IDLE   = 2'd0,
@@ -63,12 +65,12 @@ module wake_sequencer (
     state_t     state, state_next;
     logic [3:0] on_count;
     logic [5:0] ramp_count;
-    logic [5:0] block_count;
+    logic [6:0] block_count;
 
     // zero counts as one
     wire [3:0] on_limit   = (on_cycles == 4'd0)   ? 4'd1 : on_cycles;
     wire [5:0] ramp_limit = (ramp_cycles == 6'd0) ? 6'd1 : ramp_cycles;
-    wire       clear      = (block_count == 6'd0);
+    wire       clear      = (block_count == 7'd0);
 
     // test_hold fires from any state but ON once the block has cleared
     wire fire = clear && (hold || (wake && state == IDLE));
@@ -91,7 +93,7 @@ module wake_sequencer (
             state       <= IDLE;
             on_count    <= 4'd0;
             ramp_count  <= 6'd0;
-            block_count <= BLOCK_LOAD;
+            block_count <= RESET_BLOCK_LOAD;
         end else begin
             state <= state_next;
 
@@ -101,8 +103,8 @@ module wake_sequencer (
             if (state_next == RAMP && state != RAMP) ramp_count <= 6'd1;
             else if (ramp_count != 6'd63)            ramp_count <= ramp_count + 6'd1;
 
-            if (state == ON && state_next != ON) block_count <= BLOCK_LOAD;
-            else if (!clear)                     block_count <= block_count - 6'd1;
+            if (state == ON && state_next != ON) block_count <= FIRE_BLOCK_LOAD;
+            else if (!clear)                     block_count <= block_count - 7'd1;
         end
 
     // -------------------------------------------------------------------------

@@ -6,7 +6,8 @@
 
 module wake_sequencer_tb;
 
-    localparam int BLOCK_CYCLES = 63;
+    localparam int FIRE_BLOCK_CYCLES  = 127;
+    localparam int RESET_BLOCK_CYCLES = 63;
     localparam int SYNC_CYCLES  = 2;
 
     logic       clk = 1'b0;
@@ -61,6 +62,7 @@ module wake_sequencer_tb;
     int         edge_count = 0;
     int         rise_edge  = 0;
     int         fall_edge  = 0;
+    int         block_edges = RESET_BLOCK_CYCLES;
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -77,12 +79,13 @@ module wake_sequencer_tb;
                 bit wake, hold, clear;
                 wake  = ref_wake[1];
                 hold  = ref_hold[1];
-                clear = (edge_count - fall_edge) >= BLOCK_CYCLES;
+                clear = (edge_count - fall_edge) >= block_edges;
 
                 if (exp_inj) begin
                     if (!hold && (edge_count - rise_edge) >= on_limit()) begin
-                        exp_inj   = 1'b0;
-                        fall_edge = edge_count;
+                        exp_inj     = 1'b0;
+                        fall_edge   = edge_count;
+                        block_edges = FIRE_BLOCK_CYCLES;
                     end
                 end else if (clear && (hold || (wake && !exp_pwr))) begin
                     exp_inj   = 1'b1;
@@ -101,7 +104,10 @@ module wake_sequencer_tb;
                 ref_hold = {ref_hold[0], test_hold};
             end
 
-            if (ref_sync == 2'b01) fall_edge = edge_count;
+            if (ref_sync == 2'b01) begin
+                fall_edge   = edge_count;
+                block_edges = RESET_BLOCK_CYCLES;
+            end
             ref_sync = {ref_sync[0], 1'b1};
         end
     end
@@ -117,6 +123,7 @@ module wake_sequencer_tb;
     logic prev_awake = 1'b0;
     int   inj_width  = 0;
     int   inj_low    = 0;
+    int   low_block  = RESET_BLOCK_CYCLES;
     int   since_fall = 0;
     bit   hold_seen  = 1'b0;
 
@@ -142,7 +149,7 @@ module wake_sequencer_tb;
             if (inject && !prev_inj && !prev_pwr && !pwr_en)
                 fail("inject rose without pwr_en");
 
-            if (inject && !prev_inj && inj_low < BLOCK_CYCLES)
+            if (inject && !prev_inj && inj_low < low_block)
                 fail($sformatf("inject fired %0d cycles after the last release", inj_low));
 
             if (!inject && prev_inj && !hold_seen && inj_width != on_limit())
@@ -161,6 +168,8 @@ module wake_sequencer_tb;
 
         if (!rst_n || inject) inj_low = 0;
         else                  inj_low++;
+        if (!rst_n)                low_block = RESET_BLOCK_CYCLES;
+        else if (!inject && prev_inj) low_block = FIRE_BLOCK_CYCLES;
 
         if (inject && !prev_inj) begin
             inj_width = 0;
@@ -241,7 +250,7 @@ module wake_sequencer_tb;
         @(negedge clk) wake_req = 1'b1;
         idle(4);
         expect_outputs(3'b000, "wake inside block");
-        wait_for(INJECT, 1'b1, BLOCK_CYCLES);
+        wait_for(INJECT, 1'b1, FIRE_BLOCK_CYCLES);
         wait_for(AWAKE, 1'b1, 40);
         @(negedge clk) wake_req = 1'b0;
         wait_for(PWR_EN, 1'b0, 10);
@@ -278,9 +287,9 @@ module wake_sequencer_tb;
         wait_for(AWAKE, 1'b1, 70);
         wait_for(PWR_EN, 1'b0, 3);
 
-        // a 63-cycle ramp has already used up the block
+        // a 63-cycle ramp leaves the rest of the block to wait out
         @(negedge clk) wake_req = 1'b1;
-        wait_for(INJECT, 1'b1, SYNC_CYCLES + 2);
+        wait_for(INJECT, 1'b1, FIRE_BLOCK_CYCLES - 63 + SYNC_CYCLES + 2);
         @(negedge clk) wake_req = 1'b0;
         wait_for(PWR_EN, 1'b0, 120);
         idle(70);
@@ -300,7 +309,7 @@ module wake_sequencer_tb;
         rst_n = 1'b1;
         idle(1);
         expect_outputs(3'b000, "one cycle after reset");
-        idle(BLOCK_CYCLES - 2);
+        idle(RESET_BLOCK_CYCLES - 2);
         expect_outputs(3'b000, "block after reset");
         wait_for(INJECT, 1'b1, 10);
         wait_for(AWAKE, 1'b1, 30);
@@ -328,7 +337,7 @@ module wake_sequencer_tb;
         @(negedge clk) test_hold = 1'b1;
         idle(10);
         expect_outputs(3'b000, "test_hold inside block");
-        wait_for(INJECT, 1'b1, BLOCK_CYCLES);
+        wait_for(INJECT, 1'b1, FIRE_BLOCK_CYCLES);
 
         // wake_req under test_hold, then released
         @(negedge clk) wake_req = 1'b1;
