@@ -200,6 +200,13 @@ foreach net $ports {
     incr index
 }
 
+# The benches probe vres, so it carries a label, though not a port, to stay
+# reachable in a copy whose layout a planted fault has changed.
+set xs [lsort -real [dict get $spans vres]]
+set yt [dict get $track_y vres]
+rect metal2 [lindex $xs 0] [expr {$yt - 0.15}] [expr {[lindex $xs 0] + 0.3}] [expr {$yt + 0.15}]
+label vres c metal2
+
 # ------------------------------------------------------------------------------
 # Output
 # ------------------------------------------------------------------------------

@@ -32,13 +32,13 @@ xarray      vddh pg out  injection_array
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 * Kit MIM squares stand in for the routing capacitance to ground of each
-* inter-block net, at about 0.1 fF per um of met1 or met2.
+* inter-block net, at about 0.1 fF per um of met1 or met2. Nets inside a drawn
+* cell come from its extraction.
 
 xwire_pg     pg_driver vss  sky130_fd_pr__cap_mim_m3_1  w=4  l=4   $ 40 um feed, 30 fF
 xwire_kgate  kgate     vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2   $ 60 um, 8 fF
 xwire_sw_en  sw_en     vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2   $ 60 um, 8 fF
 xwire_ibias  ibias     vss  sky130_fd_pr__cap_mim_m3_1  w=3  l=3   $ 150 um, 18 fF
 xwire_iramp  iramp     vss  sky130_fd_pr__cap_mim_m3_1  w=3  l=3   $ 150 um, 18 fF
-xwire_loop   loop      vss  sky130_fd_pr__cap_mim_m3_1  w=2  l=2   $ 20 um inside the reference
 
 .ends droop_canceller
