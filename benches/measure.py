@@ -1,7 +1,8 @@
 # ==============================================================================
 # measure.py: waveform figures of the canceller benches
 # ==============================================================================
-"""Reads ngspice wrdata files and takes the figures of architecture section 4.
+"""Reads ngspice wrdata files and takes the first and second droop, the edge
+to half injection and the charge per wake, as the datasheet defines them.
 
 Every function raises MeasureError when its input is missing, garbled or does
 not hold the event it looks for, so a bench never prints a figure it did not

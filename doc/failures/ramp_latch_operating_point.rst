@@ -24,3 +24,19 @@ The same nodeset in the network of the wake and turnon benches made their
 first time step fail at tt and ss_cold, so those benches run without it. Their
 trim currents and peak currents at every corner show the latch reset at the
 operating point there.
+
+Fix
+---
+
+The cross-coupled latch is replaced by a dynamic node, active, with no
+positive feedback. MSET charges it from vdd while inject is high, MRESET
+clears it when the done detector trips, and MLEAK bleeds about 0.4 uA from it
+on a copy of the sink diode, so that its only DC state is low. CACTIVE
+(0.5 pF) holds it through the longest ramp. The operating point of every bench
+now finds the ramp state idle without a nodeset, and the ramp benches no
+longer carry one.
+
+A bleed of W 0.42 L 20 made the operating point of the ramp deck fail at
+ss_cold_rc_low with every source and gmin step. L 8 converged only after
+dynamic gmin stepping failed, and L 4 converges at every corner, so L 4 is
+kept.
