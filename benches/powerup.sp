@@ -37,10 +37,18 @@ rfire        fire_source  fire  200
 xfire        fire vss vss vdd vdd inject_pre  sky130_fd_sc_hd__buf_2
 xinject      inject_pre vss vss vdd vdd inject  sky130_fd_sc_hd__buf_8
 
+* The ramp state of the driver starts set, as a node may power up, and must
+* clear before the array can fire. The forced charge leaves through the
+* node's junctions within the first few tens of nanoseconds, and the array
+* drain junctions carry a few microamperes of it while vdd and vddh are still
+* near 0 V, so the array current is judged from 1 us on, long before the
+* reference starts near 5 us.
+.ic v(xdut.xdriver.active)={vdd}
+
 .option method=gear
 
 .control
-save v(xdut.xreference.vres) i(vboard_vdd) i(vboard_vddh)
+save v(xdut.xreference.vres) i(vboard_vdd) i(vboard_vddh) i(vout_sense)
 
 * ------------------------------------------------------------------------------
 * Conducting state by operating point
@@ -78,10 +86,12 @@ meas tran t_start when reference=$&start_level rise=last
 meas tran reference_settled avg reference from=30u to=40u
 meas tran idle_current avg supply_current from=30u to=40u
 meas tran reference_end find reference at=40u
+let array_current = abs(i(vout_sense))
+meas tran array_peak max array_current from=1u to=40u
 
 * ngspice keeps going after a failed measure, so the run stops here. A
 * missing vector makes length() fail, which only the else branch catches.
-foreach measured reference_settled idle_current reference_end
+foreach measured reference_settled idle_current reference_end array_peak
   if length($measured) > 0
   else
     echo $measured not measured
@@ -110,8 +120,9 @@ if startup_us < 0
 end
 let reached_us = t_start * 1e6
 let idle_current_ua = idle_current * 1e6
+let array_peak_ua = array_peak * 1e6
 let settled_error_pct = 100 * abs(reference_settled - $reference_op) / $reference_op
-print startup_us reached_us idle_current_ua settled_error_pct
+print startup_us reached_us idle_current_ua settled_error_pct array_peak_ua
 .endc
 
 .end

@@ -38,6 +38,15 @@ The attempts are listed below, each run through the turnon bench.
        vdd 1.98 V) the replica drain cannot rise above it and the match is
        lost. Reverted
 
+The reference core itself drifts more since its units were enlarged for the
+ramp's matching (ramp spread note). With 1/1 units ibias moved by -3.9% and
++1.4% from 27 C to -40 and 85 C at tt, and with 4/4 units by -8.8% and +7.0%
+(vres of the powerup operating point over the n+ diffusion resistor, tt,
+schematic, outside CI), because the nfet_01v8 bin at L 4 sits in another
+inversion regime. A core of four parallel 1/1 units for MN1 and thirty-two
+for MN2, with a quarter of the resistor, keeps the L 1 drift and halves the
+1/1 mismatch, at 6 uA more idle current. It is not built yet.
+
 A replica drain held at vdd in both directions needs a servo amplifier on the
 array gate, with its own stability proof, and the sink gate needs a low
 impedance during the on-time. Both remain open, and the rows on_time_current,

@@ -24,6 +24,17 @@ creep, so it does not come from the vddh package.
 
 MIM compensation in proportion to each bit cannot follow a kick that scales
 with vdd less a cascode Vgs, and the smallest MIM cell is already larger than
-the share of the two lowest bits. A sink gate of low impedance during the
-on-time is needed, and the end-code rows stand in the pending list until it
-is built.
+the share of the two lowest bits.
+
+A boost was tried next. While inject is high, 15 more diode fingers joined sg
+through a cascode switch, fed with 15 times the sink diode current from a
+pfet_01v8 mirror on vdd (W 8 L 4 a copy), so that sg sat on 16 fingers with 16
+times the current. The held current at tt fell so far that the trim chose
+code 30, and 5 ns after the edge the array carried 2.08 times its held value
+(turnon bench, tt, schematic, outside CI). The boost mirror diode needs 1.3 V
+of source-gate voltage, which leaves its cascoded copy in triode and the
+density of the boost fingers well off that of the sink diode, and the charge
+of the boost output node dumps into sg when its switch closes. The boost was
+reverted. A sink gate of low impedance during the on-time needs a buffer with
+a matched input pair, and the end-code rows stand in the pending list until
+it is built.
