@@ -1,0 +1,585 @@
+# ==============================================================================
+# gate_driver.tcl: Magic layout of the slew-controlled gate driver
+# ==============================================================================
+
+load gate_driver -silent
+
+# ------------------------------------------------------------------------------
+# Deferred drawing, in microns
+# ------------------------------------------------------------------------------
+# Each slab (one row of devices and its track bundle) is recorded with its
+# near row edge at y = 0 and painted once the slabs are stacked, so that no
+# row needs its height before it is drawn.
+
+set slab  top
+set stack {}
+
+proc um {value} {return [expr {round($value * 200)}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    global slab shapes
+    dict lappend shapes $slab [list $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+                                           [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via1 with 0.085 um of both metals round the cut on every side
+proc via1 {x y} {
+    square metal1 $x $y 0.32
+    square metal2 $x $y 0.32
+    square via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    square metal2 $x $y 0.37
+    square via2 $x $y 0.28
+}
+
+proc place {cell x y bottom top name} {
+    global slab cells
+    dict lappend cells $slab [list $cell $x $y $bottom $top $name]
+}
+
+# a terminal is joined to the track of its net by a metal2 riser; kind via
+# puts a via1 on the met1 below it, kind wire finds metal2 there already
+proc terminal {net x y {kind via}} {
+    global slab terminals
+    dict lappend terminals $slab [list $net $x $y $kind]
+}
+
+proc new_slab {name side {margin 1.2}} {
+    global slab slab_side slab_margin stack
+    set slab $name
+    set slab_side($name) $side
+    set slab_margin($name) $margin
+    lappend stack $name
+}
+
+proc side {} {
+    global slab slab_side
+    return $slab_side($slab)
+}
+
+# p+ bar with a contact stripe down its middle
+proc tap_bar {x1 y1 x2 y2} {
+    rect mvpsd $x1 $y1 $x2 $y2
+    set xm [expr {($x1 + $x2) / 2.0}]
+    set ym [expr {($y1 + $y2) / 2.0}]
+    if {$x2 - $x1 > $y2 - $y1} {
+        rect locali [expr {$x1 + 0.085}] [expr {$ym - 0.165}] [expr {$x2 - 0.085}] [expr {$ym + 0.165}]
+        rect mvpsc [expr {$x1 + 0.165}] [expr {$ym - 0.085}] [expr {$x2 - 0.165}] [expr {$ym + 0.085}]
+    } else {
+        rect locali [expr {$xm - 0.165}] [expr {$y1 + 0.085}] [expr {$xm + 0.165}] [expr {$y2 - 0.085}]
+        rect mvpsc [expr {$xm - 0.085}] [expr {$y1 + 0.165}] [expr {$xm + 0.085}] [expr {$y2 - 0.165}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Transistors from the PDK generator
+# ------------------------------------------------------------------------------
+# Every device keeps the generator's guard ring, with gate contacts on both
+# sides of the channel. The gate pads of each side are strapped in met1 and
+# the straps meet in a joiner 0.5 um right of the ring, where the gate riser
+# starts, because a riser between the strips of an L = 0.15 um finger would
+# break met2 spacing. Below 0.3 um of length the generator alternates the
+# gate contacts from finger to finger, and its strip pitch is wider. The
+# strip vias of a single short finger are staggered, since 0.44 um is too
+# close for two via pads side by side.
+
+proc ring_of {cell} {
+    lassign [cellname list property $cell FIXED_BBOX] x1 y1 x2 y2
+    return [list [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+}
+
+proc device {name model w l nf source gate drain body x_left} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $nf guard 1]
+    lassign [ring_of $cell] half_x half_y
+    set s  [side]
+    set cx [expr {$x_left + $half_x}]
+    set cy [expr {-$s * $half_y}]
+    place $cell $cx $cy [expr {$cy - $half_y - 0.5}] [expr {$cy + $half_y + 0.5}] $name
+
+    set alternate [expr {$nf > 1 && $l < 0.3}]
+    set pitch [expr {$l + ($alternate ? 0.33 : 0.29)}]
+    set stagger [expr {$pitch < 0.47 ? 0.25 : 0}]
+    for {set index 0} {$index <= $nf} {incr index} {
+        set x [expr {$cx + ($index - $nf / 2.0) * $pitch}]
+        set y [expr {$cy + ($index % 2 ? $stagger : -$stagger)}]
+        terminal [expr {$index % 2 ? $drain : $source}] $x $y
+    }
+
+    set gap   [expr {[string match p* $model] ? 0.205 : 0.16}]
+    set inner [expr {$w / 2.0 + $gap}]
+    set pad   [expr {max($l / 2.0 - 0.02, 0.145)}]
+    set joint [expr {$cx + $half_x + 0.5}]
+    set first [expr {$cx - ($nf - 1) * $pitch / 2.0}]
+    foreach edge {-1 1} {
+        set start [expr {$alternate && $edge > 0 ? $first + $pitch : $first}]
+        rect metal1 [expr {$start - $pad}] [expr {$cy + $edge * $inner}] \
+                    [expr {$joint + 0.115}] [expr {$cy + $edge * ($inner + 0.23)}]
+    }
+    set middle [expr {$inner + 0.115}]
+    rect metal1 [expr {$joint - 0.115}] [expr {$cy - $middle}] [expr {$joint + 0.115}] [expr {$cy + $middle}]
+    terminal $gate $joint [expr {$cy + $s * $middle}]
+
+    # ring tie at the corner facing the bundle
+    square mcon $x_left 0 0.17
+    terminal $body $x_left 0
+    return $joint
+}
+
+proc devices {list x_left gap} {
+    foreach {name model w l nf source gate drain body} $list {
+        set x_left [expr {[device $name $model $w $l $nf $source $gate $drain $body $x_left] + $gap}]
+    }
+    return $x_left
+}
+
+# ------------------------------------------------------------------------------
+# Sink array row
+# ------------------------------------------------------------------------------
+# Single fingers of nfet_01v8 1/0.5 at a pitch of 1.36 um, gate contacts on
+# the bundle side. Sources drop to a met1 rail on the far side of the ring,
+# drains rise to their tracks, and the sg gates share one met1 strap, which
+# is broken only round the diode finger.
+
+proc sink_row {tokens} {
+    set nf   [llength $tokens]
+    set s    [side]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 0.5 nf $nf \
+                  doverlap 0 guard 1 topc [expr {$s > 0}] botc [expr {$s < 0}]]
+    lassign [ring_of $cell] half_x half_y
+    set cx   $half_x
+    set cy   [expr {-$s * $half_y}]
+    set yc   [expr {$cy - $s * 0.155}]
+    set far  [expr {$cy - $s * $half_y}]
+    set gate [expr {$cy + $s * 0.7}]
+    place $cell $cx $cy [expr {$cy - $half_y - 0.3}] [expr {$cy + $half_y + 0.3}] sink
+
+    rect metal1 0 [expr {$far - 0.115}] [expr {2 * $half_x}] [expr {$far + 0.115}]
+    rect mcon 0.2 [expr {$far - 0.085}] [expr {2 * $half_x - 0.2}] [expr {$far + 0.085}]
+    terminal vss 0 $far
+
+    set strap {}
+    set index 0
+    foreach token [concat $tokens dummy] {
+        set xg [expr {$cx + ($index - ($nf - 1) / 2.0) * 1.36}]
+        incr index
+        if {[llength $token] != 2 && [llength $strap]} {
+            rect metal1 [expr {[lindex $strap 0] - 0.23}] [expr {$cy + $s * 0.505}] \
+                        [expr {[lindex $strap end] + 0.23}] [expr {$cy + $s * 0.735}]
+            terminal sg [expr {[lindex $strap 0] - 0.25}] $gate
+            terminal sg [expr {[lindex $strap end] - 0.25}] $gate
+            set strap {}
+        }
+        if {$index > $nf} break
+
+        set xs [expr {$xg - 0.395}]
+        set xd [expr {$xg + 0.395}]
+        rect metal1 [expr {$xs - 0.115}] $yc [expr {$xs + 0.115}] $far
+        switch $token {
+            dummy {
+                rect metal1 [expr {$xd - 0.115}] $yc [expr {$xd + 0.115}] $far
+                rect locali [expr {$xg - 0.085}] [expr {$cy + $s * 0.62}] \
+                            [expr {$xg + 0.085}] [expr {$cy + $s * $half_y}]
+            }
+            diode {
+                terminal diode_drain $xd $yc
+                terminal ibias [expr {$xg - 0.25}] $gate
+            }
+            default {
+                terminal [lindex $token 1] $xd $yc
+                lappend strap $xg
+            }
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Standard cell row
+# ------------------------------------------------------------------------------
+# Kit cells abut on their rails, with a tap cell at the start and then every
+# 10 um or less. Each pin is reached by an mcon on its li at the point where
+# the cell's own label sits, or at another point of the pin's li where the
+# met1 pad clears the rails.
+
+set pin_at {
+    and2_4        {A {0.23 1.53}  B {0.69 1.19}  X {2.07 1.65}}
+    buf_1         {A {0.23 1.19}  X {1.14 1.87}}
+    buf_16        {A {2.075 1.19}  X {9.43 1.53}}
+    dlygate4sd3_1 {A {0.69 1.19}  X {3.47 1.19}}
+    inv_1         {A {0.445 1.19}  Y {0.905 1.19}}
+    inv_2         {A {0.23 1.19}  Y {0.69 1.19}}
+    inv_8         {A {1.15 1.19}  Y {3.91 1.19}}
+    nand2_1       {A {1.145 1.19}  B {0.225 1.19}  Y {0.685 1.19}}
+    nor2_1        {A {1.15 1.19}  B {0.23 1.19}  Y {0.69 1.19}}
+    or2_4         {A {1.155 1.19}  B {0.235 1.19}  X {2.07 0.82}}
+}
+
+proc kit_width {type} {
+    set cell sky130_fd_sc_hd__$type
+    if {[cellname list exists $cell] == 0} {
+        load $cell -silent
+        load gate_driver -silent
+    }
+    return [expr {[lindex [cellname list property $cell FIXED_BBOX] 2] / 200.0}]
+}
+
+proc kit_cell {type x name} {
+    place sky130_fd_sc_hd__$type $x 0 -0.24 2.96 $name
+    return [expr {$x + [kit_width $type]}]
+}
+
+proc standard_cells {list} {
+    global pin_at
+    set x   [kit_cell tapvpwrvgnd_1 0 tap0]
+    set tap 0
+    foreach {name type pins} $list {
+        if {$x + [kit_width $type] - $tap > 10} {
+            set tap $x
+            set x [kit_cell tapvpwrvgnd_1 $x tap[incr taps]]
+        }
+        foreach {pin net} $pins {
+            lassign [dict get $pin_at $type $pin] px py
+            square mcon [expr {$x + $px}] $py 0.17
+            terminal $net [expr {$x + $px}] $py
+        }
+        set x [kit_cell $type $x $name]
+    }
+    set x [kit_cell tapvpwrvgnd_1 $x tap_end]
+
+    # rails run on to the left, where the supply risers leave them
+    rect metal1 -1.5 -0.24 0 0.24
+    rect metal1 -1.5 2.48 0 2.96
+    terminal vss -1.2 0
+    terminal vdd -0.5 2.72
+}
+
+# ------------------------------------------------------------------------------
+# MIM capacitors
+# ------------------------------------------------------------------------------
+# The bottom plate takes a via2 beside the capm. The top plate leaves on a
+# met4 tab past the edge of the bottom plate and comes down through via3 and
+# via2 to its riser. The met3 landing stands 1.3 um off the bottom plate,
+# for capm.2b and capm.11.
+
+proc capacitor {name w top bottom x_left} {
+    set s    [side]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $w]
+    set half [expr {$w / 2.0}]
+    set cx   [expr {$x_left + $half + 0.93}]
+    set cy   [expr {-$s * ($half + 2.6)}]
+    place $cell $cx $cy [expr {$cy - $half - 2.6}] [expr {$cy + $half + 2.6}] $name
+
+    set xt [expr {$cx - 0.73}]
+    rect metal4 [expr {$xt - 0.5}] [expr {$cy + $s * ($half - 0.3)}] \
+                [expr {$xt + 0.5}] [expr {$cy + $s * ($half + 2.45)}]
+    rect metal3 [expr {$xt - 0.35}] [expr {$cy + $s * ($half + 1.5)}] \
+                [expr {$xt + 0.35}] [expr {$cy + $s * ($half + 2.45)}]
+    square via3 $xt [expr {$cy + $s * ($half + 2.2)}] 0.32
+    via2 $xt [expr {$cy + $s * ($half + 1.75)}]
+    terminal $top $xt [expr {$cy + $s * ($half + 1.75)}] wire
+
+    set xb [expr {$cx + $half - 0.23}]
+    via2 $xb [expr {$cy + $s * ($half - 0.3)}]
+    terminal $bottom $xb [expr {$cy + $s * ($half - 0.3)}] wire
+    return [expr {$x_left + $w + 1.86 + 1.5}]
+}
+
+proc extent {name} {
+    global shapes cells
+    set low 1e9
+    set high -1e9
+    foreach shape [dict get $shapes $name] {
+        set low  [expr {min($low, [lindex $shape 2])}]
+        set high [expr {max($high, [lindex $shape 4])}]
+    }
+    foreach cell [dict get $cells $name] {
+        set low  [expr {min($low, [lindex $cell 3])}]
+        set high [expr {max($high, [lindex $cell 4])}]
+    }
+    return [list $low $high]
+}
+
+# ------------------------------------------------------------------------------
+# vddh domain: replica, keeper, kick follower and stop diodes
+# ------------------------------------------------------------------------------
+# The replica is three units of the array's 8 x 7/0.5 PMOS. n-wells stand
+# 3 um apart, clear of the 2 um that nwell.8 asks of 5 V wells. A vss p+
+# ring round the whole row parts the vddh wells from the vdd domain.
+
+new_slab vddh -1 3.2
+
+#   name    model           w     l    nf  source      gate        drain       body
+set replica_unit {pfet_g5v0d10v5 7 0.5 8 vddh pg pg vddh}
+set right [devices [list \
+    xmrep_a {*}$replica_unit \
+    xmrep_b {*}$replica_unit \
+    xmrep_c {*}$replica_unit \
+    xmkeep  pfet_g5v0d10v5  0.42  4    1   vddh        kgate       pg          vddh \
+    xmkf    pfet_g5v0d10v5  12.5  0.5  24  pg          kick_ref    kick_top    vddh \
+    xmkd1   pfet_g5v0d10v5  3.5   0.5  1   vddh        kick_diode  kick_diode  vddh \
+    xmkd2   pfet_g5v0d10v5  3.5   0.5  1   kick_diode  kick_ref    kick_ref    vddh \
+] 0 2.6]
+
+set guard_left  -2.6
+set guard_right [expr {$right + 0.4}]
+set guard_top   [expr {[lindex [extent vddh] 1] + 1.5}]
+tap_bar $guard_left -2.4 $guard_right -1.9
+tap_bar $guard_left $guard_top $guard_right [expr {$guard_top + 0.5}]
+tap_bar $guard_left -2.4 [expr {$guard_left + 0.5}] [expr {$guard_top + 0.5}]
+tap_bar [expr {$guard_right - 0.5}] -2.4 $guard_right [expr {$guard_top + 0.5}]
+square mcon [expr {$guard_left + 0.25}] -2.15 0.17
+terminal vss [expr {$guard_left + 0.25}] -2.15
+
+# ------------------------------------------------------------------------------
+# 5 V NMOS: native kick cascode, switch cascodes and diode cascode
+# ------------------------------------------------------------------------------
+
+new_slab cascode 1
+
+devices {
+    xmkc   nfet_05v0_nvt   15    0.9  20  kick_mid     vdd          kick_top  vss
+    xmkrc  nfet_g5v0d10v5  1     0.5  1   kick_sink    vdd          kick_ref  vss
+    xmcb   nfet_g5v0d10v5  12.4  0.5  4   drain_base   enable_base  pg        vss
+    xmc4   nfet_g5v0d10v5  12    0.5  2   drain_4      enable_4     pg        vss
+    xmc3   nfet_g5v0d10v5  12    0.5  1   drain_3      enable_3     pg        vss
+    xmc2   nfet_g5v0d10v5  6     0.5  1   drain_2      enable_2     pg        vss
+    xmc1   nfet_g5v0d10v5  3     0.5  1   drain_1      enable_1     pg        vss
+    xmc0   nfet_g5v0d10v5  1.6   0.5  1   drain_0      enable_0     pg        vss
+    xmcd   nfet_g5v0d10v5  0.42  1    1   diode_drain  vdd          ibias     vss
+} 0 1.6
+
+# ------------------------------------------------------------------------------
+# 1.8 V devices: kick switches, ramp mirror, toff switches, state and hold
+# ------------------------------------------------------------------------------
+# The ramp mirror pair stands side by side between two dummies.
+
+new_slab logic -1
+
+devices {
+    xmks     nfet_01v8      12    0.15  8  kick_low     kick_stop_b  kick_mid     vss
+    xmkt     nfet_01v8      12    0.15  8  vss          inject       kick_low     vss
+    xmkrm    nfet_01v8      1     0.5   1  vss          ibias        kick_sink    vss
+    xmrdd    nfet_01v8      2     8     1  vss          vss          vss          vss
+    xmrd     nfet_01v8      2     8     1  vss          iramp        iramp        vss
+    xmrm     nfet_01v8      2.06  8     1  vss          iramp        ramp_source  vss
+    xmrmd    nfet_01v8      2.06  8     1  vss          vss          vss          vss
+    xmrs     nfet_01v8      1     0.15  1  ramp_source  ramping      sg           vss
+    xmt0     nfet_01v8      2     0.15  1  vss          toff0        toff_cap_0   vss
+    xmt1     nfet_01v8      2     0.15  1  vss          toff1        toff_cap_1   vss
+    xmdn     nfet_01v8      4     0.5   1  vss          sg           done_sense   vss
+    xmreset  nfet_01v8      2     0.15  1  vss          done         active       vss
+    xmleak   nfet_01v8      0.42  4     1  vss          ibias        active       vss
+    xmholdn  nfet_01v8_lvt  4     0.15  1  sg           hold         ibias        vss
+    xmholdp  pfet_01v8      4     0.15  1  sg           ramping      ibias        vdd
+    xmdp     pfet_01v8      0.42  8     1  vdd          vss          done_sense   vdd
+    xmset    pfet_01v8      4     0.15  1  vdd          inject_b     active       vdd
+} 0 1.6
+
+# ------------------------------------------------------------------------------
+# Capacitors: kickback trims, ramp, toff, state and kick reference
+# ------------------------------------------------------------------------------
+
+new_slab capacitors -1
+
+set x 0
+foreach {name w top bottom} {
+    xcqb      4.31   enable_base_b  sg
+    xcq2      2.0    enable_2_b     sg
+    xcq3      2.12   enable_3_b     sg
+    xcq4      3.0    enable_4_b     sg
+    xcramp    11.4   sg             vss
+    xct0      15.65  sg             toff_cap_0
+    xct1      22.14  sg             toff_cap_1
+    xcactive  16     active         vss
+    xckref    31.62  kick_ref       vddh
+} {
+    set x [capacitor $name $w $top $bottom $x]
+}
+
+# ------------------------------------------------------------------------------
+# Standard cells: kick delay, ramp state, enables
+# ------------------------------------------------------------------------------
+
+new_slab cells -1
+
+standard_cells {
+    xdly1   dlygate4sd3_1  {A inject      X delay_1}
+    xdly2   dlygate4sd3_1  {A delay_1     X delay_2}
+    xstop   inv_8          {A delay_2     Y kick_stop_b}
+    xinjb   inv_1          {A inject      Y inject_b}
+    xactb   inv_1          {A active      Y active_b}
+    xswen   or2_4          {A inject      B active  X sw_en}
+    xramp   nor2_1         {A inject      B active_b  Y ramping}
+    xhold   inv_1          {A ramping     Y hold}
+    xdone   buf_1          {A done_sense  X done}
+    xenb    buf_16         {A sw_en       X enable_base}
+    xenbn   inv_2          {A sw_en       Y enable_base_b}
+    xen0    and2_4         {A sw_en       B strength0  X enable_0}
+    xen1    and2_4         {A sw_en       B strength1  X enable_1}
+    xenn1   nand2_1        {A sw_en       B strength1  Y enable_1_b}
+    xen2    and2_4         {A sw_en       B strength2  X enable_2}
+    xenn2   nand2_1        {A sw_en       B strength2  Y enable_2_b}
+    xen3    and2_4         {A sw_en       B strength3  X enable_3}
+    xenn3   nand2_1        {A sw_en       B strength3  Y enable_3_b}
+    xen4    and2_4         {A sw_en       B strength4  X enable_4}
+    xenn4   nand2_1        {A sw_en       B strength4  Y enable_4_b}
+}
+
+# ------------------------------------------------------------------------------
+# Sink array
+# ------------------------------------------------------------------------------
+# Each bit takes its fingers at evenly spaced places along one sequence, so
+# every bit spreads over the whole array with its centroid at the middle.
+# The sequence is folded into rows with a dummy at each end, and the diode
+# finger sits in the middle of the second row.
+
+set bits {drain_base 248 drain_4 120 drain_3 60 drain_2 30 drain_1 15 drain_0 8}
+set rows 4
+
+set sequence {}
+foreach {net count} $bits {
+    for {set index 0} {$index < $count} {incr index} {
+        lappend sequence [list [expr {($index + 0.5) / $count}] $net]
+    }
+}
+set sequence [lsort -real -index 0 $sequence]
+set per_row  [expr {int(ceil(([llength $sequence] + 1.0) / $rows))}]
+set sequence [linsert $sequence [expr {$per_row + $per_row / 2}] diode]
+
+for {set row 0} {$row < $rows} {incr row} {
+    set fingers [lrange $sequence [expr {$row * $per_row}] [expr {($row + 1) * $per_row - 1}]]
+    while {[llength $fingers] < $per_row} {lappend fingers dummy}
+    new_slab sink$row [expr {$row % 2 ? -1 : 1}]
+    sink_row [concat dummy $fingers dummy]
+}
+
+# ------------------------------------------------------------------------------
+# Bundles
+# ------------------------------------------------------------------------------
+# Every terminal rises in met2 straight to the met1 track of its net in the
+# bundle beside its own row.
+
+set track_pitch 0.5
+foreach name $stack {
+    set slab $name
+    set s $slab_side($name)
+    set nets {}
+    foreach item [dict get $terminals $name] {
+        set net [lindex $item 0]
+        if {$net ni $nets} {lappend nets $net}
+    }
+    foreach item [dict get $terminals $name] {
+        lassign $item net x y kind
+        set yt [expr {$s * ($slab_margin($name) + [lsearch $nets $net] * $track_pitch)}]
+        if {$kind eq "via"} {via1 $x $y}
+        rect metal2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $yt
+        via1 $x $yt
+        dict lappend span($name) $net $x
+        set track($name,$net) $yt
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Stacking
+# ------------------------------------------------------------------------------
+
+set cursor 0
+set spine_left 0
+foreach name $stack {
+    lassign [extent $name] low high
+    set offset($name) [expr {$cursor - $high}]
+    set cursor [expr {$offset($name) + $low - 3.0}]
+    foreach shape [dict get $shapes $name] {
+        set spine_left [expr {max($spine_left, [lindex $shape 3] + 4.0)}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Spine
+# ------------------------------------------------------------------------------
+# Nets that reach more than one bundle, and every port, get a met2 spine
+# right of the rows, where their tracks end.
+
+set ports {vddh vdd vss inject toff1 toff0 strength4 strength3 strength2 strength1 strength0
+           ibias iramp kgate pg sw_en}
+
+set slab top
+set spine_x $spine_left
+set reach [dict create]
+foreach name $stack {
+    foreach {net xs} $span($name) {
+        dict lappend reach $net [expr {$offset($name) + $track($name,$net)}]
+    }
+}
+foreach name $stack {
+    foreach {net xs} $span($name) {
+        set xs [lsort -real $xs]
+        set yt [expr {$offset($name) + $track($name,$net)}]
+        set x2 [expr {[lindex $xs end] + 0.2}]
+        if {[llength [dict get $reach $net]] > 1 || $net in $ports} {
+            if {![info exists spine($net)]} {
+                set spine($net) $spine_x
+                set spine_x [expr {$spine_x + 0.6}]
+            }
+            set x2 [expr {$spine($net) + 0.16}]
+            via1 $spine($net) $yt
+        }
+        rect metal1 [expr {[lindex $xs 0] - 0.2}] [expr {$yt - 0.15}] $x2 [expr {$yt + 0.15}]
+    }
+}
+foreach net [dict keys $reach] {
+    if {![info exists spine($net)]} continue
+    set ys [lsort -real [dict get $reach $net]]
+    rect metal2 [expr {$spine($net) - 0.15}] [expr {[lindex $ys 0] - 0.16}] \
+                [expr {$spine($net) + 0.15}] [expr {[lindex $ys end] + 0.5}]
+}
+
+# ------------------------------------------------------------------------------
+# Painting
+# ------------------------------------------------------------------------------
+
+proc paint_slab {name dy} {
+    global shapes cells
+    foreach shape [dict get $shapes $name] {
+        lassign $shape layer x1 y1 x2 y2
+        box values [um $x1] [um [expr {$y1 + $dy}]] [um $x2] [um [expr {$y2 + $dy}]]
+        paint $layer
+    }
+    if {![dict exists $cells $name]} return
+    foreach cell [dict get $cells $name] {
+        lassign $cell child x y bottom top instance
+        box values [um $x] [um [expr {$y + $dy}]] [um $x] [um [expr {$y + $dy}]]
+        getcell $child child 0 0
+        identify $instance
+    }
+}
+
+foreach name $stack {paint_slab $name $offset($name)}
+paint_slab top 0
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+set index 1
+foreach net $ports {
+    set top [lindex [lsort -real [dict get $reach $net]] end]
+    box values [um [expr {$spine($net) - 0.15}]] [um $top] [um [expr {$spine($net) + 0.15}]] [um [expr {$top + 0.5}]]
+    label $net c metal2
+    port make $index
+    incr index
+}
+
+# ------------------------------------------------------------------------------
+# GDS
+# ------------------------------------------------------------------------------
+
+select top cell
+gds write gate_driver
+quit -noprompt
