@@ -144,8 +144,8 @@ proc devices {list x_left gap} {
 # ------------------------------------------------------------------------------
 # Single fingers of nfet_01v8 1/0.5 at a pitch of 1.36 um, gate contacts on
 # the bundle side. Sources drop to a met1 rail on the far side of the ring,
-# drains rise to their tracks, and the sg gates share one met1 strap, which
-# is broken only round the diode finger.
+# drains rise to their tracks, and the sg gates share one met1 strap with a
+# single riser at its left end.
 
 proc sink_row {tokens} {
     set nf   [llength $tokens]
@@ -173,7 +173,6 @@ proc sink_row {tokens} {
             rect metal1 [expr {[lindex $strap 0] - 0.23}] [expr {$cy + $s * 0.505}] \
                         [expr {[lindex $strap end] + 0.23}] [expr {$cy + $s * 0.735}]
             terminal sg [expr {[lindex $strap 0] - 0.25}] $gate
-            terminal sg [expr {[lindex $strap end] - 0.25}] $gate
             set strap {}
         }
         if {$index > $nf} break
@@ -230,12 +229,19 @@ proc kit_width {type} {
 }
 
 proc kit_cell {type x name} {
-    place sky130_fd_sc_hd__$type $x 0 -0.24 2.96 $name
+    set y [row_bottom]
+    place sky130_fd_sc_hd__$type $x $y [expr {$y - 0.24}] [expr {$y + 2.96}] $name
     return [expr {$x + [kit_width $type]}]
+}
+
+# the rail at y = 0 is the one beside the bundle
+proc row_bottom {} {
+    return [expr {[side] > 0 ? -2.72 : 0}]
 }
 
 proc standard_cells {list} {
     global pin_at
+    set y [row_bottom]
     set x   [kit_cell tapvpwrvgnd_1 0 tap0]
     set tap 0
     foreach {name type pins} $list {
@@ -245,18 +251,18 @@ proc standard_cells {list} {
         }
         foreach {pin net} $pins {
             lassign [dict get $pin_at $type $pin] px py
-            square mcon [expr {$x + $px}] $py 0.17
-            terminal $net [expr {$x + $px}] $py
+            square mcon [expr {$x + $px}] [expr {$y + $py}] 0.17
+            terminal $net [expr {$x + $px}] [expr {$y + $py}]
         }
         set x [kit_cell $type $x $name]
     }
     set x [kit_cell tapvpwrvgnd_1 $x tap_end]
 
     # rails run on to the left, where the supply risers leave them
-    rect metal1 -1.5 -0.24 0 0.24
-    rect metal1 -1.5 2.48 0 2.96
-    terminal vss -1.2 0
-    terminal vdd -0.5 2.72
+    rect metal1 -1.5 [expr {$y - 0.24}] 0 [expr {$y + 0.24}]
+    rect metal1 -1.5 [expr {$y + 2.48}] 0 [expr {$y + 2.96}]
+    terminal vss -1.2 $y
+    terminal vdd -0.5 [expr {$y + 2.72}]
 }
 
 # ------------------------------------------------------------------------------
@@ -290,6 +296,13 @@ proc capacitor {name w top bottom x_left} {
     return [expr {$x_left + $w + 1.86 + 1.5}]
 }
 
+proc capacitors {list x_left} {
+    foreach {name w top bottom} $list {
+        set x_left [capacitor $name $w $top $bottom $x_left]
+    }
+    return $x_left
+}
+
 proc extent {name} {
     global shapes cells
     set low 1e9
@@ -306,7 +319,7 @@ proc extent {name} {
 }
 
 # ------------------------------------------------------------------------------
-# vddh domain: replica, keeper, kick follower and stop diodes
+# vddh domain: replica, keeper, kick follower, stop diodes and CKREF
 # ------------------------------------------------------------------------------
 # The replica is three units of the array's 8 x 7/0.5 PMOS. n-wells stand
 # 3 um apart, clear of the 2 um that nwell.8 asks of 5 V wells. A vss p+
@@ -325,6 +338,7 @@ set right [devices [list \
     xmkd1   pfet_g5v0d10v5  3.5   0.5  1   vddh        kick_diode  kick_diode  vddh \
     xmkd2   pfet_g5v0d10v5  3.5   0.5  1   kick_diode  kick_ref    kick_ref    vddh \
 ] 0 2.6]
+set right [capacitors {xckref 31.62 kick_ref vddh} $right]
 
 set guard_left  -2.6
 set guard_right [expr {$right + 0.4}]
@@ -337,76 +351,10 @@ square mcon [expr {$guard_left + 0.25}] -2.15 0.17
 terminal vss [expr {$guard_left + 0.25}] -2.15
 
 # ------------------------------------------------------------------------------
-# 5 V NMOS: native kick cascode, switch cascodes and diode cascode
-# ------------------------------------------------------------------------------
-
-new_slab cascode 1
-
-devices {
-    xmkc   nfet_05v0_nvt   15    0.9  20  kick_mid     vdd          kick_top  vss
-    xmkrc  nfet_g5v0d10v5  1     0.5  1   kick_sink    vdd          kick_ref  vss
-    xmcb   nfet_g5v0d10v5  12.4  0.5  4   drain_base   enable_base  pg        vss
-    xmc4   nfet_g5v0d10v5  12    0.5  2   drain_4      enable_4     pg        vss
-    xmc3   nfet_g5v0d10v5  12    0.5  1   drain_3      enable_3     pg        vss
-    xmc2   nfet_g5v0d10v5  6     0.5  1   drain_2      enable_2     pg        vss
-    xmc1   nfet_g5v0d10v5  3     0.5  1   drain_1      enable_1     pg        vss
-    xmc0   nfet_g5v0d10v5  1.6   0.5  1   drain_0      enable_0     pg        vss
-    xmcd   nfet_g5v0d10v5  0.42  1    1   diode_drain  vdd          ibias     vss
-} 0 1.6
-
-# ------------------------------------------------------------------------------
-# 1.8 V devices: kick switches, ramp mirror, toff switches, state and hold
-# ------------------------------------------------------------------------------
-# The ramp mirror pair stands side by side between two dummies.
-
-new_slab logic -1
-
-devices {
-    xmks     nfet_01v8      12    0.15  8  kick_low     kick_stop_b  kick_mid     vss
-    xmkt     nfet_01v8      12    0.15  8  vss          inject       kick_low     vss
-    xmkrm    nfet_01v8      1     0.5   1  vss          ibias        kick_sink    vss
-    xmrdd    nfet_01v8      2     8     1  vss          vss          vss          vss
-    xmrd     nfet_01v8      2     8     1  vss          iramp        iramp        vss
-    xmrm     nfet_01v8      2.06  8     1  vss          iramp        ramp_source  vss
-    xmrmd    nfet_01v8      2.06  8     1  vss          vss          vss          vss
-    xmrs     nfet_01v8      1     0.15  1  ramp_source  ramping      sg           vss
-    xmt0     nfet_01v8      2     0.15  1  vss          toff0        toff_cap_0   vss
-    xmt1     nfet_01v8      2     0.15  1  vss          toff1        toff_cap_1   vss
-    xmdn     nfet_01v8      4     0.5   1  vss          sg           done_sense   vss
-    xmreset  nfet_01v8      2     0.15  1  vss          done         active       vss
-    xmleak   nfet_01v8      0.42  4     1  vss          ibias        active       vss
-    xmholdn  nfet_01v8_lvt  4     0.15  1  sg           hold         ibias        vss
-    xmholdp  pfet_01v8      4     0.15  1  sg           ramping      ibias        vdd
-    xmdp     pfet_01v8      0.42  8     1  vdd          vss          done_sense   vdd
-    xmset    pfet_01v8      4     0.15  1  vdd          inject_b     active       vdd
-} 0 1.6
-
-# ------------------------------------------------------------------------------
-# Capacitors: kickback trims, ramp, toff, state and kick reference
-# ------------------------------------------------------------------------------
-
-new_slab capacitors -1
-
-set x 0
-foreach {name w top bottom} {
-    xcqb      4.31   enable_base_b  sg
-    xcq2      2.0    enable_2_b     sg
-    xcq3      2.12   enable_3_b     sg
-    xcq4      3.0    enable_4_b     sg
-    xcramp    11.4   sg             vss
-    xct0      15.65  sg             toff_cap_0
-    xct1      22.14  sg             toff_cap_1
-    xcactive  16     active         vss
-    xckref    31.62  kick_ref       vddh
-} {
-    set x [capacitor $name $w $top $bottom $x]
-}
-
-# ------------------------------------------------------------------------------
 # Standard cells: kick delay, ramp state, enables
 # ------------------------------------------------------------------------------
 
-new_slab cells -1
+new_slab cells 1
 
 standard_cells {
     xdly1   dlygate4sd3_1  {A inject      X delay_1}
@@ -432,12 +380,30 @@ standard_cells {
 }
 
 # ------------------------------------------------------------------------------
+# 5 V NMOS: native kick cascode, switch cascodes and diode cascode
+# ------------------------------------------------------------------------------
+
+new_slab cascode -1
+
+devices {
+    xmkc   nfet_05v0_nvt   15    0.9  20  kick_mid     vdd          kick_top  vss
+    xmkrc  nfet_g5v0d10v5  1     0.5  1   kick_sink    vdd          kick_ref  vss
+    xmcb   nfet_g5v0d10v5  12.4  0.5  4   drain_base   enable_base  pg        vss
+    xmc4   nfet_g5v0d10v5  12    0.5  2   drain_4      enable_4     pg        vss
+    xmc3   nfet_g5v0d10v5  12    0.5  1   drain_3      enable_3     pg        vss
+    xmc2   nfet_g5v0d10v5  6     0.5  1   drain_2      enable_2     pg        vss
+    xmc1   nfet_g5v0d10v5  3     0.5  1   drain_1      enable_1     pg        vss
+    xmc0   nfet_g5v0d10v5  1.6   0.5  1   drain_0      enable_0     pg        vss
+    xmcd   nfet_g5v0d10v5  0.42  1    1   diode_drain  vdd          ibias     vss
+} 0 1.6
+
+# ------------------------------------------------------------------------------
 # Sink array
 # ------------------------------------------------------------------------------
 # Each bit takes its fingers at evenly spaced places along one sequence, so
 # every bit spreads over the whole array with its centroid at the middle.
 # The sequence is folded into rows with a dummy at each end, and the diode
-# finger sits in the middle of the second row.
+# finger closes the second row, where it leaves the sg strap whole.
 
 set bits {drain_base 248 drain_4 120 drain_3 60 drain_2 30 drain_1 15 drain_0 8}
 set rows 4
@@ -450,7 +416,7 @@ foreach {net count} $bits {
 }
 set sequence [lsort -real -index 0 $sequence]
 set per_row  [expr {int(ceil(([llength $sequence] + 1.0) / $rows))}]
-set sequence [linsert $sequence [expr {$per_row + $per_row / 2}] diode]
+set sequence [linsert $sequence [expr {2 * $per_row - 1}] diode]
 
 for {set row 0} {$row < $rows} {incr row} {
     set fingers [lrange $sequence [expr {$row * $per_row}] [expr {($row + 1) * $per_row - 1}]]
@@ -458,6 +424,60 @@ for {set row 0} {$row < $rows} {incr row} {
     new_slab sink$row [expr {$row % 2 ? -1 : 1}]
     sink_row [concat dummy $fingers dummy]
 }
+
+# ------------------------------------------------------------------------------
+# Ramp: hold gates, kickback trims, ramp mirror and toff capacitors
+# ------------------------------------------------------------------------------
+# Every device on sg stands in this one row beside the sink array, with each
+# toff switch next to the bottom plate it grounds, so that sg and the two
+# floating plates carry little wire. The ramp mirror pair stands side by side
+# between two dummies, with CRAMP next to it.
+
+new_slab ramp 1
+
+set x [devices {
+    xmholdn  nfet_01v8_lvt  4     0.15  1  sg           hold         ibias        vss
+    xmholdp  pfet_01v8      4     0.15  1  sg           ramping      ibias        vdd
+    xmdn     nfet_01v8      4     0.5   1  vss          sg           done_sense   vss
+} 0 1.6]
+set x [capacitors {
+    xcqb     4.31   enable_base_b  sg
+    xcq2     2.0    enable_2_b     sg
+    xcq3     2.12   enable_3_b     sg
+    xcq4     3.0    enable_4_b     sg
+} $x]
+set x [devices {
+    xmrdd    nfet_01v8      2     8     1  vss          vss          vss          vss
+    xmrd     nfet_01v8      2     8     1  vss          iramp        iramp        vss
+    xmrm     nfet_01v8      2.06  8     1  vss          iramp        ramp_source  vss
+    xmrmd    nfet_01v8      2.06  8     1  vss          vss          vss          vss
+    xmrs     nfet_01v8      1     0.15  1  ramp_source  ramping      sg           vss
+} $x 1.6]
+set x [capacitors {xcramp 11.4 sg vss  xct0 15.65 sg toff_cap_0} $x]
+set x [devices {
+    xmt0     nfet_01v8      2     0.15  1  vss          toff0        toff_cap_0   vss
+} $x 1.6]
+set x [capacitors {xct1 22.14 sg toff_cap_1} $x]
+devices {
+    xmt1     nfet_01v8      2     0.15  1  vss          toff1        toff_cap_1   vss
+} $x 1.6
+
+# ------------------------------------------------------------------------------
+# Kick switches and ramp state
+# ------------------------------------------------------------------------------
+
+new_slab state 1
+
+set x [devices {
+    xmks     nfet_01v8      12    0.15  8  kick_low     kick_stop_b  kick_mid     vss
+    xmkt     nfet_01v8      12    0.15  8  vss          inject       kick_low     vss
+    xmkrm    nfet_01v8      1     0.5   1  vss          ibias        kick_sink    vss
+    xmreset  nfet_01v8      2     0.15  1  vss          done         active       vss
+    xmleak   nfet_01v8      0.42  4     1  vss          ibias        active       vss
+    xmdp     pfet_01v8      0.42  8     1  vdd          vss          done_sense   vdd
+    xmset    pfet_01v8      4     0.15  1  vdd          inject_b     active       vdd
+} 0 1.6]
+capacitors {xcactive 16 active vss} $x
 
 # ------------------------------------------------------------------------------
 # Bundles
@@ -490,13 +510,13 @@ foreach name $stack {
 # ------------------------------------------------------------------------------
 
 set cursor 0
-set spine_left 0
+set spine_start 0
 foreach name $stack {
     lassign [extent $name] low high
     set offset($name) [expr {$cursor - $high}]
     set cursor [expr {$offset($name) + $low - 3.0}]
     foreach shape [dict get $shapes $name] {
-        set spine_left [expr {max($spine_left, [lindex $shape 3] + 4.0)}]
+        set spine_start [expr {min($spine_start, [lindex $shape 1] - 2.0)}]
     }
 }
 
@@ -504,13 +524,16 @@ foreach name $stack {
 # Spine
 # ------------------------------------------------------------------------------
 # Nets that reach more than one bundle, and every port, get a met2 spine
-# right of the rows, where their tracks end.
+# left of the rows, where their tracks end. The rows start at the left, so
+# this keeps the tracks short. sg is the ramp node, and every femtofarad on
+# it slows the ramp, so its spine is the one nearest the rows.
 
 set ports {vddh vdd vss inject toff1 toff0 strength4 strength3 strength2 strength1 strength0
            ibias iramp kgate pg sw_en}
 
 set slab top
-set spine_x $spine_left
+set spine_x $spine_start
+set spine(sg) $spine_x
 set reach [dict create]
 foreach name $stack {
     foreach {net xs} $span($name) {
@@ -521,16 +544,16 @@ foreach name $stack {
     foreach {net xs} $span($name) {
         set xs [lsort -real $xs]
         set yt [expr {$offset($name) + $track($name,$net)}]
-        set x2 [expr {[lindex $xs end] + 0.2}]
+        set x1 [expr {[lindex $xs 0] - 0.2}]
         if {[llength [dict get $reach $net]] > 1 || $net in $ports} {
             if {![info exists spine($net)]} {
+                set spine_x [expr {$spine_x - 0.6}]
                 set spine($net) $spine_x
-                set spine_x [expr {$spine_x + 0.6}]
             }
-            set x2 [expr {$spine($net) + 0.16}]
+            set x1 [expr {$spine($net) - 0.16}]
             via1 $spine($net) $yt
         }
-        rect metal1 [expr {[lindex $xs 0] - 0.2}] [expr {$yt - 0.15}] $x2 [expr {$yt + 0.15}]
+        rect metal1 $x1 [expr {$yt - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$yt + 0.15}]
     }
 }
 foreach net [dict keys $reach] {
