@@ -64,6 +64,21 @@ proc side {} {
     return $slab_side($slab)
 }
 
+proc extent {name} {
+    global shapes cells
+    set low 1e9
+    set high -1e9
+    foreach shape [dict get $shapes $name] {
+        set low  [expr {min($low, [lindex $shape 2])}]
+        set high [expr {max($high, [lindex $shape 4])}]
+    }
+    foreach cell [dict get $cells $name] {
+        set low  [expr {min($low, [lindex $cell 3])}]
+        set high [expr {max($high, [lindex $cell 4])}]
+    }
+    return [list $low $high]
+}
+
 # p+ bar with a contact stripe down its middle
 proc tap_bar {x1 y1 x2 y2} {
     rect mvpsd $x1 $y1 $x2 $y2
@@ -147,7 +162,7 @@ proc devices {list x_left gap} {
 # drains rise to their tracks, and the sg gates share one met1 strap with a
 # single riser at its left end.
 
-proc sink_row {tokens} {
+proc sink_row {name tokens} {
     set nf   [llength $tokens]
     set s    [side]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 0.5 nf $nf \
@@ -158,7 +173,7 @@ proc sink_row {tokens} {
     set yc   [expr {$cy - $s * 0.155}]
     set far  [expr {$cy - $s * $half_y}]
     set gate [expr {$cy + $s * 0.7}]
-    place $cell $cx $cy [expr {$cy - $half_y - 0.3}] [expr {$cy + $half_y + 0.3}] sink
+    place $cell $cx $cy [expr {$cy - $half_y - 0.3}] [expr {$cy + $half_y + 0.3}] $name
 
     rect metal1 0 [expr {$far - 0.115}] [expr {2 * $half_x}] [expr {$far + 0.115}]
     rect mcon 0.2 [expr {$far - 0.085}] [expr {2 * $half_x - 0.2}] [expr {$far + 0.085}]
@@ -169,7 +184,7 @@ proc sink_row {tokens} {
     foreach token [concat $tokens dummy] {
         set xg [expr {$cx + ($index - ($nf - 1) / 2.0) * 1.36}]
         incr index
-        if {[llength $token] != 2 && [llength $strap]} {
+        if {$token in {dummy diode} && [llength $strap]} {
             rect metal1 [expr {[lindex $strap 0] - 0.23}] [expr {$cy + $s * 0.505}] \
                         [expr {[lindex $strap end] + 0.23}] [expr {$cy + $s * 0.735}]
             terminal sg [expr {[lindex $strap 0] - 0.25}] $gate
@@ -191,7 +206,7 @@ proc sink_row {tokens} {
                 terminal ibias [expr {$xg - 0.25}] $gate
             }
             default {
-                terminal [lindex $token 1] $xd $yc
+                terminal $token $xd $yc
                 lappend strap $xg
             }
         }
@@ -241,9 +256,10 @@ proc row_bottom {} {
 
 proc standard_cells {list} {
     global pin_at
-    set y [row_bottom]
-    set x   [kit_cell tapvpwrvgnd_1 0 tap0]
-    set tap 0
+    set y    [row_bottom]
+    set x    [kit_cell tapvpwrvgnd_1 0 tap0]
+    set tap  0
+    set taps 0
     foreach {name type pins} $list {
         if {$x + [kit_width $type] - $tap > 10} {
             set tap $x
@@ -301,21 +317,6 @@ proc capacitors {list x_left} {
         set x_left [capacitor $name $w $top $bottom $x_left]
     }
     return $x_left
-}
-
-proc extent {name} {
-    global shapes cells
-    set low 1e9
-    set high -1e9
-    foreach shape [dict get $shapes $name] {
-        set low  [expr {min($low, [lindex $shape 2])}]
-        set high [expr {max($high, [lindex $shape 4])}]
-    }
-    foreach cell [dict get $cells $name] {
-        set low  [expr {min($low, [lindex $cell 3])}]
-        set high [expr {max($high, [lindex $cell 4])}]
-    }
-    return [list $low $high]
 }
 
 # ------------------------------------------------------------------------------
@@ -414,7 +415,7 @@ foreach {net count} $bits {
         lappend sequence [list [expr {($index + 0.5) / $count}] $net]
     }
 }
-set sequence [lsort -real -index 0 $sequence]
+set sequence [lmap item [lsort -real -index 0 $sequence] {lindex $item 1}]
 set per_row  [expr {int(ceil(([llength $sequence] + 1.0) / $rows))}]
 set sequence [linsert $sequence [expr {2 * $per_row - 1}] diode]
 
@@ -422,7 +423,7 @@ for {set row 0} {$row < $rows} {incr row} {
     set fingers [lrange $sequence [expr {$row * $per_row}] [expr {($row + 1) * $per_row - 1}]]
     while {[llength $fingers] < $per_row} {lappend fingers dummy}
     new_slab sink$row [expr {$row % 2 ? -1 : 1}]
-    sink_row [concat dummy $fingers dummy]
+    sink_row xsink$row [concat dummy $fingers dummy]
 }
 
 # ------------------------------------------------------------------------------
@@ -526,14 +527,18 @@ foreach name $stack {
 # Nets that reach more than one bundle, and every port, get a met2 spine
 # left of the rows, where their tracks end. The rows start at the left, so
 # this keeps the tracks short. sg is the ramp node, and every femtofarad on
-# it slows the ramp, so its spine is the one nearest the rows.
+# it slows the ramp, so its spine is the one nearest the rows, with the vss
+# spine beside it to keep the drain spines off it.
 
 set ports {vddh vdd vss inject toff1 toff0 strength4 strength3 strength2 strength1 strength0
            ibias iramp kgate pg sw_en}
 
 set slab top
 set spine_x $spine_start
-set spine(sg) $spine_x
+foreach net {sg vss} {
+    set spine($net) $spine_x
+    set spine_x [expr {$spine_x - 0.6}]
+}
 set reach [dict create]
 foreach name $stack {
     foreach {net xs} $span($name) {
@@ -547,8 +552,8 @@ foreach name $stack {
         set x1 [expr {[lindex $xs 0] - 0.2}]
         if {[llength [dict get $reach $net]] > 1 || $net in $ports} {
             if {![info exists spine($net)]} {
-                set spine_x [expr {$spine_x - 0.6}]
                 set spine($net) $spine_x
+                set spine_x [expr {$spine_x - 0.6}]
             }
             set x1 [expr {$spine($net) - 0.16}]
             via1 $spine($net) $yt
