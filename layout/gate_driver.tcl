@@ -44,8 +44,8 @@ proc place {cell x y bottom top name} {
     dict lappend cells $slab [list $cell $x $y $bottom $top $name]
 }
 
-# a terminal is joined to the track of its net by a metal2 riser; kind via
-# puts a via1 on the met1 below it, kind wire finds metal2 there already
+# A terminal is joined to the track of its net by a met2 riser. Kind via
+# puts a via1 on the met1 below it, and kind wire finds met2 there already.
 proc terminal {net x y {kind via}} {
     global slab terminals
     dict lappend terminals $slab [list $net $x $y $kind]
