@@ -62,7 +62,7 @@ def body():
         raise bench.BenchError(f"{image} is missing; run make sim")
     cosim.write_text((root / "spice/wake_sequencer_cosim.spice").read_text().replace("$ROOT", str(root)))
 
-    def simulate(name, code, hold, trim, stop, signals, saved, steps=("20p", "25p", "16p")):
+    def simulate(name, code, hold, trim, stop, signals, saved, steps=("20p", "25p", "16p", "30p")):
         lets = "\n".join(f"let {key} = {expression}" for key, expression in signals.items())
         params = f"{bench.code_params(code)} t1=0 t0=0 load_scale=1"
 

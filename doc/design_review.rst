@@ -167,3 +167,89 @@ was checked with the shortest run that shows it.
      - Codes are 80 (fastest and signed off), 100, 120 and 140 ns.
      - ramp rows hold the fastest code to at least 60 ns over corners and
        mismatch. ramp_codes rows hold the others.
+
+3. Findings on the first schematic
+----------------------------------
+
+The first whole schematic was reviewed again by simulation of the project's
+benches at the locked corners, at the crossings of the specification's
+ranges, at other strength codes and under mismatch. The table below keeps
+each finding with its failing case as first run, the fix and the row or run
+that now covers it. Figures are from the schematic unless a cell is named as
+extracted, and the failure notes give the attempts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - With resistors and capacitors low at ss -40 C the ramp is 65.9 ns and
+       2 of 12 samples give 58.7 ns. With them high at ff 85 C one sample
+       gives 110.75 ns.
+     - Critical
+     - A ramp of a kit resistor times a MIM capacitor was weighed and left,
+       because the kit's own spread of that product over the five corners
+       (0.732 to 1.322) fills the window. The mismatch that pushed samples
+       out is removed instead: the reference core and mirror units and the
+       ramp mirror are enlarged, and the ramp mirror is set 3% above unity
+       to centre the ramp between the passive corners.
+     - ramp rows turnoff_ramp (five corners) and
+       turnoff_ramp_mismatch_corners (12 samples at each of the five
+       corners). The locked mismatch row names no corners and runs at tt.
+   * - R15
+     - A part trimmed to 48 mA at 27 C injects 40.7 mA at ss_cold and
+       57.1 mA at ff_hot during the on-time.
+     - Critical
+     - Partly fixed. The sink diode is cascoded like the sink drains. The
+       array and replica drains still see different voltages (14.6% for
+       0.6 V of vddh at ff_hot), and the sink gate drifts during the on-time
+       (R18). A replica drain servo and a low-impedance sink gate are needed.
+     - wake row on_time_current (42 to 54 mA), every corner, pending
+   * - R16
+     - Code 4, a part half a step low, gives 0.453 at ss_cold, and 5 of 12
+       trimmed samples fall below 0.9 of the held current at 5 ns.
+     - Critical
+     - Fifth strength bit of 8 fingers (strength0), so the step is about
+       1 mA. Turnon runs 12 fixed-seed samples at every corner, each trimmed
+       as on a tester.
+     - turnon rows half_step_low_current, half_step_high_current,
+       mirror_current_5ns_mismatch and mirror_current_9ns_mismatch, every
+       corner
+   * - R17
+     - A second wake 315 ns after inject falls injects 0.72 of the first
+       fire's current.
+     - Major
+     - The sequencer blocks a fire for 127 cycles (635 ns) after inject
+       falls, long enough for the sink gate to return to its bias at every
+       locked corner. The block after reset stays at 63 cycles.
+     - refire rows second_wake_ratio and second_wake_current at toff 11,
+       every corner, and the sequencer's Icarus bench
+   * - R18
+     - At ss_cold the current at 5 ns over its held value falls from 0.96 at
+       code 0 to 0.82 at code 15.
+     - Major
+     - Still open. The kick into the sink gate scales with vdd less a
+       cascode Vgs, which MIM compensation cannot follow, and a boost of the
+       sink diode during the on-time was tried and reverted.
+     - turnon rows at code 0 and the top code, every corner, pending
+   * - R19
+     - The wake bench at ss -40 C, vdd 1.98 V and vddh 3.0 V stops at its
+       initial point.
+     - Major
+     - The run now completes at that crossing. The cause of the earlier stop
+       was not isolated. The ratio there misses the limit, from the low
+       on-time current of R15.
+     - wake row first_droop_ratio_cold_headroom, pending
+   * - R20
+     - A latch that powers up set fires the array once, and the ramp benches
+       hide it with a nodeset.
+     - Major
+     - The latch is replaced by a dynamic ramp-state node with a bleed, whose
+       only DC state is clear. No bench gives it a nodeset.
+     - powerup row injection_off_at_powerup with the node started set, and
+       powerorder row injection_off_without_vdd, every corner

@@ -225,6 +225,8 @@ set pin_at {
     and2_4        {A {0.23 1.53}  B {0.69 1.19}  X {2.07 1.65}}
     buf_1         {A {0.23 1.19}  X {1.14 1.87}}
     buf_16        {A {2.075 1.19}  X {9.43 1.53}}
+    inv_16        {A {0.23 1.19}  Y {6.67 1.19}}
+    nor2_4        {A {0.695 1.19}  B {2.995 1.19}  Y {3.91 1.53}}
     dlygate4sd3_1 {A {0.69 1.19}  X {3.47 1.19}}
     inv_1         {A {0.445 1.19}  Y {0.905 1.19}}
     inv_2         {A {0.23 1.19}  Y {0.69 1.19}}
@@ -367,7 +369,8 @@ standard_cells {
     xramp   nor2_1         {A inject      B active_b  Y ramping}
     xhold   inv_1          {A ramping     Y hold}
     xdone   buf_1          {A done_sense  X done}
-    xenb    buf_16         {A sw_en       X enable_base}
+    xenf    nor2_4         {A inject      B active  Y enable_fast_b}
+    xenb    inv_16         {A enable_fast_b  Y enable_base}
     xenbn   inv_2          {A sw_en       Y enable_base_b}
     xen0    and2_4         {A sw_en       B strength0  X enable_0}
     xen1    and2_4         {A sw_en       B strength1  X enable_1}
@@ -450,8 +453,8 @@ set x [capacitors {
 set x [devices {
     xmrdd    nfet_01v8      2     8     1  vss          vss          vss          vss
     xmrd     nfet_01v8      2     8     1  vss          iramp        iramp        vss
-    xmrm     nfet_01v8      2.06  8     1  vss          iramp        ramp_source  vss
-    xmrmd    nfet_01v8      2.06  8     1  vss          vss          vss          vss
+    xmrm     nfet_01v8      2.17  8     1  vss          iramp        ramp_source  vss
+    xmrmd    nfet_01v8      2.17  8     1  vss          vss          vss          vss
     xmrs     nfet_01v8      1     0.15  1  ramp_source  ramping      sg           vss
 } $x 1.6]
 set x [capacitors {xcramp 11.4 sg vss  xct0 15.65 sg toff_cap_0} $x]

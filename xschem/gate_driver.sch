@@ -121,9 +121,14 @@ C {lab_pin.sym} 320 640 0 1 {name=l60 sig_type=std_logic lab=ramping}
 C {sky130_stdcells/inv_1.sym} 520 640 0 0 {name=XHOLD VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 480 640 0 0 {name=l61 sig_type=std_logic lab=ramping}
 C {lab_pin.sym} 560 640 0 1 {name=l62 sig_type=std_logic lab=hold}
-C {sky130_stdcells/buf_16.sym} 780 640 0 0 {name=XENB VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 740 640 0 0 {name=l63 sig_type=std_logic lab=sw_en}
+C {sky130_stdcells/inv_16.sym} 780 640 0 0 {name=XENB VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 740 640 0 0 {name=l63 sig_type=std_logic lab=enable_fast_b}
 C {lab_pin.sym} 820 640 0 1 {name=l64 sig_type=std_logic lab=enable_base}
+C {sky130_stdcells/nor2_4.sym} 2340 3200 0 0 {name=XENF VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2280 3180 0 0 {name=l1401 sig_type=std_logic lab=inject}
+C {lab_pin.sym} 2280 3220 0 0 {name=l1402 sig_type=std_logic lab=active}
+C {lab_pin.sym} 2400 3200 0 1 {name=l1403 sig_type=std_logic lab=enable_fast_b}
+T {base enable in two stages from inject, because the extracted or2 and buf_16 came 0.3 ns late at ss_cold} 2280 3260 0 0 0.18 0.18 {}
 C {sky130_stdcells/inv_2.sym} 1040 640 0 0 {name=XENBN VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1000 640 0 0 {name=l65 sig_type=std_logic lab=sw_en}
 C {lab_pin.sym} 1080 640 0 1 {name=l66 sig_type=std_logic lab=enable_base_b}
@@ -250,8 +255,8 @@ C {lab_pin.sym} 1580 1570 0 1 {name=l151 sig_type=std_logic lab=iramp}
 C {lab_pin.sym} 1540 1600 0 0 {name=l152 sig_type=std_logic lab=iramp}
 C {lab_pin.sym} 1580 1630 0 1 {name=l153 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 1600 0 1 {name=l154 sig_type=std_logic lab=vss}
-T {ramp mirror, long L for matching, 3% above unity to centre the ramp} 1500 1660 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 1600 0 0 {name=MRM W=2.06 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {ramp mirror, long L for matching, 8.5% above unity to centre the ramp between the passive corners} 1500 1660 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 1600 0 0 {name=MRM W=2.17 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1840 1570 0 1 {name=l155 sig_type=std_logic lab=ramp_source}
 C {lab_pin.sym} 1800 1600 0 0 {name=l156 sig_type=std_logic lab=iramp}
 C {lab_pin.sym} 1840 1630 0 1 {name=l157 sig_type=std_logic lab=vss}
