@@ -10,10 +10,10 @@ Bias reference
 ---------
 
 The reference is a self-biased constant-gm cell on vddh. The core is an
-nfet_01v8 pair (MN1 and eight units of MN2, each W = 1 um, L = 1 um) with an
+nfet_01v8 pair (MN1 and eight units of MN2, each W = 4 um, L = 4 um) with an
 n+ diffusion resistor (res_generic_nd, W = 0.5 um, L = 387 um, about 93 kohm)
 in the source of MN2. The core runs at about 1 uA a branch. The pfet_g5v0d10v5
-mirror (W = 2 um, L = 4 um a unit) feeds the core and gives the outputs, eight
+mirror (W = 4 um, L = 8 um a unit) feeds the core and gives the outputs, eight
 units for ibias and four for iramp, so both outputs follow the core current
 with one ratio. The nfet_g5v0d10v5 cascodes MC1 and MC2 hold the nfet_01v8
 core below 1.8 V across the full vddh range.
@@ -60,10 +60,18 @@ K = 4, 8 and 12. A long core (W = 1 um, L = 16 um, strong inversion) spread by
 is moderate inversion, and K = 8 was kept. Note that the result depends on the
 model bin of nfet_01v8, so a change of L needs a new sweep.
 
+The units were later enlarged to W = L = 4 um, and the mirror units to
+W = 4 um, L = 8 um, to cut the mismatch of the reference current, which the
+turn-off ramp sees untrimmed. That moved ibias at tt from -3.9% and +1.4%
+around 27 C to -8.8% and +7.0% at -40 and 85 C (vres of the powerup operating
+point over the n+ diffusion resistor, outside CI), because the L = 4 um bin
+sits in another inversion regime. Section 3 keeps the figures of the 1/1
+core.
+
 3. Results
 ----------
 
-The results below are from the schematic netlist with both driver diode loads
+The results below are from the schematic netlist of the earlier 1/1 core, with both driver diode loads
 and the loop closed, by operating point, with the project's corner headers.
 
 ======================= ========== ========== ========== ==========================
@@ -129,4 +137,6 @@ integrator, or a ramp capacitor that compensates.
 - ibias is about 8 uA and iramp about 4 uA, because 10 and 5 uA alone would
   use the whole 15 uA budget for idle current.
 - The start-up pull-up draws up to 0.33 uA at 3.6 V and 85 C.
-- No mismatch run and no crossing other than those listed has been run.
+- The drift of the 4/4 core adds to the on-time current spread of a trimmed
+  part. A core of four parallel 1/1 units for MN1 and thirty-two for MN2 with
+  a quarter of the resistor would keep the 1/1 drift. It is not built.

@@ -37,7 +37,8 @@ names refer to signoff/droop_canceller.toml. Figures are from the schematic.
      - res_high_po alone spans 1.78 in 1/R squared, and the untrimmed current
        runs from 28 to 78 mA over corners.
      - Critical
-     - Static 4-bit strength code, trimmed at 27 C and nominal supplies to
+     - Static strength code (four bits, five since R16), trimmed at 27 C and
+       nominal supplies to
        48 mA (1 + 1/K) of vddh current above idle. Reference in moderate
        inversion on an n+ diffusion resistor.
      - wake repeats the trim through test_hold at each corner's process,
@@ -144,7 +145,8 @@ was checked with the shortest run that shows it.
      - A new wake 95 ns after inject falls meets 15 mA still flowing, and a
        reset during injection fires again within a few cycles.
      - The sequencer blocks a fire for 63 cycles (315 ns) after inject falls
-       and after reset. The datasheet gives the least ramp_cycles for each
+       and after reset. R17 later raised the block after a fire to 127
+       cycles. The datasheet gives the least ramp_cycles for each
        turn-off code.
      - Icarus bench and reset test of the sequencer (make sequencer). Its
        signoff bench is not built and is listed as pending.
@@ -196,8 +198,10 @@ extracted, and the failure notes give the attempts.
        because the kit's own spread of that product over the five corners
        (0.732 to 1.322) fills the window. The mismatch that pushed samples
        out is removed instead: the reference core and mirror units and the
-       ramp mirror are enlarged, and the ramp mirror is set 3% above unity
-       to centre the ramp between the passive corners.
+       ramp mirror are enlarged, and the ramp mirror is set 8.5% above unity
+       to centre the ramp between the passive corners (68.9 to 79.0 and
+       91.5 to 99.0 ns over 12 samples). The drawn driver's sink gate wiring
+       slows its ramp to 124.5 ns at ff_hot_rc_high, which stays open.
      - ramp rows turnoff_ramp (five corners) and
        turnoff_ramp_mismatch_corners (12 samples at each of the five
        corners). The locked mismatch row names no corners and runs at tt.

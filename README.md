@@ -37,36 +37,48 @@ a trimmed current and a slew-controlled ramp.
 
 ## Results
 
-The table below gives the figures of the last whole `signoff run` of
-signoff/droop_canceller.toml. Every figure is from the schematic netlist in
-ngspice with estimated wire loads (no layout is drawn yet), and the bench
-named is a bench of that configuration. Each corner repeats the strength trim
-at 27 C first.
+The table below gives the main figures at the five signed-off corners. The
+signed figure (left of the slash) is from the last whole `signoff run` of
+signoff/droop_canceller.toml, which simulates the drawn reference and level
+shifter extracted and the gate driver and array as schematics. The
+drawn-core figure (right of the slash) has the drawn gate driver extracted
+too (`signoff sim` on a copy of that configuration, or the driver's own
+analog configuration for the ramp, outside CI). Each corner repeats the
+strength trim at 27 C first.
 
-| Figure | tt | ss_cold | ff_hot | Limit | Bench |
-|---|---|---|---|---|---|
-| First-droop ratio, with sequencer | 0.287 | 0.437 | 0.407 | at most 0.45 | wake |
-| Second droop (mV) | 24.2 | 32.7 | 24.1 | at most 40 | wake |
-| Charge from vddh per wake (nC) | 2.61 | 2.08 | 3.13 | at most 6 at tt | wake |
-| Wake edge to 50% injection (ns) | 0.72 | 0.91 | 0.67 | at most 1.1 | turnon |
-| Turn-off, 80 ns setting (ns) | 79.5 | 73.9 | 87.6 | 60 to 110 | ramp |
-| Turn-off, 12 mismatch samples (ns) | 73.0 to 86.7 | 65.2 to 82.0 | 71.4 to 92.9 | 60 to 110 | ramp |
-| Reference start-up after the ramp (us) | 0 | 0 | 0 | at most 2 | powerup |
-| Idle current, both rails (uA) | 23.7 | 20.9 | 25.8 | at most 40 at tt | powerup |
-| Peak reference loop gain (dB) | -7.9 | -8.1 | -7.9 | at most -1 | loop |
+| Figure | tt | ss_cold | ff_hot | ss_cold_rc_low | ff_hot_rc_high | Limit | Bench |
+|---|---|---|---|---|---|---|---|
+| First-droop ratio | 0.285 / 0.295 | 0.435 / 0.474 | 0.431 / 0.559 | 0.334 / not run | 0.323 / not run | at most 0.45 | wake |
+| Second droop (mV) | 24.5 / 22.6 | 33.1 / 30.9 | 22.2 / 33.0 | 27.3 / not run | 26.1 / not run | at most 40 | wake |
+| Charge from vddh per wake (nC) | 2.46 / 3.05 | | | | | at most 6 at tt | wake |
+| On-time current (mA) | 48.7 / 49.5 | 39.0 / 38.6 | 57.8 / 64.3 | 42.9 / not run | 52.8 / not run | 42 to 54 (project) | wake |
+| Wake edge to 50% injection (ns) | 0.704 / 0.731 | 0.843 / 0.880 | 0.655 / 0.670 | 0.759 / 0.816 | 0.760 / 0.730 | at most 1.1 | turnon |
+| Turn-off, 80 ns setting (ns) | 79.2 / 100.1 | 78.3 / 95.4 | 80.6 / 107.7 | 72.6 / 89.8 | 95.6 / 124.5 | 60 to 110 | ramp |
+| Turn-off, 12 mismatch samples (ns) | 76.8 to 81.5 | 74.2 to 81.5 | 77.8 to 83.8 | 68.9 to 79.0 | 91.5 to 99.0 | 60 to 110 | ramp |
+| Reference start-up after the ramp (us) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | at most 2 | powerup |
+| Idle current, both rails (uA) | 22.0 | | | | | at most 40 at tt | powerup |
+| Peak reference loop gain (dB) | -8.15 | -8.01 | -8.27 | -7.76 | -8.52 | at most -1 | loop |
 
-Every row of the table is met on the schematic. A part trimmed half a step
-low misses the 42 mA floor at ss_cold (41.6 mA, turnon bench). The model, the
-sequencer's signoff bench, the flow, the layouts and the planted faults are
-not built yet. The verdict is therefore SIGNOFF OPEN, and signoff/pending
-lists each item. The
-datasheet in doc/datasheet.rst gives every row and the runs outside CI.
+Every locked row of the specification is met in the signed configuration,
+but that configuration still simulates the gate driver's schematic. With
+the drawn driver the kick into its sink gate grows, the first-droop ratio
+reaches 0.474 at ss_cold and 0.559 at ff_hot, and its ramp 124.5 ns at
+ff_hot_rc_high, so the drawn
+driver does not yet enter the signed configuration. The on-time current of
+a trimmed part, the current 5 ns after the edge at the end strength codes,
+and the ratio at ss -40 C with vdd 1.98 V and vddh 3.0 V miss the project's
+rows. The model, the sequencer's signoff bench and its flow are not built
+yet. The verdict of droop_canceller is therefore SIGNOFF OPEN, and
+signoff/pending lists each item with its figure. The datasheet in
+doc/datasheet.rst gives every row, the crossings, the layouts and the runs
+outside CI.
 
 ![Wake at tt](doc/plots/wake_tt.png)
 
 The plot shows vdd minus vss at the synthesizer node with and without the
-canceller, and the current out of the out port (wake bench, tt, schematic).
-It is made by tools/plot_wake.py from the wake run.
+canceller, and the current out of the out port (wake bench, tt, signed
+configuration).
+It is made by tools/plot_wake.py from the wake run (`make wake`).
 
 ## Use
 
@@ -85,7 +97,7 @@ bash .ci/run
   is signed off. SIGNOFF OPEN means that every failing item stands in
   signoff/pending.
 - ngspice 45 with XSPICE, d_cosim and its ivlng library, Icarus Verilog 13,
-  xschem, Yosys, make and Python 3.
+  xschem, Yosys, Magic, Netgen, KLayout, make and Python 3.
 - The sky130A PDK under `$PDK_ROOT`.
 - matplotlib for the plot, installed by `make wake` into build/venv from PyPI.
 
@@ -99,5 +111,6 @@ bash .ci/run
 | benches/ | ngspice decks and the command benches with their measurement module |
 | signoff/ | Configuration, locked limits and the pending list |
 | doc/ | Datasheet, design review, block notes and design failure notes |
-| tests/ | Tests of the measurement module and their inputs |
+| tests/ | Tests of the measurement module and their inputs, and the planted faults (tests/faults) |
 | flow/ | OpenROAD flow script of the sequencer (not yet run in signoff) |
+| layout/ | One Magic Tcl script for each drawn cell: bias_reference, level_shifter, gate_driver |
