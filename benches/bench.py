@@ -118,7 +118,7 @@ def trim(current_above_idle):
         return seen[code]
 
     code = 0
-    for bit in (16, 8, 4, 2, 1):
+    for bit in (1 << index for index in reversed(range(STRENGTH_BITS))):
         if current(code | bit) <= TRIM_TARGET:
             code |= bit
     if code < 2 ** STRENGTH_BITS - 1 and abs(current(code + 1) - TRIM_TARGET) < abs(current(code) - TRIM_TARGET):
