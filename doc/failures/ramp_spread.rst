@@ -45,9 +45,14 @@ therefore removes the mismatch and centres the ramp:
      - 60.3 to 69.9
      - 95.2 to 105.3
    * - 4
-     - MRM 3% wider, the geometric centre of attempt 3
-     - see the datasheet
-     - see the datasheet
+     - MRM 3% wider, the geometric centre of attempt 3, then the sink diode
+       cascoded (on-time current note), which slowed the ramp
+     - 72.2 to 82.3
+     - 98.6 to 104.9
+   * - 5
+     - MRM 8.5% wider than MRD, kept (last whole signoff run)
+     - 68.9 to 79.0
+     - 91.5 to 99.0
 
 The reference mismatch was the main term, because the ramp current is a copy
 of the reference current, while the trim removes the same mismatch from the
