@@ -102,6 +102,37 @@ def printed(log, name):
     return float(found[0])
 
 
+# Inject from a kit buffer pair behind a source resistance. hold = 1 keeps it
+# high for the held operating points.
+HELD_POINT = """
+vfire      fire_source  vss  {hold * supply_vdd}
+rfire      fire_source  fire  200
+xfire      fire vss vss vdd vdd inject_pre  sky130_fd_sc_hd__buf_2
+xinject    inject_pre vss vss vdd vdd inject  sky130_fd_sc_hd__buf_8
+vload_enable  load_enable  inject  0
+.option method=gear
+.control
+op
+print i(vboard_vddh) i(vout_sense)
+.endc
+"""
+
+
+def operating_point(folder, header, netlist, name, code, hold, trim):
+    """vddh board current and out current at the operating point, as drawn
+    currents (a source reports the current into its plus node)."""
+    params = f"{code_params(code)} t1=0 t0=0 hold={hold} load_scale=0"
+    log = run(folder, name, deck(name, header, netlist, params, HELD_POINT, trim))
+    return -printed(log, "i(vboard_vddh)"), -printed(log, "i(vout_sense)")
+
+
+def trim_at_test(folder, header, netlist):
+    """The strength trim of a tester, on held operating points at 27 C and
+    nominal supplies: code, its current above idle and the step."""
+    idle = operating_point(folder, header, netlist, "trim_idle", 0, 0, True)[0]
+    return trim(lambda code: operating_point(folder, header, netlist, f"trim_{code}", code, 1, True)[0] - idle)
+
+
 def trim(current_above_idle):
     """Strength code whose vddh current above idle lands nearest the target,
     its current and the step to the code below it (above it for code 0).

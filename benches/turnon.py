@@ -13,22 +13,14 @@ EDGE = 2e-9
 ON_TIME = 10e-9
 STOP = 30e-9
 
-# Inject from a kit buffer pair behind a source resistance. hold = 1 keeps it
-# high for the operating points.
+# Inject from a kit buffer pair behind a source resistance
 STIMULUS = f"""
-vfire      fire_source  vss  pulse({{hold * supply_vdd}} {{supply_vdd}} {EDGE - 0.1 * NS} 0.2n 0.2n {ON_TIME} 1)
+vfire      fire_source  vss  pulse(0 {{supply_vdd}} {EDGE - 0.1 * NS} 0.2n 0.2n {ON_TIME} 1)
 rfire      fire_source  fire  200
 xfire      fire vss vss vdd vdd inject_pre  sky130_fd_sc_hd__buf_2
 xinject    inject_pre vss vss vdd vdd inject  sky130_fd_sc_hd__buf_8
 vload_enable  load_enable  inject  0
 .option method=gear
-"""
-
-OPERATING_POINT = STIMULUS + """
-.control
-op
-print i(vboard_vddh) i(vout_sense)
-.endc
 """
 
 TRANSIENT = STIMULUS + f"""
@@ -47,29 +39,20 @@ def body():
     header, netlist, folder = bench.environment()
 
     def operating_point(name, code, hold, trim):
-        params = f"{bench.code_params(code)} t1=0 t0=0 hold={hold} load_scale=0"
-        log = bench.run(folder, name, bench.deck(name, header, netlist, params, OPERATING_POINT, trim))
-        return bench.printed(log, "i(vboard_vddh)"), bench.printed(log, "i(vout_sense)")
+        return bench.operating_point(folder, header, netlist, name, code, hold, trim)
 
-    # supply sources report current into their plus node, so the drawn
-    # current is the negative
-    idle = -operating_point("trim_idle", 0, 0, True)[0]
-
-    def above_idle(code):
-        return -operating_point(f"trim_{code}", code, 1, True)[0] - idle
-
-    code, trimmed, step = bench.trim(above_idle)
+    code, trimmed, step = bench.trim_at_test(folder, header, netlist)
 
     # Parts whose trim lands half a step below or above the target, scaled
     # from this part at the same corner
-    mirror = -operating_point("mirror", code, 1, False)[1]
+    mirror = operating_point("mirror", code, 1, False)[1]
     half_low = mirror * (bench.TRIM_TARGET - step / 2) / trimmed
     half_high = mirror * (bench.TRIM_TARGET + step / 2) / trimmed
 
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     def transient(name, code):
-        params = f"{bench.code_params(code)} t1=0 t0=0 hold=0 load_scale=1"
+        params = f"{bench.code_params(code)} t1=0 t0=0 load_scale=1"
         bench.run_stepped(folder, name,
                           lambda step: bench.deck(name, header, netlist, params,
                                                   TRANSIENT.replace("STEP", step).replace("turnon.txt", f"{name}.txt")),
@@ -100,7 +83,7 @@ def body():
 
     # The same ratios at the end codes, each against its own held current
     for label, end_code in (("code0", 0), ("top", 2 ** bench.STRENGTH_BITS - 1)):
-        held = -operating_point(f"mirror_{label}", end_code, 1, False)[1]
+        held = operating_point(f"mirror_{label}", end_code, 1, False)[1]
         time, current, edge, _ = transient(f"turnon_{label}", end_code)
         figures[f"current_5ns_ratio_{label}"], figures[f"current_9ns_ratio_{label}"] = held_ratios(time, current, edge, held)
     return figures

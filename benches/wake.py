@@ -16,23 +16,18 @@ CLOCK = 5e-9
 RESET_RELEASE = 10e-9
 WAKE_REQUEST = 330e-9
 STOP = 600e-9
-HOLD_START = 20e-9
-TRIM_STOP = 750e-9
-TRIM_IDLE = (100e-9, 300e-9)
-TRIM_HELD = (650e-9, 750e-9)
 
 # The on-time current is read after the kick has settled
 ON_CURRENT_FROM = 3e-9
 
 
-def stimulus(hold):
-    """Clock, reset, request and test_hold into the sequencer, which drives inject and pwr_en.
+def stimulus():
+    """Clock, reset and request into the sequencer, which drives inject and pwr_en.
 
     A source that steps at time zero stopped the run at once, so every input
     moves after the operating point.
     """
-    request = "0" if hold else f"pwl(0 0 {WAKE_REQUEST} 0 {WAKE_REQUEST + 0.1 * NS} {{supply_vdd}})"
-    test_hold = f"pwl(0 0 {HOLD_START} 0 {HOLD_START + 0.1 * NS} {{supply_vdd}})" if hold else "0"
+    request = f"pwl(0 0 {WAKE_REQUEST} 0 {WAKE_REQUEST + 0.1 * NS} {{supply_vdd}})"
     return f"""
 vclock      clock_source  vss  pulse(0 {{supply_vdd}} {CLOCK / 2} 100p 100p {CLOCK / 2 - 100e-12} {CLOCK})
 rclock      clock_source  clk  200
@@ -40,7 +35,7 @@ vreset      reset_source  vss  pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 0.1 * 
 rreset      reset_source  rst_n  1k
 vrequest    request_source  vss  {request}
 rrequest    request_source  wake_req  1k
-vtest_hold  hold_source  vss  {test_hold}
+vtest_hold  hold_source  vss  0
 rtest_hold  hold_source  test_hold  1k
 xsequencer  clk rst_n wake_req test_hold pwr_en inject awake vdd vss  wake_sequencer_cosim
 vload_enable  load_enable  pwr_en  0
@@ -62,12 +57,12 @@ def body():
         raise bench.BenchError(f"{image} is missing; run make sim")
     cosim.write_text((root / "spice/wake_sequencer_cosim.spice").read_text().replace("$ROOT", str(root)))
 
-    def simulate(name, code, hold, trim, stop, signals, saved, steps=("20p", "25p", "16p", "30p")):
+    def simulate(name, code, stop, signals, saved, steps=("20p", "25p", "16p", "30p")):
         lets = "\n".join(f"let {key} = {expression}" for key, expression in signals.items())
         params = f"{bench.code_params(code)} t1=0 t0=0 load_scale=1"
 
         def deck_for_step(step):
-            text = stimulus(hold) + f"""
+            text = stimulus() + f"""
 .control
 save {saved}
 tran {step} {stop}
@@ -75,25 +70,19 @@ tran {step} {stop}
 wrdata {name}.txt {' '.join(signals)}
 .endc
 """
-            return bench.deck(name, header, netlist, params, text, trim, extra=[cosim])
+            return bench.deck(name, header, netlist, params, text, extra=[cosim])
 
         bench.run_stepped(folder, name, deck_for_step, steps)
         return measure.read_wrdata(folder / f"{name}.txt", list(signals))
 
     # --------------------------------------------------------------------------
-    # Trim at test through test_hold
+    # Trim at test, then the wake at the corner
     # --------------------------------------------------------------------------
+    # The trim reads held operating points, as turnon does. A trim through
+    # test_hold in 750 ns transients gave the same currents within 0.1 mA at
+    # ss_cold and took most of the bench's time.
 
-    def above_idle(code):
-        time, wave = simulate(f"trim_{code}", code, True, True, TRIM_STOP,
-                              {"supply": "-i(vboard_vddh)"}, "i(vboard_vddh)", steps=("100p", "80p", "125p"))
-        return measure.mean(time, wave["supply"], *TRIM_HELD) - measure.mean(time, wave["supply"], *TRIM_IDLE)
-
-    code, trimmed, step = bench.trim(above_idle)
-
-    # --------------------------------------------------------------------------
-    # Wake at the corner
-    # --------------------------------------------------------------------------
+    code, trimmed, step = bench.trim_at_test(folder, header, netlist)
 
     signals = {
         "rail": "v(vdd) - v(vss)",
@@ -103,7 +92,7 @@ wrdata {name}.txt {' '.join(signals)}
         "supply": "-i(vboard_vddh)",
     }
     saved = "v(vdd) v(vss) v(vdd_ref) v(vss_ref) v(inject) i(vout_sense) i(vboard_vddh)"
-    time, wave = simulate("wake", code, False, False, STOP, signals, saved)
+    time, wave = simulate("wake", code, STOP, signals, saved)
 
     vdd = float(os.environ["SIGNOFF_VDD"])
     edge = measure.crossing(time, wave["inject_level"], vdd / 2, rising=True)

@@ -369,6 +369,8 @@ standard_cells {
     xramp   nor2_1         {A inject      B active_b  Y ramping}
     xhold   inv_1          {A ramping     Y hold}
     xdone   buf_1          {A done_sense  X done}
+    xresn   nand2_1        {A restore     B inject_b  Y res_on}
+    xresb   inv_1          {A res_on      Y res_on_b}
     xenf    nor2_4         {A inject      B active  Y enable_fast_b}
     xenb    inv_16         {A enable_fast_b  Y enable_base}
     xenbn   inv_2          {A sw_en       Y enable_base_b}
@@ -440,8 +442,8 @@ for {set row 0} {$row < $rows} {incr row} {
 new_slab ramp 1
 
 set x [devices {
-    xmholdn  nfet_01v8_lvt  4     0.15  1  sg           hold         ibias        vss
-    xmholdp  pfet_01v8      4     0.15  1  sg           ramping      ibias        vdd
+    xmholdn  nfet_01v8_lvt  4     0.15  4  sg           hold         ibias        vss
+    xmholdp  pfet_01v8      4     0.15  4  sg           ramping      ibias        vdd
     xmdn     nfet_01v8      4     0.5   1  vss          sg           done_sense   vss
 } 0 1.6]
 set x [capacitors {
@@ -453,8 +455,8 @@ set x [capacitors {
 set x [devices {
     xmrdd    nfet_01v8      2     8     1  vss          vss          vss          vss
     xmrd     nfet_01v8      2     8     1  vss          iramp        iramp        vss
-    xmrm     nfet_01v8      2.17  8     1  vss          iramp        ramp_source  vss
-    xmrmd    nfet_01v8      2.17  8     1  vss          vss          vss          vss
+    xmrm     nfet_01v8      2.72  8     1  vss          iramp        ramp_source  vss
+    xmrmd    nfet_01v8      2.72  8     1  vss          vss          vss          vss
     xmrs     nfet_01v8      1     0.15  1  ramp_source  ramping      sg           vss
 } $x 1.6]
 set x [capacitors {xcramp 11.4 sg vss  xct0 15.65 sg toff_cap_0} $x]
@@ -467,7 +469,7 @@ devices {
 } $x 1.6
 
 # ------------------------------------------------------------------------------
-# Kick switches and ramp state
+# Kick switches, ramp state and reservoir switch
 # ------------------------------------------------------------------------------
 
 new_slab state 1
@@ -480,8 +482,24 @@ set x [devices {
     xmleak   nfet_01v8      0.42  4     1  vss          ibias        active       vss
     xmdp     pfet_01v8      0.42  8     1  vdd          vss          done_sense   vdd
     xmset    pfet_01v8      4     0.15  1  vdd          inject_b     active       vdd
+    xmresn   nfet_01v8_lvt  4     0.15  4  reservoir    res_on       ibias        vss
+    xmresp   pfet_01v8      4     0.15  4  reservoir    res_on_b     ibias        vdd
+    xmrset   pfet_01v8      1     0.15  1  vdd          hold         restore      vdd
+    xmrbleed nfet_01v8      0.42  4     1  vss          ibias        restore      vss
 } 0 1.6]
-capacitors {xcactive 16 active vss} $x
+capacitors {xcactive 16 active vss  xcrestore 10 restore vss} $x
+
+# ------------------------------------------------------------------------------
+# Sink gate reservoir
+# ------------------------------------------------------------------------------
+# Six 30 um MIM units in one row, the bottom plates on vss.
+
+new_slab reservoir 1
+
+capacitors {
+    xcres1 30 reservoir vss  xcres2 30 reservoir vss  xcres3 30 reservoir vss
+    xcres4 30 reservoir vss  xcres5 30 reservoir vss  xcres6 30 reservoir vss
+} 0
 
 # ------------------------------------------------------------------------------
 # Bundles

@@ -239,13 +239,13 @@ C {lab_pin.sym} 760 1600 0 0 {name=l140 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 800 1630 0 1 {name=l141 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 1600 0 1 {name=l142 sig_type=std_logic lab=vss}
 T {sink diode, one finger, drain held like the sink drains} 720 1660 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1600 0 0 {name=MHOLDN W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1600 0 0 {name=MHOLDN W=16 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1060 1570 0 1 {name=l143 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1020 1600 0 0 {name=l144 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1060 1630 0 1 {name=l145 sig_type=std_logic lab=sg}
 C {lab_pin.sym} 1060 1600 0 1 {name=l146 sig_type=std_logic lab=vss}
-T {hold gate, low Vt to conduct at ss_cold} 980 1660 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1600 0 0 {name=MHOLDP W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {hold gate, low Vt to conduct at ss_cold; 16 um so the reservoir takes a kick within 1 ns} 980 1660 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1600 0 0 {name=MHOLDP W=16 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1320 1630 0 1 {name=l147 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1280 1600 0 0 {name=l148 sig_type=std_logic lab=ramping}
 C {lab_pin.sym} 1320 1570 0 1 {name=l149 sig_type=std_logic lab=sg}
@@ -255,8 +255,8 @@ C {lab_pin.sym} 1580 1570 0 1 {name=l151 sig_type=std_logic lab=iramp}
 C {lab_pin.sym} 1540 1600 0 0 {name=l152 sig_type=std_logic lab=iramp}
 C {lab_pin.sym} 1580 1630 0 1 {name=l153 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 1600 0 1 {name=l154 sig_type=std_logic lab=vss}
-T {ramp mirror, long L for matching, 8.5% above unity to centre the ramp between the passive corners} 1500 1660 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 1600 0 0 {name=MRM W=2.17 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {ramp mirror, long L for matching, 36% above unity to centre the ramp of the drawn driver, whose sink gate carries some 0.4 pF of wiring, between the passive corners} 1500 1660 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 1600 0 0 {name=MRM W=2.72 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1840 1570 0 1 {name=l155 sig_type=std_logic lab=ramp_source}
 C {lab_pin.sym} 1800 1600 0 0 {name=l156 sig_type=std_logic lab=iramp}
 C {lab_pin.sym} 1840 1630 0 1 {name=l157 sig_type=std_logic lab=vss}
@@ -343,3 +343,57 @@ C {ipin.sym} 1650 2560 0 0 {name=p12 lab=iramp}
 C {ipin.sym} 1800 2560 0 0 {name=p13 lab=kgate}
 C {opin.sym} 1950 2560 0 0 {name=p14 lab=pg}
 C {opin.sym} 2100 2560 0 0 {name=p15 lab=sw_en}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1600 0 0 {name=CRES1 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2080 1570 0 1 {name=l3001 sig_type=std_logic lab=reservoir}
+C {lab_pin.sym} 2080 1630 0 1 {name=l3002 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 1600 0 0 {name=CRES2 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2240 1570 0 1 {name=l3003 sig_type=std_logic lab=reservoir}
+C {lab_pin.sym} 2240 1630 0 1 {name=l3004 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1600 0 0 {name=CRES3 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2400 1570 0 1 {name=l3005 sig_type=std_logic lab=reservoir}
+C {lab_pin.sym} 2400 1630 0 1 {name=l3006 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2560 1600 0 0 {name=CRES4 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2560 1570 0 1 {name=l3007 sig_type=std_logic lab=reservoir}
+C {lab_pin.sym} 2560 1630 0 1 {name=l3008 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2720 1600 0 0 {name=CRES5 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2720 1570 0 1 {name=l3009 sig_type=std_logic lab=reservoir}
+C {lab_pin.sym} 2720 1630 0 1 {name=l3010 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 1600 0 0 {name=CRES6 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2880 1570 0 1 {name=l3011 sig_type=std_logic lab=reservoir}
+C {lab_pin.sym} 2880 1630 0 1 {name=l3012 sig_type=std_logic lab=vss}
+T {sink gate reservoir, six 30 x 30 um MIM units (10.9 pF, four times the sink gate): a kick into sg during the on-time moves it a fifth as far; the vss plate is the bottom one and shields the rows below} 2020 1660 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 1800 0 0 {name=MRESN W=16 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2100 1770 0 1 {name=l3013 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2060 1800 0 0 {name=l3014 sig_type=std_logic lab=res_on}
+C {lab_pin.sym} 2100 1830 0 1 {name=l3015 sig_type=std_logic lab=reservoir}
+C {lab_pin.sym} 2100 1800 0 1 {name=l3016 sig_type=std_logic lab=vss}
+T {reservoir switch, sized like the hold gate} 2020 1860 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2340 1800 0 0 {name=MRESP W=16 L=0.15 nf=4 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2360 1830 0 1 {name=l3017 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2320 1800 0 0 {name=l3018 sig_type=std_logic lab=res_on_b}
+C {lab_pin.sym} 2360 1770 0 1 {name=l3019 sig_type=std_logic lab=reservoir}
+C {lab_pin.sym} 2360 1800 0 1 {name=l3020 sig_type=std_logic lab=vdd}
+C {sky130_stdcells/nand2_1.sym} 2660 1800 0 0 {name=XRESN VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2600 1780 0 0 {name=l3021 sig_type=std_logic lab=restore}
+C {lab_pin.sym} 2600 1820 0 0 {name=l3022 sig_type=std_logic lab=inject_b}
+C {lab_pin.sym} 2720 1800 0 1 {name=l3023 sig_type=std_logic lab=res_on}
+C {sky130_stdcells/inv_1.sym} 2900 1800 0 0 {name=XRESB VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2860 1800 0 0 {name=l3024 sig_type=std_logic lab=res_on}
+C {lab_pin.sym} 2940 1800 0 1 {name=l3025 sig_type=std_logic lab=res_on_b}
+T {reservoir open while restore is high and inject low} 2580 1860 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 2000 0 0 {name=MRSET W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2100 2030 0 1 {name=l3026 sig_type=std_logic lab=restore}
+C {lab_pin.sym} 2060 2000 0 0 {name=l3027 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2100 1970 0 1 {name=l3028 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 2000 0 1 {name=l3029 sig_type=std_logic lab=vdd}
+T {holds restore high through the ramp} 2020 2060 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 2000 0 0 {name=MRBLEED W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2360 1970 0 1 {name=l3030 sig_type=std_logic lab=restore}
+C {lab_pin.sym} 2320 2000 0 0 {name=l3031 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2360 2030 0 1 {name=l3032 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2360 2000 0 1 {name=l3033 sig_type=std_logic lab=vss}
+T {0.4 uA bleed like that of active: restore falls some 0.5 us after the ramp ends} 2280 2060 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 2000 0 0 {name=CRESTORE W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 2600 1970 0 1 {name=l3034 sig_type=std_logic lab=restore}
+C {lab_pin.sym} 2600 2030 0 1 {name=l3035 sig_type=std_logic lab=vss}
+T {0.2 pF: the diode restores sg alone before the reservoir rejoins it} 2540 2060 0 0 0.18 0.18 {}
