@@ -7,73 +7,74 @@ set -u
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 : "${FLOW_HOME:?FLOW_HOME must point at the OpenROAD-flow-scripts flow folder}"
+: "${PDK_ROOT:?PDK_ROOT must point at the process kits}"
 
-# The flow writes its results, logs and reports under WORK_HOME, so it is kept
-# outside the repository.
-work=${FLOW_WORK:-$(mktemp -d /tmp/wake_sequencer_flow.XXXXXX)}
-mkdir -p "$work/src"
-cp "$root/rtl/wake_sequencer.sv" "$work/src/"
+stage=${1:-all}
+case $stage in
+    all|synth) ;;
+    *) echo "usage: run_flow.sh [synth]" >&2; exit 2 ;;
+esac
 
-# ------------------------------------------------------------------------------
-# Design configuration
-# ------------------------------------------------------------------------------
+# The flow writes its results, logs and reports under WORK_HOME, which is
+# kept outside the repository and cleared so that make rebuilds every step.
+if [ -n "${FLOW_WORK:-}" ]; then
+    work=$FLOW_WORK
+elif [ -n "${SIGNOFF_DIR:-}" ]; then
+    work=$SIGNOFF_DIR/flow
+else
+    work=$(mktemp -d /tmp/wake_sequencer_flow.XXXXXX)
+fi
+mkdir -p "$work"
+rm -rf "$work/objects" "$work/logs" "$work/results" "$work/reports"
 
-cat > "$work/constraint.sdc" <<'SDC'
-current_design wake_sequencer
+orfs() {
+    make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+        NUM_CORES="${NUM_CORES:-2}" "$@"
+}
 
-set clock_period 5.0
-set io_share     0.2
-
-create_clock -name clk -period $clock_period [get_ports clk]
-set_clock_uncertainty 0.1 [get_clocks clk]
-
-set_input_delay  [expr {$clock_period * $io_share}] -clock clk [all_inputs -no_clocks]
-set_output_delay [expr {$clock_period * $io_share}] -clock clk [all_outputs]
-
-set_timing_derate -early 0.95
-set_timing_derate -late  1.05
-SDC
-
-cat > "$work/config.mk" <<MK
-export DESIGN_NAME     = wake_sequencer
-export DESIGN_NICKNAME = wake_sequencer
-export PLATFORM        = sky130hd
-
-export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES      = $work/src/wake_sequencer.sv
-export SDC_FILE           = $work/constraint.sdc
-
-export DIE_AREA  = 0 0 80 80
-export CORE_AREA = 10 10 70 70
-export PLACE_DENSITY = 0.4
-MK
+die() {
+    echo "run_flow: $*" >&2
+    exit 1
+}
 
 # ------------------------------------------------------------------------------
 # Flow
 # ------------------------------------------------------------------------------
 
-make -C "$FLOW_HOME" DESIGN_CONFIG="$work/config.mk" WORK_HOME="$work" \
-    NUM_CORES="${NUM_CORES:-2}" > "$work/flow.log" 2>&1 || {
-    echo "run_flow: flow failed, see $work/flow.log" >&2
-    exit 1
-}
+if [ "$stage" = synth ]; then
+    orfs synth > "$work/flow.log" 2>&1 || die "synthesis failed, see $work/flow.log"
+    exit 0
+fi
+
+orfs > "$work/flow.log" 2>&1 || die "flow failed, see $work/flow.log"
 
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
+# Slack is the worst of the slow and fast corners, read again from the final
+# database with the extracted parasitics.
 
-reports=$work/reports/sky130hd/wake_sequencer/base
 logs=$work/logs/sky130hd/wake_sequencer/base
+results=$work/results/sky130hd/wake_sequencer/base
 
-violations=$(sed -n 's/.*Number of violations = \([0-9]*\).*/\1/p' "$logs/5_2_route.log" | tail -n 1)
-setup=$(sed -n 's/^worst slack max \(-\{0,1\}[0-9.]*\).*/\1/p' "$reports/6_finish.rpt" | tail -n 1)
-hold=$(sed -n 's/^worst slack min \(-\{0,1\}[0-9.]*\).*/\1/p' "$reports/6_finish.rpt" | tail -n 1)
+orfs run RUN_SCRIPT="$root/flow/report_slack.tcl" RUN_LOG_NAME_STEM=slack \
+    > "$work/slack.log" 2>&1 || die "slack report failed, see $work/slack.log"
 
-[ -n "$violations" ] && [ -n "$setup" ] && [ -n "$hold" ] || {
-    echo "run_flow: figures missing in $reports or $logs" >&2
-    exit 1
+worst() {
+    local values
+    values=$(sed -n "s/^slack \(slow\|fast\) $1 \(-\{0,1\}[0-9][0-9.]*\)\$/\2/p" "$work/slack.log")
+    [ "$(echo "$values" | grep -c .)" -eq 2 ] || die "no $1 slack for both corners in $work/slack.log"
+    echo "$values" | sort -g | head -n 1
 }
 
+violations=$(sed -n 's/.*Number of violations = \([0-9][0-9]*\)\.$/\1/p' "$logs/5_2_route.log" | tail -n 1)
+[ -n "$violations" ] || die "no violation count in $logs/5_2_route.log"
+[ -s "$results/6_final.gds" ] || die "no final GDS in $results"
+
+setup=$(worst setup) || exit 1
+hold=$(worst hold) || exit 1
+
+grep '^slack ' "$work/slack.log"
 echo "route_violations = $violations"
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"
