@@ -8,6 +8,8 @@ set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 rtl=$root/rtl/wake_sequencer.sv
 tb=$root/tb
+model=${CANCELLER_MODEL:-$root/model/droop_canceller_model.sv}
+cells=${PDK_ROOT:?PDK_ROOT must point at the process kits}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 if [ -n "${SIGNOFF_DIR:-}" ]; then
     work=$SIGNOFF_DIR
@@ -43,27 +45,35 @@ simulate() {
         die "vvp failed for $name, see $work/$name.log"
 }
 
-# ------------------------------------------------------------------------------
-# Gate-level netlist
-# ------------------------------------------------------------------------------
-# The reset test also runs on Yosys' generic gates, because RTL case defaults
-# clear unknown state that the gates keep.
+for file in "$rtl" "$model" "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v"; do
+    [ -f "$file" ] || die "missing $file"
+done
 
-yosys -q -l "$work/synth.log" \
-    -p "read_slang $rtl; synth -top wake_sequencer; write_verilog -noattr $work/wake_sequencer_gates.v" \
-    > /dev/null 2>&1 || die "yosys failed, see $work/synth.log"
+# ------------------------------------------------------------------------------
+# Kit-cell netlist
+# ------------------------------------------------------------------------------
+# The reset test also runs on the netlist that the stock flow synthesises,
+# because RTL case defaults clear unknown state that the cells keep. Flop
+# outputs get a 0.2 ns unit delay so that they never change on a sample.
+
+"$root/flow/run_flow.sh" synth > "$work/synth.log" 2>&1 ||
+    die "flow synthesis failed, see $work/synth.log"
+netlist=$work/flow/results/sky130hd/wake_sequencer/base/1_2_yosys.v
+[ -s "$netlist" ] || die "no synthesised netlist at $netlist"
+grep -q 'sky130_fd_sc_hd__df' "$netlist" || die "no kit flops in $netlist"
 
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
 
-simulate function    "$rtl"                          "$tb/wake_sequencer_tb.sv"
-simulate reset_rtl   "$rtl"                          "$tb/wake_sequencer_reset_tb.sv"
-simulate reset_gates "$work/wake_sequencer_gates.v"  "$tb/wake_sequencer_reset_tb.sv"
+simulate function      "$rtl" "$model" "$tb/wake_sequencer_tb.sv"
+simulate reset_rtl     "$rtl" "$tb/wake_sequencer_reset_tb.sv"
+simulate reset_netlist -DFUNCTIONAL -DUNIT_DELAY=#0.2 \
+    "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "$netlist" "$tb/wake_sequencer_reset_tb.sv"
 
-failures=$(figure failures "$work/function.log")            || exit 1
-unknown_rtl=$(figure unknown_outputs "$work/reset_rtl.log")  || exit 1
-unknown_gates=$(figure unknown_outputs "$work/reset_gates.log") || exit 1
+failures=$(figure failures "$work/function.log")                   || exit 1
+unknown_rtl=$(figure unknown_outputs "$work/reset_rtl.log")         || exit 1
+unknown_netlist=$(figure unknown_outputs "$work/reset_netlist.log") || exit 1
 
 echo "failures = $failures"
-echo "unknown_outputs = $((unknown_rtl + unknown_gates))"
+echo "unknown_outputs = $((unknown_rtl + unknown_netlist))"

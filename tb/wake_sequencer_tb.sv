@@ -1,5 +1,5 @@
 // =============================================================================
-// wake_sequencer_tb.sv: self-checking testbench of the wake sequencer
+// wake_sequencer_tb.sv: wake sequencer driving the canceller model
 // =============================================================================
 
 `timescale 1ns / 1ps
@@ -36,6 +36,22 @@ module wake_sequencer_tb;
     );
 
     always #2.5 clk = ~clk;
+
+    // -------------------------------------------------------------------------
+    // Canceller model
+    // -------------------------------------------------------------------------
+
+    real rail_v;
+    real out_a;
+    real vddh_a;
+
+    droop_canceller_model model (
+        .inject (inject),
+        .pwr_en (pwr_en),
+        .rail_v (rail_v),
+        .out_a  (out_a),
+        .vddh_a (vddh_a)
+    );
 
     function automatic int on_limit();
         return (on_cycles == 0) ? 1 : int'(on_cycles);
@@ -183,6 +199,62 @@ module wake_sequencer_tb;
         prev_pwr   = pwr_en;
         prev_inj   = inject;
         prev_awake = awake;
+    end
+
+    // -------------------------------------------------------------------------
+    // Model current monitor
+    // -------------------------------------------------------------------------
+    // Once the model's delay and rise have passed, the out current must be
+    // above half its held value. Once a ramp twice the turn-off time has
+    // passed after inject falls, it must be within 5% of zero. Each pulse and
+    // each idle interval counts at most one failure.
+
+    real     held_a;
+    realtime settle_ns;
+    realtime release_ns;
+    realtime inject_rise     = 0.0;
+    realtime inject_fall     = 0.0;
+    bit      pulse_checked   = 1'b0;
+    bit      low_reported    = 1'b0;
+    bit      idle_reported   = 1'b0;
+    int      pulses_checked  = 0;
+    int      idle_checks     = 0;
+
+    initial begin
+        held_a     = model.HELD_MA * 1.0e-3;
+        settle_ns  = model.DELAY_NS + model.RISE_NS;
+        release_ns = model.DELAY_NS + 2.0 * model.TURNOFF_NS;
+    end
+
+    always @(posedge inject) begin
+        inject_rise   = $realtime;
+        pulse_checked = 1'b0;
+        low_reported  = 1'b0;
+    end
+
+    always @(negedge inject) begin
+        inject_fall   = $realtime;
+        idle_reported = 1'b0;
+    end
+
+    always #0.25 begin
+        if (inject === 1'b1 && $realtime - inject_rise >= settle_ns) begin
+            if (!pulse_checked) pulses_checked++;
+            pulse_checked = 1'b1;
+            if (!(out_a > 0.5 * held_a) && !low_reported) begin
+                low_reported = 1'b1;
+                fail($sformatf("out current %.3f mA during injection, held value %.3f mA",
+                               out_a * 1.0e3, held_a * 1.0e3));
+            end
+        end
+
+        if (inject === 1'b0 && $realtime - inject_fall >= release_ns) begin
+            idle_checks++;
+            if (!(out_a < 0.05 * held_a && out_a > -0.05 * held_a) && !idle_reported) begin
+                idle_reported = 1'b1;
+                fail($sformatf("out current %.3f mA while idle", out_a * 1.0e3));
+            end
+        end
     end
 
     // -------------------------------------------------------------------------
@@ -351,6 +423,52 @@ module wake_sequencer_tb;
         idle(70);
     endtask
 
+    task automatic case_request_in_ramp;
+        apply_reset(3, 2, 40);
+        idle(70);
+
+        // request dropped and raised again during the ramp
+        @(negedge clk) wake_req = 1'b1;
+        wait_for(INJECT, 1'b1, 10);
+        wait_for(INJECT, 1'b0, 10);
+        idle(5);
+        wake_req = 1'b0;
+        idle(10);
+        expect_outputs(3'b100, "request dropped in ramp");
+        wake_req = 1'b1;
+        wait_for(AWAKE, 1'b1, 40);
+        idle(20);
+        expect_outputs(3'b101, "awake after request in ramp");
+
+        // request dropped in the ramp and not raised again
+        @(negedge clk) wake_req = 1'b0;
+        wait_for(PWR_EN, 1'b0, 10);
+        @(negedge clk) wake_req = 1'b1;
+        wait_for(INJECT, 1'b1, FIRE_BLOCK_CYCLES);
+        wait_for(INJECT, 1'b0, 10);
+        idle(3);
+        wake_req = 1'b0;
+        wait_for(AWAKE, 1'b1, 45);
+        wait_for(PWR_EN, 1'b0, 5);
+
+        // test_hold in the ramp waits for the block, then fires again
+        @(negedge clk) wake_req = 1'b1;
+        wait_for(INJECT, 1'b1, FIRE_BLOCK_CYCLES);
+        wait_for(INJECT, 1'b0, 10);
+        idle(5);
+        test_hold = 1'b1;
+        idle(10);
+        expect_outputs(3'b100, "test_hold in ramp");
+        wait_for(INJECT, 1'b1, FIRE_BLOCK_CYCLES);
+        idle(20);
+        expect_outputs(3'b110, "test_hold after the block");
+        @(negedge clk) test_hold = 1'b0;
+        wait_for(AWAKE, 1'b1, 50);
+        @(negedge clk) wake_req = 1'b0;
+        wait_for(PWR_EN, 1'b0, 5);
+        idle(70);
+    endtask
+
     // -------------------------------------------------------------------------
     // Random traffic, fixed seed
     // -------------------------------------------------------------------------
@@ -388,6 +506,9 @@ module wake_sequencer_tb;
         ramp_cycles = 6'd16;
         #1;
         if ({pwr_en, inject, awake} !== 3'b000) fail("outputs not cleared by reset");
+        if (!(held_a > 0.0) || !(settle_ns >= 0.0) || !(release_ns > 0.0))
+            fail($sformatf("model parameters unusable: held %g A, settle %g ns, release %g ns",
+                           held_a, settle_ns, release_ns));
 
         case_nominal;
         case_short_settings;
@@ -395,7 +516,12 @@ module wake_sequencer_tb;
         case_long_settings;
         case_reset_in_injection;
         case_test_hold;
+        case_request_in_ramp;
         case_random(12);
+
+        if (pulses_checked == 0) fail("out current never checked during injection");
+        if (idle_checks == 0)    fail("out current never checked while idle");
+        $display("pulses_checked = %0d", pulses_checked);
 
         $display("failures = %0d", failures);
         $finish(0);
