@@ -6,7 +6,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim layout sequencer wake unit signoff test clean
+.PHONY: all netlist sim layout sequencer flow wake unit signoff test clean
 
 all: netlist sim layout
 
@@ -41,7 +41,7 @@ build/layout/%.gds: layout/%.tcl
 	test -s $@
 
 # ------------------------------------------------------------------------------
-# Sequencer image for d_cosim, and its Icarus benches
+# Sequencer image for d_cosim, its Icarus benches and its flow
 # ------------------------------------------------------------------------------
 
 sim: build/sim/wake_sequencer.vvp
@@ -51,7 +51,10 @@ build/sim/wake_sequencer.vvp: rtl/wake_sequencer.sv
 	iverilog -g2012 -s wake_sequencer -o $@ $<
 
 sequencer:
-	tb/run_sequencer.sh
+	signoff sim signoff/droop_canceller.toml sequencer
+
+flow:
+	signoff sim signoff/droop_canceller.toml flow
 
 # ------------------------------------------------------------------------------
 # Main job: one wake at tt, with and without the canceller

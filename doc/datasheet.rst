@@ -326,12 +326,56 @@ powerup                   10 s
 powerorder                17 s
 powerorder_vdd_first      5 to 8 s
 loop                      under 5 s
+sequencer                 10 s, once (synthesis included)
+flow                      80 s, once, on 2 cores
 ========================= ===============================================
 
-Two planted faults are listed in the configurations. One leaves the start-up
-device MS3 out of the reference schematic and layout, which the powerup row
-startup_time catches. The other leaves out the via from the shared drain of
-XMP2 and XMN2 to the out track of the level shifter, which LVS catches.
+The sequencer bench runs the sequencer's RTL against the real-number
+canceller model in Icarus. A reference model of the sequencer predicts
+pwr_en, inject and awake on every cycle, and monitors check each rule of
+section 3.1: one edge for pwr_en and inject, the on-time and ramp counts
+with 0 counted as 1, the blocks of 127 cycles after inject falls and 63
+after reset, the deferred sleep, test_hold, requests during the ramp and
+reset during injection. Twelve rounds of random requests follow from a fixed
+seed. The model's out current must exceed half its held value once the
+model's delay and rise have passed, and stay within 5% of zero from the
+model's delay and two turn-off times after inject falls. The same bench synthesises the sequencer
+with the flow's own configuration and runs the reset test on the RTL and on
+that kit-cell netlist, with the kit's cell models. Every output must be
+known at every sample after reset is first asserted, while the inputs are
+driven to 0, 1, x and z during reset. The model is not in the project yet,
+so this bench has not run in signoff and fails for the missing model file.
+With a stand-in model kept outside the project it gave 0 failures and 0
+unknown outputs, which are not signed figures.
+
+The flow bench runs the kit's stock OpenROAD flow on sky130hd at 200 MHz,
+with a 5% early and late derate, and repairs at the slow
+(ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners with 0.1 ns of hold
+margin. The slack is read again from the final database with its extracted
+parasitics at both corners. The results of `signoff sim` on the flow bench
+are listed below.
+
+========================= ========================================
+Figure                    Value
+========================= ========================================
+Die area                  80 um by 80 um (6400 um2), core 3416 um2
+Cells                     229 with 46 tap cells, fill not counted
+Cell area                 1834 um2, 54% of the core
+Route violations          0
+Setup slack, slow         0.527 ns
+Setup slack, fast         2.981 ns
+Hold slack, slow          0.559 ns
+Hold slack, fast          0.099 ns
+========================= ========================================
+
+Three planted faults are listed in the configurations. One leaves the
+start-up device MS3 out of the reference schematic and layout, which the
+powerup row startup_time catches. Another leaves out the via from the shared
+drain of XMP2 and XMN2 to the out track of the level shifter, which LVS
+catches. The third ends the sequencer's on state one cycle early for
+on_cycles of 2 and above. Applied to a copy with the stand-in model, it gave
+755 failures in the sequencer bench against 0 without it. In signoff it
+needs the model, like the bench itself.
 
 6. Crossings
 ------------
@@ -400,9 +444,8 @@ configuration still simulates the driver's schematic.
 8. Open items
 --------------
 
-The real-number model and its bench, the signoff bench of the sequencer
-around the model, the OpenROAD flow run and the model and logic faults are
-not built yet. The on-time current of a trimmed part leaves the 42 to 54 mA
+The real-number model and its bench and the model fault are not built yet,
+and the sequencer bench and its fault wait for the model. The on-time current of a trimmed part leaves the 42 to 54 mA
 window at ss_cold and ff_hot, the current 5 ns after the edge depends on the
 code and the corner, the first-droop ratio misses at ss -40 C with vdd 1.98 V
 and vddh 3.0 V, and the drawn driver is not yet in the signed configuration.

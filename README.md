@@ -67,8 +67,12 @@ ff_hot_rc_high, so the drawn
 driver does not yet enter the signed configuration. The on-time current of
 a trimmed part, the current 5 ns after the edge at the end strength codes,
 and the ratio at ss -40 C with vdd 1.98 V and vddh 3.0 V miss the project's
-rows. The model, the sequencer's signoff bench and its flow are not built
-yet. The verdict of droop_canceller is therefore SIGNOFF OPEN, and
+rows. The model is not built yet, and the sequencer's signoff bench drives
+it, so that bench fails for the missing model and its two rows stay
+pending. The sequencer goes through the stock OpenROAD flow on sky130hd with
+no routing violation, 0.527 ns of setup slack at the slow corner and
+0.099 ns of hold slack at the fast corner (flow bench, `signoff sim` of
+signoff/droop_canceller.toml). The verdict of droop_canceller is therefore SIGNOFF OPEN, and
 signoff/pending lists each item with its figure. The datasheet in
 doc/datasheet.rst gives every row, the crossings, the layouts and the runs
 outside CI.
@@ -97,7 +101,9 @@ bash .ci/run
   is signed off. SIGNOFF OPEN means that every failing item stands in
   signoff/pending.
 - ngspice 45 with XSPICE, d_cosim and its ivlng library, Icarus Verilog 13,
-  xschem, Yosys, Magic, Netgen, KLayout, make and Python 3.
+  xschem, Yosys with read_slang, Magic, Netgen, KLayout, make and Python 3.
+- OpenROAD and OpenROAD-flow-scripts, with `$FLOW_HOME` at its flow folder.
+  The flow bench passes `NUM_CORES` (default 2) to it.
 - The sky130A PDK under `$PDK_ROOT`.
 - matplotlib for the plot, installed by `make wake` into build/venv from PyPI.
 
@@ -112,5 +118,5 @@ bash .ci/run
 | signoff/ | Configuration, locked limits and the pending list |
 | doc/ | Datasheet, design review, block notes and design failure notes |
 | tests/ | Tests of the measurement module and their inputs, and the planted faults (tests/faults) |
-| flow/ | OpenROAD flow script of the sequencer (not yet run in signoff) |
+| flow/ | OpenROAD flow configuration, constraints and script of the sequencer |
 | layout/ | One Magic Tcl script for each drawn cell: bias_reference, level_shifter, gate_driver |
