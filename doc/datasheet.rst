@@ -326,7 +326,7 @@ powerup                   10 s
 powerorder                17 s
 powerorder_vdd_first      5 to 8 s
 loop                      under 5 s
-sequencer                 10 s, once (synthesis included)
+sequencer                 10 s with a stand-in model, synthesis included
 flow                      80 s, once, on 2 cores
 ========================= ===============================================
 
