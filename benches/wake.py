@@ -46,23 +46,37 @@ vload_enable  load_enable  pwr_en  0
 """
 
 
-def body():
-    header, netlist, folder = bench.environment()
-    root = bench.ROOT
+SIGNALS = {
+    "rail": "v(vdd) - v(vss)",
+    "rail_reference": "v(vdd_ref) - v(vss_ref)",
+    "inject_level": "v(inject) - v(vss)",
+    "injection": "-i(vout_sense)",
+    "supply": "-i(vboard_vddh)",
+}
+SAVED = "v(vdd) v(vss) v(vdd_ref) v(vss_ref) v(inject) i(vout_sense) i(vboard_vddh)"
 
-    # d_cosim needs the compiled sequencer by its full path
+
+def cosim_wrapper(folder):
+    """The sequencer wrapper with the compiled sequencer named by its full
+    path, which d_cosim needs."""
+    root = bench.ROOT
     cosim = folder / "wake_sequencer_cosim.spice"
     image = root / "build/sim/wake_sequencer.vvp"
     if not image.exists():
         raise bench.BenchError(f"{image} is missing; run make sim")
     cosim.write_text((root / "spice/wake_sequencer_cosim.spice").read_text().replace("$ROOT", str(root)))
+    return cosim
 
-    def simulate(name, code, stop, signals, saved, steps=("20p", "25p", "16p", "30p")):
-        lets = "\n".join(f"let {key} = {expression}" for key, expression in signals.items())
-        params = f"{bench.code_params(code)} t1=0 t0=0 load_scale=1"
 
-        def deck_for_step(step):
-            text = stimulus() + f"""
+def simulate(folder, header, netlist, name, code, stop=STOP, signals=SIGNALS, saved=SAVED,
+             steps=("20p", "25p", "16p", "30p")):
+    """One wake through the sequencer at the given strength code."""
+    cosim = cosim_wrapper(folder)
+    lets = "\n".join(f"let {key} = {expression}" for key, expression in signals.items())
+    params = f"{bench.code_params(code)} t1=0 t0=0 load_scale=1"
+
+    def deck_for_step(step):
+        text = stimulus() + f"""
 .control
 save {saved}
 tran {step} {stop}
@@ -70,10 +84,14 @@ tran {step} {stop}
 wrdata {name}.txt {' '.join(signals)}
 .endc
 """
-            return bench.deck(name, header, netlist, params, text, extra=[cosim])
+        return bench.deck(name, header, netlist, params, text, extra=[cosim])
 
-        bench.run_stepped(folder, name, deck_for_step, steps)
-        return measure.read_wrdata(folder / f"{name}.txt", list(signals))
+    bench.run_stepped(folder, name, deck_for_step, steps)
+    return measure.read_wrdata(folder / f"{name}.txt", list(signals))
+
+
+def body():
+    header, netlist, folder = bench.environment()
 
     # --------------------------------------------------------------------------
     # Trim at test, then the wake at the corner
@@ -83,16 +101,7 @@ wrdata {name}.txt {' '.join(signals)}
     # ss_cold and took most of the bench's time.
 
     code, trimmed, step = bench.trim_at_test(folder, header, netlist)
-
-    signals = {
-        "rail": "v(vdd) - v(vss)",
-        "rail_reference": "v(vdd_ref) - v(vss_ref)",
-        "inject_level": "v(inject) - v(vss)",
-        "injection": "-i(vout_sense)",
-        "supply": "-i(vboard_vddh)",
-    }
-    saved = "v(vdd) v(vss) v(vdd_ref) v(vss_ref) v(inject) i(vout_sense) i(vboard_vddh)"
-    time, wave = simulate("wake", code, STOP, signals, saved)
+    time, wave = simulate(folder, header, netlist, "wake", code)
 
     vdd = float(os.environ["SIGNOFF_VDD"])
     edge = measure.crossing(time, wave["inject_level"], vdd / 2, rising=True)
