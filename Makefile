@@ -6,7 +6,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim layout sequencer wake unit signoff test clean
+.PHONY: all netlist sim layout sequencer wake sweep_on_time sweep_turnoff unit signoff test clean
 
 all: netlist sim layout
 
@@ -67,6 +67,22 @@ $(VENV)/bin/python:
 wake: netlist sim $(VENV)/bin/python
 	signoff sim signoff/droop_canceller.toml wake --corner tt
 	$(VENV)/bin/python tools/plot_wake.py $(WAKE_RUN)/wake.txt build/wake_tt.png
+
+# ------------------------------------------------------------------------------
+# Model sweeps
+# ------------------------------------------------------------------------------
+# Both sweeps start from the parameters of one model bench run at tt, which is
+# made here when MODEL_RUN holds none. MODEL_RUN can name another run folder.
+
+MODEL_RUN := build/signoff/droop_canceller.sim.model/spec/model/tt
+SWEEPS    := build/sweeps
+
+$(MODEL_RUN)/model_parameters.txt: | netlist sim layout
+	signoff sim signoff/droop_canceller.toml model --corner tt
+
+sweep_on_time sweep_turnoff: sweep_%: $(VENV)/bin/python $(MODEL_RUN)/model_parameters.txt
+	@mkdir -p $(SWEEPS)
+	$(VENV)/bin/python tools/sweep_model.py $* $(MODEL_RUN)/model_parameters.txt $(SWEEPS)/$*.csv $(SWEEPS)/$*.png
 
 # ------------------------------------------------------------------------------
 # Tests
