@@ -47,13 +47,13 @@ def read_parameters(path):
 def limits():
     rows = tomllib.loads((ROOT / "signoff/droop_canceller.limits.toml").read_text())["spec"]
     by_name = {row["name"]: row for row in rows}
-    return by_name["first_droop_ratio"]["max"], by_name["second_droop"]["max"]
+    return by_name["first_droop_ratio"]["max"], by_name["second_droop"]["max"], by_name["vddh_charge"]["max"]
 
 
 def sweep(kind, parameters_path, table_path, plot_path):
     key, values, label = SWEEPS[kind]
     base = read_parameters(parameters_path)
-    ratio_limit, second_limit = limits()
+    ratio_limit, second_limit, charge_limit = limits()
     folder = Path(table_path).parent / f"{kind}_runs"
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -66,7 +66,8 @@ def sweep(kind, parameters_path, table_path, plot_path):
         figures = model.model_figures(time, wave, edge, edge + parameters["ON_TIME_NS"] * NS)
         ratio = figures["first_droop"] / figures["uncancelled_droop"]
         misses = [name for name, missed in (("ratio", ratio > ratio_limit),
-                                             ("second", figures["second_droop"] * 1e3 > second_limit)) if missed]
+                                             ("second", figures["second_droop"] * 1e3 > second_limit),
+                                             ("charge", figures["charge"] * 1e9 > charge_limit)) if missed]
         rows.append({
             key.lower(): value,
             "first_droop_mv": figures["first_droop"] * 1e3,
