@@ -326,12 +326,19 @@ powerup                   10 s
 powerorder                17 s
 powerorder_vdd_first      5 to 8 s
 loop                      under 5 s
+model                     10 min at tt alone (trim, block run, both wakes)
 ========================= ===============================================
 
-Two planted faults are listed in the configurations. One leaves the start-up
+Three planted faults are listed in the configurations. One leaves the start-up
 device MS3 out of the reference schematic and layout, which the powerup row
 startup_time catches. The other leaves out the via from the shared drain of
-XMP2 and XMN2 to the out track of the level shifter, which LVS catches.
+XMP2 and XMN2 to the out track of the level shifter, which LVS catches. The
+third draws the ramp integrator capacitor CRAMP of the gate driver at half
+its area, in the schematic and the layout. CRAMP is about a tenth of the
+sink-gate capacitance, so the turn-off time that the model bench hands to
+the model moves only from 74.2 to 67.9 ns at tt (block run of the faulted
+copy, outside CI), inside the 60 to 110 ns of the model_turnoff row. That fault is
+therefore not caught yet and stands in the pending list.
 
 6. Crossings
 ------------
@@ -397,12 +404,198 @@ configuration still simulates the driver's schematic.
 
 .. image:: plots/level_shifter_layout.png
 
-8. Open items
---------------
+8. Real-number model
+--------------------
 
-The real-number model and its bench, the signoff bench of the sequencer
-around the model, the OpenROAD flow run and the model and logic faults are
-not built yet. The on-time current of a trimmed part leaves the 42 to 54 mA
+The model (model/droop_canceller_model.sv) serves the chip's simulations of a
+wake. It holds the canceller as a current into vdd drawn from vddh, the
+baseband load of the testbench, and the package network of the bench as state
+equations stepped at a fixed 1 ps in Icarus (`iverilog -g2012`).
+
+8.1 Equations
+~~~~~~~~~~~~~
+
+The out current rises linearly over 1.25 times the rise time, centred on the
+delay after the inject edge, and holds the held current while inject is high.
+When inject falls it starts, after the ramp delay, a linear ramp to zero
+over 1.25 times the turn-off time. Both times are 10% to 90% figures. The vddh
+current is the out current times 1 + 1/20, because the replica's share returns
+through vss, plus the idle current. The load rises linearly from zero to
+60 mA over 1.25 ns once pwr_en rises, and stays on.
+
+Each rail has a series R and L from the board to the die, with decap from vdd
+and from vddh to vss on the die. The die has no capacitance to the board, so
+the vss package carries the sum of the vdd and vddh package currents and the
+two loops share its inductance. Each step first updates the package currents
+from the loop voltages and then the decap voltages from the new currents
+(semi-implicit Euler), which keeps the lossless loop from gaining energy. A
+second network with the same load and no canceller gives the uncancelled
+droop, as in the wake bench.
+
+8.2 Interface
+~~~~~~~~~~~~~
+
+The ports of droop_canceller_model are listed below.
+
+========= ============ ==== =================================================
+Port      Type         Unit Function
+========= ============ ==== =================================================
+inject    input logic       Rising edge fires the canceller, falling edge
+                            starts the ramp
+pwr_en    input logic       Rising edge starts the baseband load
+rail_v    output real  V    vdd minus vss at the synthesizer node
+out_a     output real  A    Current out of the out pin into vdd
+vddh_a    output real  A    Current drawn from the vddh pin
+========= ============ ==== =================================================
+
+The parameters are listed below. The defaults are typical figures, and the
+model bench sets every one of them at its corner.
+
+================= ======= ==== ==============================================
+Parameter         Default Unit Source in the model bench
+================= ======= ==== ==============================================
+DELAY_NS          0.73    ns   Block run, inject edge to 50% of held current
+RISE_NS           0.5     ns   Block run, 10% to 90% of held current
+HELD_MA           48      mA   Block run, mean from 3 ns after the edge to
+                               the fall of inject
+TURNOFF_NS        80      ns   Block run, 90% to 10% of peak at toff 00, the
+                               last falls, as in the ramp bench
+RAMP_DELAY_NS     0       ns   Block run, fall of inject to the start of a
+                               linear ramp through the 90% point, at least 0
+REPLICA_RATIO     20           Replica ratio K of the gate driver
+IDLE_VDDH_UA      0       uA   Block run, vddh current before the edge
+LOAD_MA           60      mA   Load of the bench network
+LOAD_RISE_NS      1.25    ns   Load of the bench network
+VDD_V             1.8     V    Corner supply of vdd
+VDDH_V            3.3     V    Corner supply of vddh
+VDD_PACKAGE_OHM   0.05    ohm  Package network
+VDD_PACKAGE_NH    1.5     nH   Package network
+VSS_PACKAGE_OHM   0.05    ohm  Package network
+VSS_PACKAGE_NH    1.5     nH   Package network
+VDDH_PACKAGE_OHM  0.25    ohm  Package network
+VDDH_PACKAGE_NH   7.5     nH   Package network
+DECAP_VDD_NF      1.001   nF   AC run of the vdd decap instances of the
+                               package network at the corner
+DECAP_VDDH_NF     1.001   nF   AC run of the vddh decap instances
+STEP_NS           0.001   ns   Fixed time step
+================= ======= ==== ==============================================
+
+Note that the delay is taken to half of the held current and not of the
+peak, unlike the turnon bench, because that is what the model means by it.
+The transistor ramp leaves 90% of its peak sooner than a linear ramp from the
+fall of inject would (4.6 ns sooner at tt). The model cannot ramp before
+inject falls, so the ramp delay is then set to zero.
+
+8.3 Model bench
+~~~~~~~~~~~~~~~
+
+The model bench (benches/model.py) runs at tt alone. It reads the package
+values and the load from their SPICE sources, simulates the decap instances
+in an AC run at the corner, and trims the strength code at test as the wake
+bench does. It then runs one 10 ns turn-on and ramp of the trimmed part at
+toff 00 through the signoff header and netlist (reference, level shifter and
+gate driver extracted, array schematic), and takes the model parameters from
+it. Last it runs the model with those parameters and the on-time of the
+transistor wake, and the transistor wake with the same code. The bench
+fails, with its reason, on a missing tool or file, an unread line, a failed
+measure, a crash or a time-out.
+
+The figures of one run are listed below (`signoff sim
+signoff/droop_canceller.toml model --corner tt --samples 0`, tt, models
+configuration, 10.3 minutes). The parameters were trim code 12, delay
+0.722 ns, rise 0.832 ns, held current 48.44 mA, turn-off 74.15 ns, on-time
+9.98 ns, decap 1.000 nF on each rail, and idle currents of 1.4 uA on vdd and
+20.6 uA on vddh.
+
+============================== ======= =========== ======================
+Figure                         Model   Transistors Row
+============================== ======= =========== ======================
+First droop (mV)               32.25   30.65
+Uncancelled first droop (mV)   98.70   98.69
+First-droop ratio              0.327   0.310
+Second droop (mV)              21.5    23.1
+Charge from vddh per wake (nC) 2.83    2.31
+Droop error (%)                5.23                10 max, met
+Power overhead (%)             0.497               1 max, stretch, met
+Turn-off, model parameter (ns) 74.15               60 to 110 (project)
+============================== ======= =========== ======================
+
+The uncancelled droops agree within 0.01 mV, so the network equations hold,
+and the error comes from the shape of the out current. The transistor current
+approaches its held value slowly after a fast start, where the model's rises
+linearly. The power overhead is the charge from vddh per wake times vddh at
+50k wake-ups per second, plus the idle power of both rails, over 60 mA times
+vdd. The model's charge is 22% above the transistors', because its linear
+ramp holds more current early in the ramp than the transistor ramp does, so
+the overhead is a bound from above.
+
+8.4 On-time sweep
+~~~~~~~~~~~~~~~~~
+
+`make sweep_on_time` runs the model at on-times of 1 to 15 sequencer cycles
+(5 to 75 ns), with every other parameter from the model bench run of
+section 8.3, and writes build/sweeps/on_time.csv and its plot. It was run with
+MODEL_RUN set to that run's folder. The results are listed below.
+
+============ ================ ================= =========== =============
+On-time (ns) First droop (mV) Second droop (mV) Charge (nC) Limits missed
+============ ================ ================= =========== =============
+5            32.57            26.6              2.57        none
+10           32.25            21.5              2.83        none
+20           32.25            21.7              3.34        none
+40           32.25            17.4              4.35        none
+75           32.25            9.4               6.13        charge
+============ ================ ================= =========== =============
+
+The first droop does not depend on the on-time once inject stays high past
+the droop's peak, about 3 ns after the edge. The second droop falls with a
+longer on-time, with a ripple at the LC period of the vdd loop, because the
+ramp then starts later in the ringing of the first droop. The charge
+exceeds 6 nC at 75 ns, where the charge row, which holds at a 10 ns on-time,
+does not apply. No point misses the first or second droop limit.
+
+.. image:: plots/model_sweep_on_time.png
+
+The plot is build/sweeps/on_time.png of that run, copied here (model, tt,
+parameters from the model bench).
+
+8.5 Turn-off sweep
+~~~~~~~~~~~~~~~~~~
+
+`make sweep_turnoff` runs the model at turn-off times of 10 to 200 ns in
+10 ns steps, which covers the four toff codes (80, 100, 120 and 140 ns
+nominal), with every other parameter from the same model bench run, and
+writes build/sweeps/turnoff.csv and its plot. It was run with MODEL_RUN set
+to that run's folder. The results are listed below.
+
+============= ================ ================= =========== =============
+Turn-off (ns) First droop (mV) Second droop (mV) Charge (nC) Limits missed
+============= ================ ================= =========== =============
+10            32.25            28.2              0.79        none
+40            32.25            23.3              1.74        none
+80            32.25            21.2              3.01        none
+140           32.25            20.5              4.92        none
+180           32.25            20.2              6.19        charge
+200           32.25            20.2              6.83        charge
+============= ================ ================= =========== =============
+
+The first droop peaks before inject falls, so the turn-off does not move it.
+The second droop grows as the ramp shortens, but stays below 40 mV even at
+10 ns, because the first droop's ringing sets most of it in this network.
+The charge per wake exceeds 6 nC from 180 ns, beyond the slowest code. Code
+11 gives 4.92 nC in the model.
+
+.. image:: plots/model_sweep_turnoff.png
+
+The plot is build/sweeps/turnoff.png of that run, copied here (model, tt,
+parameters from the model bench).
+
+9. Open items
+-------------
+
+The signoff bench of the sequencer around the model, the OpenROAD flow run
+and the logic fault are not built yet, and the planted model fault is not
+caught by its row (section 5). The on-time current of a trimmed part leaves the 42 to 54 mA
 window at ss_cold and ff_hot, the current 5 ns after the edge depends on the
 code and the corner, the first-droop ratio misses at ss -40 C with vdd 1.98 V
 and vddh 3.0 V, and the drawn driver is not yet in the signed configuration.

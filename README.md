@@ -58,6 +58,7 @@ strength trim at 27 C first.
 | Reference start-up after the ramp (us) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | at most 2 | powerup |
 | Idle current, both rails (uA) | 22.0 | | | | | at most 40 at tt | powerup |
 | Peak reference loop gain (dB) | -8.15 | -8.01 | -8.27 | -7.76 | -8.52 | at most -1 | loop |
+| Model first droop against transistors (%) | - / 5.23 | | | | | at most 10 at tt | model |
 
 Every locked row of the specification is met in the signed configuration,
 but that configuration still simulates the gate driver's schematic. With
@@ -67,9 +68,9 @@ ff_hot_rc_high, so the drawn
 driver does not yet enter the signed configuration. The on-time current of
 a trimmed part, the current 5 ns after the edge at the end strength codes,
 and the ratio at ss -40 C with vdd 1.98 V and vddh 3.0 V miss the project's
-rows. The model, the sequencer's signoff bench and its flow are not built
-yet. The verdict of droop_canceller is therefore SIGNOFF OPEN, and
-signoff/pending lists each item with its figure. The datasheet in
+rows. The sequencer's signoff bench and its flow are not built yet, and the
+planted model fault is not yet caught by its row. The verdict of
+droop_canceller is therefore SIGNOFF OPEN, and signoff/pending lists each item with its figure. The datasheet in
 doc/datasheet.rst gives every row, the crossings, the layouts and the runs
 outside CI.
 
@@ -91,6 +92,11 @@ make wake
 bash .ci/run
 ```
 
+The model sweeps run with `make sweep_on_time` and `make sweep_turnoff`. Each
+takes its parameters from a model bench run at tt, which it makes first
+unless MODEL_RUN names the folder of one, and writes a CSV and a plot under
+build/sweeps/.
+
 ## Required tools
 
 - `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS
@@ -108,6 +114,7 @@ bash .ci/run
 | xschem/ | Leaf schematics and symbols, the sources of the leaf cells |
 | spice/ | Hand SPICE above the leaves: array, top level, package network, sequencer wrapper |
 | rtl/, tb/ | Sequencer RTL and its Icarus benches |
+| model/ | Real-number model of the canceller and package network, and its Icarus testbench |
 | benches/ | ngspice decks and the command benches with their measurement module |
 | signoff/ | Configuration, locked limits and the pending list |
 | doc/ | Datasheet, design review, block notes and design failure notes |
