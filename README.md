@@ -58,6 +58,7 @@ strength trim at 27 C first.
 | Reference start-up after the ramp (us) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | at most 2 | powerup |
 | Idle current, both rails (uA) | 22.0 | | | | | at most 40 at tt | powerup |
 | Peak reference loop gain (dB) | -8.15 | -8.01 | -8.27 | -7.76 | -8.52 | at most -1 | loop |
+| Model first droop against transistors (%) | - / 5.23 | | | | | at most 10 at tt | model |
 
 Every locked row of the specification is met in the signed configuration,
 but that configuration still simulates the gate driver's schematic. With
@@ -95,6 +96,11 @@ make wake
 bash .ci/run
 ```
 
+The model sweeps run with `make sweep_on_time` and `make sweep_turnoff`. Each
+takes its parameters from a model bench run at tt, which it makes first
+unless MODEL_RUN names the folder of one, and writes a CSV and a plot under
+build/sweeps/.
+
 ## Required tools
 
 - `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS
@@ -114,6 +120,7 @@ bash .ci/run
 | xschem/ | Leaf schematics and symbols, the sources of the leaf cells |
 | spice/ | Hand SPICE above the leaves: array, top level, package network, sequencer wrapper |
 | rtl/, tb/ | Sequencer RTL and its Icarus benches |
+| model/ | Real-number model of the canceller and package network, and its Icarus testbench |
 | benches/ | ngspice decks and the command benches with their measurement module |
 | signoff/ | Configuration, locked limits and the pending list |
 | doc/ | Datasheet, design review, block notes and design failure notes |
