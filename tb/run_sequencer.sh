@@ -8,7 +8,7 @@ set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 rtl=$root/rtl/wake_sequencer.sv
 tb=$root/tb
-model=${CANCELLER_MODEL:-$root/model/droop_canceller_model.sv}
+model=$root/model/droop_canceller_model.sv
 cells=${PDK_ROOT:?PDK_ROOT must point at the process kits}/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 if [ -n "${SIGNOFF_DIR:-}" ]; then
@@ -56,7 +56,7 @@ done
 # because RTL case defaults clear unknown state that the cells keep. Flop
 # outputs get a 0.2 ns unit delay so that they never change on a sample.
 
-"$root/flow/run_flow.sh" synth > "$work/synth.log" 2>&1 ||
+FLOW_WORK=$work/flow "$root/flow/run_flow.sh" synth > "$work/synth.log" 2>&1 ||
     die "flow synthesis failed, see $work/synth.log"
 netlist=$work/flow/results/sky130hd/wake_sequencer/base/1_2_yosys.v
 [ -s "$netlist" ] || die "no synthesised netlist at $netlist"

@@ -45,7 +45,9 @@ module wake_sequencer_tb;
     real out_a;
     real vddh_a;
 
-    droop_canceller_model model (
+    // A 50 ps step is ample for these checks, and keeps the long random
+    // rounds to seconds rather than minutes at the model's 1 ps default.
+    droop_canceller_model #(.STEP_NS(0.05)) model (
         .inject (inject),
         .pwr_en (pwr_en),
         .rail_v (rail_v),
