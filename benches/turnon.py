@@ -81,7 +81,10 @@ def body():
         "current_9ns_ratio": ratio_9ns,
     }
 
-    # The same ratios at the end codes, each against its own held current
+    # The same ratios at the end codes, each against its own held current.
+    # No end-code row takes mismatch samples, so a sample run leaves them out.
+    if os.environ.get("SIGNOFF_SEED", "0") not in ("", "0"):
+        return figures
     for label, end_code in (("code0", 0), ("top", 2 ** bench.STRENGTH_BITS - 1)):
         held = operating_point(f"mirror_{label}", end_code, 1, False)[1]
         time, current, edge, _ = transient(f"turnon_{label}", end_code)
