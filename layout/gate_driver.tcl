@@ -222,9 +222,7 @@ proc sink_row {name tokens} {
 # met1 pad clears the rails.
 
 set pin_at {
-    and2_4        {A {0.23 1.53}  B {0.69 1.19}  X {2.07 1.65}}
     buf_1         {A {0.23 1.19}  X {1.14 1.87}}
-    buf_16        {A {2.075 1.19}  X {9.43 1.53}}
     inv_16        {A {0.23 1.19}  Y {6.67 1.19}}
     nor2_4        {A {0.695 1.19}  B {2.995 1.19}  Y {3.91 1.53}}
     dlygate4sd3_1 {A {0.69 1.19}  X {3.47 1.19}}
@@ -338,8 +336,8 @@ set right [devices [list \
     xmrep_c {*}$replica_unit \
     xmkeep  pfet_g5v0d10v5  0.42  4    1   vddh        kgate       pg          vddh \
     xmkf    pfet_g5v0d10v5  12.5  0.5  24  pg          kick_ref    kick_top    vddh \
-    xmkd1   pfet_g5v0d10v5  3.5   0.5  1   vddh        kick_diode  kick_diode  vddh \
-    xmkd2   pfet_g5v0d10v5  3.5   0.5  1   kick_diode  kick_ref    kick_ref    vddh \
+    xmkd1   pfet_g5v0d10v5  2.8   0.5  1   vddh        kick_diode  kick_diode  vddh \
+    xmkd2   pfet_g5v0d10v5  2.8   0.5  1   kick_diode  kick_ref    kick_ref    vddh \
 ] 0 2.6]
 set right [capacitors {xckref 31.62 kick_ref vddh} $right]
 
@@ -373,15 +371,16 @@ standard_cells {
     xresb   inv_1          {A res_on      Y res_on_b}
     xenf    nor2_4         {A inject      B active  Y enable_fast_b}
     xenb    inv_16         {A enable_fast_b  Y enable_base}
+    xenbits inv_16         {A enable_fast_b  Y enable_bits}
     xenbn   inv_2          {A sw_en       Y enable_base_b}
-    xen0    and2_4         {A sw_en       B strength0  X enable_0}
-    xen1    and2_4         {A sw_en       B strength1  X enable_1}
+    xsb0    inv_1          {A strength0   Y strength0_b}
+    xsb1    inv_1          {A strength1   Y strength1_b}
     xenn1   nand2_1        {A sw_en       B strength1  Y enable_1_b}
-    xen2    and2_4         {A sw_en       B strength2  X enable_2}
+    xsb2    inv_1          {A strength2   Y strength2_b}
     xenn2   nand2_1        {A sw_en       B strength2  Y enable_2_b}
-    xen3    and2_4         {A sw_en       B strength3  X enable_3}
+    xsb3    inv_1          {A strength3   Y strength3_b}
     xenn3   nand2_1        {A sw_en       B strength3  Y enable_3_b}
-    xen4    and2_4         {A sw_en       B strength4  X enable_4}
+    xsb4    inv_1          {A strength4   Y strength4_b}
     xenn4   nand2_1        {A sw_en       B strength4  Y enable_4_b}
 }
 
@@ -488,6 +487,30 @@ set x [devices {
     xmrbleed nfet_01v8      0.42  4     1  vss          ibias        restore      vss
 } 0 1.6]
 capacitors {xcactive 16 active vss  xcrestore 10 restore vss} $x
+
+# ------------------------------------------------------------------------------
+# Bit gates
+# ------------------------------------------------------------------------------
+
+new_slab gates 1
+
+devices {
+    xmgn4    nfet_01v8      4     0.15  1  enable_4     strength4    enable_bits  vss
+    xmgp4    pfet_01v8      4     0.15  1  enable_4     strength4_b  enable_bits  vdd
+    xmgoff4  nfet_01v8      1     0.15  1  vss          strength4_b  enable_4     vss
+    xmgn3    nfet_01v8      2     0.15  1  enable_3     strength3    enable_bits  vss
+    xmgp3    pfet_01v8      2     0.15  1  enable_3     strength3_b  enable_bits  vdd
+    xmgoff3  nfet_01v8      1     0.15  1  vss          strength3_b  enable_3     vss
+    xmgn2    nfet_01v8      1     0.15  1  enable_2     strength2    enable_bits  vss
+    xmgp2    pfet_01v8      1     0.15  1  enable_2     strength2_b  enable_bits  vdd
+    xmgoff2  nfet_01v8      1     0.15  1  vss          strength2_b  enable_2     vss
+    xmgn1    nfet_01v8      1     0.15  1  enable_1     strength1    enable_bits  vss
+    xmgp1    pfet_01v8      1     0.15  1  enable_1     strength1_b  enable_bits  vdd
+    xmgoff1  nfet_01v8      1     0.15  1  vss          strength1_b  enable_1     vss
+    xmgn0    nfet_01v8      1     0.15  1  enable_0     strength0    enable_bits  vss
+    xmgp0    pfet_01v8      1     0.15  1  enable_0     strength0_b  enable_bits  vdd
+    xmgoff0  nfet_01v8      1     0.15  1  vss          strength0_b  enable_0     vss
+} 0 1.6
 
 # ------------------------------------------------------------------------------
 # Sink gate reservoir

@@ -44,13 +44,13 @@ C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=inject}
 C {lab_pin.sym} 1320 30 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 0 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {kick start, gate straight on inject} 1240 60 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 0 0 0 {name=MKD1 W=3.5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1560 0 0 0 {name=MKD1 W=2.8 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1580 30 0 1 {name=l25 sig_type=std_logic lab=kick_diode}
 C {lab_pin.sym} 1540 0 0 0 {name=l26 sig_type=std_logic lab=kick_diode}
 C {lab_pin.sym} 1580 -30 0 1 {name=l27 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1580 0 0 1 {name=l28 sig_type=std_logic lab=vddh}
-T {stop diodes, bulk on vddh like the follower, 3.5 um for a stop low enough at ss_cold} 1500 60 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1820 0 0 0 {name=MKD2 W=3.5 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {stop diodes, bulk on vddh like the follower, 2.8 um so that the kick carries pg past the threshold at ss_cold without an overshoot at ff_hot} 1500 60 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1820 0 0 0 {name=MKD2 W=2.8 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1840 30 0 1 {name=l29 sig_type=std_logic lab=kick_ref}
 C {lab_pin.sym} 1800 0 0 0 {name=l30 sig_type=std_logic lab=kick_ref}
 C {lab_pin.sym} 1840 -30 0 1 {name=l31 sig_type=std_logic lab=kick_diode}
@@ -75,9 +75,6 @@ C {sky130_stdcells/dlygate4sd3_1.sym} 780 320 0 0 {name=XDLY1 VGND=vss VNB=vss V
 C {lab_pin.sym} 740 320 0 0 {name=l43 sig_type=std_logic lab=inject}
 C {lab_pin.sym} 820 320 0 1 {name=l44 sig_type=std_logic lab=delay_1}
 T {timeout, two delay gates} 720 380 0 0 0.18 0.18 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1040 320 0 0 {name=XDLY2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1000 320 0 0 {name=l45 sig_type=std_logic lab=delay_1}
-C {lab_pin.sym} 1080 320 0 1 {name=l46 sig_type=std_logic lab=delay_2}
 C {sky130_stdcells/inv_8.sym} 1300 320 0 0 {name=XSTOP VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1260 320 0 0 {name=l47 sig_type=std_logic lab=delay_2}
 C {lab_pin.sym} 1340 320 0 1 {name=l48 sig_type=std_logic lab=kick_stop_b}
@@ -132,34 +129,18 @@ T {base enable in two stages from inject, because the extracted or2 and buf_16 c
 C {sky130_stdcells/inv_2.sym} 1040 640 0 0 {name=XENBN VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1000 640 0 0 {name=l65 sig_type=std_logic lab=sw_en}
 C {lab_pin.sym} 1080 640 0 1 {name=l66 sig_type=std_logic lab=enable_base_b}
-C {sky130_stdcells/and2_4.sym} 1300 640 0 0 {name=XEN1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1240 620 0 0 {name=l67 sig_type=std_logic lab=sw_en}
-C {lab_pin.sym} 1240 660 0 0 {name=l68 sig_type=std_logic lab=strength1}
-C {lab_pin.sym} 1360 640 0 1 {name=l69 sig_type=std_logic lab=enable_1}
 C {sky130_stdcells/nand2_1.sym} 1560 640 0 0 {name=XENN1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1500 620 0 0 {name=l70 sig_type=std_logic lab=sw_en}
 C {lab_pin.sym} 1500 660 0 0 {name=l71 sig_type=std_logic lab=strength1}
 C {lab_pin.sym} 1620 640 0 1 {name=l72 sig_type=std_logic lab=enable_1_b}
-C {sky130_stdcells/and2_4.sym} 1820 640 0 0 {name=XEN2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1760 620 0 0 {name=l73 sig_type=std_logic lab=sw_en}
-C {lab_pin.sym} 1760 660 0 0 {name=l74 sig_type=std_logic lab=strength2}
-C {lab_pin.sym} 1880 640 0 1 {name=l75 sig_type=std_logic lab=enable_2}
 C {sky130_stdcells/nand2_1.sym} 0 960 0 0 {name=XENN2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -60 940 0 0 {name=l76 sig_type=std_logic lab=sw_en}
 C {lab_pin.sym} -60 980 0 0 {name=l77 sig_type=std_logic lab=strength2}
 C {lab_pin.sym} 60 960 0 1 {name=l78 sig_type=std_logic lab=enable_2_b}
-C {sky130_stdcells/and2_4.sym} 260 960 0 0 {name=XEN3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 200 940 0 0 {name=l79 sig_type=std_logic lab=sw_en}
-C {lab_pin.sym} 200 980 0 0 {name=l80 sig_type=std_logic lab=strength3}
-C {lab_pin.sym} 320 960 0 1 {name=l81 sig_type=std_logic lab=enable_3}
 C {sky130_stdcells/nand2_1.sym} 520 960 0 0 {name=XENN3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 460 940 0 0 {name=l82 sig_type=std_logic lab=sw_en}
 C {lab_pin.sym} 460 980 0 0 {name=l83 sig_type=std_logic lab=strength3}
 C {lab_pin.sym} 580 960 0 1 {name=l84 sig_type=std_logic lab=enable_3_b}
-C {sky130_stdcells/and2_4.sym} 780 960 0 0 {name=XEN4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 720 940 0 0 {name=l85 sig_type=std_logic lab=sw_en}
-C {lab_pin.sym} 720 980 0 0 {name=l86 sig_type=std_logic lab=strength4}
-C {lab_pin.sym} 840 960 0 1 {name=l87 sig_type=std_logic lab=enable_4}
 C {sky130_stdcells/nand2_1.sym} 1040 960 0 0 {name=XENN4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 980 940 0 0 {name=l88 sig_type=std_logic lab=sw_en}
 C {lab_pin.sym} 980 980 0 0 {name=l89 sig_type=std_logic lab=strength4}
@@ -305,11 +286,6 @@ T {weak pull-up, under 1 uA} 1760 1980 0 0 0.18 0.18 {}
 C {sky130_stdcells/buf_1.sym} 0 2240 0 0 {name=XDONE VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 2240 0 0 {name=l185 sig_type=std_logic lab=done_sense}
 C {lab_pin.sym} 40 2240 0 1 {name=l186 sig_type=std_logic lab=done}
-C {sky130_stdcells/and2_4.sym} 0 3200 0 0 {name=XEN0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -60 3180 0 0 {name=l1001 sig_type=std_logic lab=sw_en}
-C {lab_pin.sym} -60 3220 0 0 {name=l1002 sig_type=std_logic lab=strength0}
-C {lab_pin.sym} 60 3200 0 1 {name=l1003 sig_type=std_logic lab=enable_0}
-T {half step, same enable load as the other bits} -60 3260 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 3200 0 0 {name=MC0 W=1.6 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 280 3170 0 1 {name=l1004 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 240 3200 0 0 {name=l1005 sig_type=std_logic lab=enable_0}
@@ -397,3 +373,102 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 2000 0 0 {name=CRESTORE W=10 L=10 MF=1 mo
 C {lab_pin.sym} 2600 1970 0 1 {name=l3034 sig_type=std_logic lab=restore}
 C {lab_pin.sym} 2600 2030 0 1 {name=l3035 sig_type=std_logic lab=vss}
 T {0.2 pF: the diode restores sg alone before the reservoir rejoins it} 2540 2060 0 0 0.18 0.18 {}
+C {sky130_stdcells/inv_1.sym} 2080 2240 0 0 {name=XSB0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2040 2240 0 0 {name=l3101 sig_type=std_logic lab=strength0}
+C {lab_pin.sym} 2120 2240 0 1 {name=l3102 sig_type=std_logic lab=strength0_b}
+C {sky130_stdcells/inv_1.sym} 2280 2240 0 0 {name=XSB1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2240 2240 0 0 {name=l3103 sig_type=std_logic lab=strength1}
+C {lab_pin.sym} 2320 2240 0 1 {name=l3104 sig_type=std_logic lab=strength1_b}
+C {sky130_stdcells/inv_1.sym} 2480 2240 0 0 {name=XSB2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2440 2240 0 0 {name=l3105 sig_type=std_logic lab=strength2}
+C {lab_pin.sym} 2520 2240 0 1 {name=l3106 sig_type=std_logic lab=strength2_b}
+C {sky130_stdcells/inv_1.sym} 2680 2240 0 0 {name=XSB3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2640 2240 0 0 {name=l3107 sig_type=std_logic lab=strength3}
+C {lab_pin.sym} 2720 2240 0 1 {name=l3108 sig_type=std_logic lab=strength3_b}
+C {sky130_stdcells/inv_1.sym} 2880 2240 0 0 {name=XSB4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2840 2240 0 0 {name=l3109 sig_type=std_logic lab=strength4}
+C {lab_pin.sym} 2920 2240 0 1 {name=l3110 sig_type=std_logic lab=strength4_b}
+T {static strength complements for the bit gates} 2020 2300 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3680 2480 0 0 {name=MGN0 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3700 2450 0 1 {name=l3201 sig_type=std_logic lab=enable_bits}
+C {lab_pin.sym} 3660 2480 0 0 {name=l3202 sig_type=std_logic lab=strength0}
+C {lab_pin.sym} 3700 2510 0 1 {name=l3203 sig_type=std_logic lab=enable_0}
+C {lab_pin.sym} 3700 2480 0 1 {name=l3204 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3810 2480 0 0 {name=MGP0 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3830 2510 0 1 {name=l3205 sig_type=std_logic lab=enable_bits}
+C {lab_pin.sym} 3790 2480 0 0 {name=l3206 sig_type=std_logic lab=strength0_b}
+C {lab_pin.sym} 3830 2450 0 1 {name=l3207 sig_type=std_logic lab=enable_0}
+C {lab_pin.sym} 3830 2480 0 1 {name=l3208 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3940 2480 0 0 {name=MGOFF0 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3960 2450 0 1 {name=l3209 sig_type=std_logic lab=enable_0}
+C {lab_pin.sym} 3920 2480 0 0 {name=l3210 sig_type=std_logic lab=strength0_b}
+C {lab_pin.sym} 3960 2510 0 1 {name=l3211 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3960 2480 0 1 {name=l3212 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3280 2480 0 0 {name=MGN1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3300 2450 0 1 {name=l3213 sig_type=std_logic lab=enable_bits}
+C {lab_pin.sym} 3260 2480 0 0 {name=l3214 sig_type=std_logic lab=strength1}
+C {lab_pin.sym} 3300 2510 0 1 {name=l3215 sig_type=std_logic lab=enable_1}
+C {lab_pin.sym} 3300 2480 0 1 {name=l3216 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3410 2480 0 0 {name=MGP1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3430 2510 0 1 {name=l3217 sig_type=std_logic lab=enable_bits}
+C {lab_pin.sym} 3390 2480 0 0 {name=l3218 sig_type=std_logic lab=strength1_b}
+C {lab_pin.sym} 3430 2450 0 1 {name=l3219 sig_type=std_logic lab=enable_1}
+C {lab_pin.sym} 3430 2480 0 1 {name=l3220 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3540 2480 0 0 {name=MGOFF1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3560 2450 0 1 {name=l3221 sig_type=std_logic lab=enable_1}
+C {lab_pin.sym} 3520 2480 0 0 {name=l3222 sig_type=std_logic lab=strength1_b}
+C {lab_pin.sym} 3560 2510 0 1 {name=l3223 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3560 2480 0 1 {name=l3224 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 2480 0 0 {name=MGN2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2900 2450 0 1 {name=l3225 sig_type=std_logic lab=enable_bits}
+C {lab_pin.sym} 2860 2480 0 0 {name=l3226 sig_type=std_logic lab=strength2}
+C {lab_pin.sym} 2900 2510 0 1 {name=l3227 sig_type=std_logic lab=enable_2}
+C {lab_pin.sym} 2900 2480 0 1 {name=l3228 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3010 2480 0 0 {name=MGP2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3030 2510 0 1 {name=l3229 sig_type=std_logic lab=enable_bits}
+C {lab_pin.sym} 2990 2480 0 0 {name=l3230 sig_type=std_logic lab=strength2_b}
+C {lab_pin.sym} 3030 2450 0 1 {name=l3231 sig_type=std_logic lab=enable_2}
+C {lab_pin.sym} 3030 2480 0 1 {name=l3232 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3140 2480 0 0 {name=MGOFF2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3160 2450 0 1 {name=l3233 sig_type=std_logic lab=enable_2}
+C {lab_pin.sym} 3120 2480 0 0 {name=l3234 sig_type=std_logic lab=strength2_b}
+C {lab_pin.sym} 3160 2510 0 1 {name=l3235 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3160 2480 0 1 {name=l3236 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2480 2480 0 0 {name=MGN3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2500 2450 0 1 {name=l3237 sig_type=std_logic lab=enable_bits}
+C {lab_pin.sym} 2460 2480 0 0 {name=l3238 sig_type=std_logic lab=strength3}
+C {lab_pin.sym} 2500 2510 0 1 {name=l3239 sig_type=std_logic lab=enable_3}
+C {lab_pin.sym} 2500 2480 0 1 {name=l3240 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2610 2480 0 0 {name=MGP3 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2630 2510 0 1 {name=l3241 sig_type=std_logic lab=enable_bits}
+C {lab_pin.sym} 2590 2480 0 0 {name=l3242 sig_type=std_logic lab=strength3_b}
+C {lab_pin.sym} 2630 2450 0 1 {name=l3243 sig_type=std_logic lab=enable_3}
+C {lab_pin.sym} 2630 2480 0 1 {name=l3244 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2740 2480 0 0 {name=MGOFF3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2760 2450 0 1 {name=l3245 sig_type=std_logic lab=enable_3}
+C {lab_pin.sym} 2720 2480 0 0 {name=l3246 sig_type=std_logic lab=strength3_b}
+C {lab_pin.sym} 2760 2510 0 1 {name=l3247 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2760 2480 0 1 {name=l3248 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 2480 0 0 {name=MGN4 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2100 2450 0 1 {name=l3249 sig_type=std_logic lab=enable_bits}
+C {lab_pin.sym} 2060 2480 0 0 {name=l3250 sig_type=std_logic lab=strength4}
+C {lab_pin.sym} 2100 2510 0 1 {name=l3251 sig_type=std_logic lab=enable_4}
+C {lab_pin.sym} 2100 2480 0 1 {name=l3252 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2210 2480 0 0 {name=MGP4 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2230 2510 0 1 {name=l3253 sig_type=std_logic lab=enable_bits}
+C {lab_pin.sym} 2190 2480 0 0 {name=l3254 sig_type=std_logic lab=strength4_b}
+C {lab_pin.sym} 2230 2450 0 1 {name=l3255 sig_type=std_logic lab=enable_4}
+C {lab_pin.sym} 2230 2480 0 1 {name=l3256 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 2480 0 0 {name=MGOFF4 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2360 2450 0 1 {name=l3257 sig_type=std_logic lab=enable_4}
+C {lab_pin.sym} 2320 2480 0 0 {name=l3258 sig_type=std_logic lab=strength4_b}
+C {lab_pin.sym} 2360 2510 0 1 {name=l3259 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2360 2480 0 1 {name=l3260 sig_type=std_logic lab=vss}
+T {bit cascode gates joined by static pass gates to enable_bits, a twin of the base enable, so every bit switches with the base; gate width in step with the cascode it drives, and a pull-down for an unused bit} 2020 2540 0 0 0.18 0.18 {}
+C {sky130_stdcells/inv_16.sym} 2080 2720 0 0 {name=XENBITS VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2040 2720 0 0 {name=l3301 sig_type=std_logic lab=enable_fast_b}
+C {lab_pin.sym} 2120 2720 0 1 {name=l3302 sig_type=std_logic lab=enable_bits}
+T {bit enable, its own inv_16 so that the base enable keeps its load} 2020 2780 0 0 0.18 0.18 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 1040 320 0 0 {name=XDLY2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1000 320 0 0 {name=l45 sig_type=std_logic lab=delay_1}
+C {lab_pin.sym} 1080 320 0 1 {name=l46 sig_type=std_logic lab=delay_2}
