@@ -163,7 +163,8 @@ was checked with the shortest run that shows it.
        cannot be trimmed on the tester.
      - Static test_hold input that holds inject and pwr_en high until
        released. The vdd supply must absorb the injected current.
-     - The wake bench trims through test_hold.
+     - The wake and turnon benches trim on held operating points at 27 C,
+       and the sequencer bench checks test_hold.
    * - 5
      - A 60 ns code is faster than 2L/R on a fast part.
      - Codes are 80 (fastest and signed off), 100, 120 and 140 ns.
@@ -198,10 +199,10 @@ extracted, and the failure notes give the attempts.
        because the kit's own spread of that product over the five corners
        (0.732 to 1.322) fills the window. The mismatch that pushed samples
        out is removed instead: the reference core and mirror units and the
-       ramp mirror are enlarged, and the ramp mirror is set 8.5% above unity
-       to centre the ramp between the passive corners (68.9 to 79.0 and
-       91.5 to 99.0 ns over 12 samples). The drawn driver's sink gate wiring
-       slows its ramp to 124.5 ns at ff_hot_rc_high, which stays open.
+       ramp mirror are enlarged, and the ramp mirror is set 36% above unity
+       to centre the drawn driver's ramp, whose sink gate carries some
+       0.4 pF of wiring, between the passive corners (65.4 to 71.3 and
+       87.9 to 98.0 ns over 12 samples, extracted).
      - ramp rows turnoff_ramp (five corners) and
        turnoff_ramp_mismatch_corners (12 samples at each of the five
        corners). The locked mismatch row names no corners and runs at tt.
@@ -209,10 +210,14 @@ extracted, and the failure notes give the attempts.
      - A part trimmed to 48 mA at 27 C injects 40.7 mA at ss_cold and
        57.1 mA at ff_hot during the on-time.
      - Critical
-     - Partly fixed. The sink diode is cascoded like the sink drains. The
-       array and replica drains still see different voltages (14.6% for
-       0.6 V of vddh at ff_hot), and the sink gate drifts during the on-time
-       (R18). A replica drain servo and a low-impedance sink gate are needed.
+     - Still open after three attempts: the sink diode cascoded like the
+       sink drains (kept), common-gate regulation of the replica drain
+       (reverted) and the sink gate reservoir of R18 (kept). The held current
+       falls 9.4% in the reference and 2.7% between array and replica from
+       27 C to ss_cold, and during the on-time the array gate must follow a
+       vddh sag of some 140 mV, so the extracted core gives 39.9 mA at
+       ss_cold and 57.4 mA at ff_hot. A reference with a flat temperature
+       drift and a replica drain servo remain.
      - wake row on_time_current (42 to 54 mA), every corner, pending
    * - R16
      - Code 4, a part half a step low, gives 0.453 at ss_cold, and 5 of 12
@@ -230,25 +235,34 @@ extracted, and the failure notes give the attempts.
      - Major
      - The sequencer blocks a fire for 127 cycles (635 ns) after inject
        falls, long enough for the sink gate to return to its bias at every
-       locked corner. The block after reset stays at 63 cycles.
+       locked corner. The block after reset stays at 63 cycles. The sink
+       gate reservoir of R18 stays apart from the gate for about 0.5 us
+       after the ramp, so that it does not share its charge with the
+       discharged gate. At 315 ns the second wake still injects 0.63 of the
+       first at ss_cold (sink gate reservoir note).
      - refire rows second_wake_ratio and second_wake_current at toff 11,
        every corner, and the sequencer's Icarus bench
    * - R18
      - At ss_cold the current at 5 ns over its held value falls from 0.96 at
        code 0 to 0.82 at code 15.
      - Major
-     - Still open. The kick into the sink gate scales with vdd less a
-       cascode Vgs, which MIM compensation cannot follow, and a boost of the
-       sink diode during the on-time was tried and reverted.
-     - turnon rows at code 0 and the top code, every corner, pending
+     - Fixed in part by the third attempt. A 10.9 pF MIM reservoir joins
+       the sink gate through a 16 um hold gate during the on-time, so a kick
+       moves the gate a fifth as far, and the strength bits switch with the
+       base through static pass gates. The top code now holds at every
+       corner (0.912 at ss_cold, extracted). Code 0 at 5 ns gives 1.112 at
+       tt and ff_hot after the deeper kick that ss_cold needed (first droop
+       at ss_cold note), so its row stays listed.
+     - turnon rows at code 0 and the top code, every corner; code 0 pending
    * - R19
      - The wake bench at ss -40 C, vdd 1.98 V and vddh 3.0 V stops at its
        initial point.
      - Major
-     - The run now completes at that crossing. The cause of the earlier stop
-       was not isolated. The ratio there misses the limit, from the low
-       on-time current of R15.
-     - wake row first_droop_ratio_cold_headroom, pending
+     - The run completes at that crossing. The cause of the earlier stop
+       was not isolated. With the sink gate reservoir and the deeper kick
+       the ratio there is 0.415 (wake bench, extracted core, whole signoff
+       run).
+     - wake row first_droop_ratio_cold_headroom, every corner
    * - R20
      - A latch that powers up set fires the array once, and the ramp benches
        hide it with a nodeset.

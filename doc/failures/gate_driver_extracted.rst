@@ -33,3 +33,11 @@ still simulates the schematic, whose ramp that mirror would make too fast.
 The drawn driver enters the signed configuration once its sink gate has a low
 impedance during the on-time (sink gate note), and the ramp mirror is then
 set for the extracted sink gate.
+
+The reservoir of the sink gate reservoir note took the coupled charge, and
+with it the drawn driver entered the signed configuration. The ramp mirror
+is now 2.72 um, set for the extracted sink gate, which gives 65.4 to 71.3 and
+87.9 to 98.0 ns over 12 samples at the passive corners (ramp bench, whole
+signoff run). The schematic's ramp is faster with the same mirror, and only
+the extracted one is signed. The first droop at ss_cold then needed the
+changes of the first droop at ss_cold note.

@@ -38,52 +38,53 @@ a trimmed current and a slew-controlled ramp.
 ## Results
 
 The table below gives the main figures at the five signed-off corners. The
-signed figure (left of the slash) is from the last whole `signoff run` of
-signoff/droop_canceller.toml, which simulates the drawn reference and level
-shifter extracted and the gate driver and array as schematics. The
-drawn-core figure (right of the slash) has the drawn gate driver extracted
-too (`signoff sim` on a copy of that configuration, or the driver's own
-analog configuration for the ramp, outside CI). Each corner repeats the
+extracted figure (right of the slash, or alone) is from the last whole
+`signoff run` of signoff/droop_canceller.toml, which simulates the drawn
+reference, level shifter and gate driver from their extracted layouts
+(capacitance) and the array as a schematic. The schematic figure (left of the
+slash) is from `signoff sim --schematic` of the same bench, without mismatch,
+outside CI. Those schematic runs of the final driver had not finished when
+the table was written, so they read "not run". Each corner repeats the
 strength trim at 27 C first.
 
 | Figure | tt | ss_cold | ff_hot | ss_cold_rc_low | ff_hot_rc_high | Limit | Bench |
 |---|---|---|---|---|---|---|---|
-| First-droop ratio | 0.285 / 0.295 | 0.435 / 0.474 | 0.431 / 0.559 | 0.334 / not run | 0.323 / not run | at most 0.45 | wake |
-| Second droop (mV) | 24.5 / 22.6 | 33.1 / 30.9 | 22.2 / 33.0 | 27.3 / not run | 26.1 / not run | at most 40 | wake |
-| Charge from vddh per wake (nC) | 2.46 / 3.05 | | | | | at most 6 at tt | wake |
-| On-time current (mA) | 48.7 / 49.5 | 39.0 / 38.6 | 57.8 / 64.3 | 42.9 / not run | 52.8 / not run | 42 to 54 (project) | wake |
-| Wake edge to 50% injection (ns) | 0.704 / 0.731 | 0.843 / 0.880 | 0.655 / 0.670 | 0.759 / 0.816 | 0.760 / 0.730 | at most 1.1 | turnon |
-| Turn-off, 80 ns setting (ns) | 79.2 / 100.1 | 78.3 / 95.4 | 80.6 / 107.7 | 72.6 / 89.8 | 95.6 / 124.5 | 60 to 110 | ramp |
-| Turn-off, 12 mismatch samples (ns) | 76.8 to 81.5 | 74.2 to 81.5 | 77.8 to 83.8 | 68.9 to 79.0 | 91.5 to 99.0 | 60 to 110 | ramp |
-| Reference start-up after the ramp (us) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | at most 2 | powerup |
-| Idle current, both rails (uA) | 22.0 | | | | | at most 40 at tt | powerup |
+| First-droop ratio | not run / 0.291 | not run / 0.449 | not run / 0.442 | not run / 0.377 | not run / 0.337 | at most 0.45 | wake |
+| Second droop (mV) | not run / 21.0 | not run / 26.2 | not run / 22.7 | not run / 36.1 | not run / 23.2 | at most 40 | wake |
+| Charge from vddh per wake (nC) | not run / 2.32 | not run / 1.95 | not run / 2.79 | not run / 2.21 | not run / 3.13 | at most 6 at tt | wake |
+| On-time current (mA) | not run / 49.4 | not run / 39.9 | not run / 57.4 | not run / 44.0 | not run / 53.9 | 42 to 54 (project) | wake |
+| Wake edge to 50% injection (ns) | not run / 0.676 | not run / 0.879 | not run / 0.591 | not run / 0.829 | not run / 0.652 | at most 1.1 | turnon |
+| Current at 5 ns over held value | not run / 1.021 | not run / 0.929 | not run / 1.062 | not run / 1.009 | not run / 0.999 | 0.9 to 1.1 (project) | turnon |
+| Turn-off, 80 ns setting (ns) | 75.8 | 72.5 | 77.3 | 69.0 | 93.0 | 60 to 110 | ramp |
+| Second wake over first, peak current | 0.985 | 0.932 | 1.004 | 0.958 | 0.984 | 0.95 to 1.05 (project) | refire |
+| Reference start-up after the ramp (us) | 0 | 0 | 0 | 0 | 0 | at most 2 | powerup |
+| Idle current, both rails (uA) | 22.0 | 18.6 | 25.3 | 23.1 | 20.8 | at most 40 at tt | powerup |
 | Peak reference loop gain (dB) | -8.15 | -8.01 | -8.27 | -7.76 | -8.52 | at most -1 | loop |
-| Model first droop against transistors (%) | - / 5.23 | | | | | at most 10 at tt | model |
+| Turn-off, 12 mismatch samples (ns) | 70.1 to 78.5 | 67.9 to 78.1 | 73.8 to 80.1 | 65.4 to 71.3 | 87.9 to 98.0 | 60 to 110 | ramp |
 
-Every locked row of the specification is met in the signed configuration,
-but that configuration still simulates the gate driver's schematic. With
-the drawn driver the kick into its sink gate grows, the first-droop ratio
-reaches 0.474 at ss_cold and 0.559 at ff_hot, and its ramp 124.5 ns at
-ff_hot_rc_high, so the drawn
-driver does not yet enter the signed configuration. The on-time current of
-a trimmed part, the current 5 ns after the edge at the end strength codes,
-and the ratio at ss -40 C with vdd 1.98 V and vddh 3.0 V miss the project's
-rows. The model is not built yet, and the sequencer's signoff bench drives
-it, so that bench fails for the missing model and its two rows stay
-pending. The sequencer goes through the stock OpenROAD flow on sky130hd with
-no routing violation, 0.527 ns of setup slack at the slow corner and
-0.099 ns of hold slack at the fast corner (flow bench, `signoff sim` of
-signoff/droop_canceller.toml). The verdict of droop_canceller is therefore SIGNOFF OPEN, and
-signoff/pending lists each item with its figure. The datasheet in
-doc/datasheet.rst gives every row, the crossings, the layouts and the runs
-outside CI.
+Every locked row of the specification but the model's agreement is met on the
+extracted core at the five corners, with little margin on the first-droop
+ratio at ss_cold and ff_hot. The on-time current of a trimmed part still leaves the project's
+42 to 54 mA window at ss_cold and ff_hot, a part trimmed half a step high
+holds 54.03 mA at ff_hot, and code 0 overshoots 1.1 of its held current 5 ns
+after the edge at tt and ff_hot. These stand in signoff/pending after three
+recorded attempts each, with their figures. A second wake at the shortest
+gap injects 0.932 of the first at ss_cold. The real-number model misses its
+agreement row (24.0% on the first droop at tt, against 5.2% before the
+driver's last change), so the verdict of droop_canceller is SIGNOFF OPEN.
+The sequencer's
+bench around the model reports no failure and no unknown output after
+reset, and its OpenROAD flow routes with no violation and positive slack at
+the slow and fast corners. The datasheet in doc/datasheet.rst gives every
+row, the crossings, the layouts, the model and its sweeps.
 
 ![Wake at tt](doc/plots/wake_tt.png)
 
 The plot shows vdd minus vss at the synthesizer node with and without the
-canceller, and the current out of the out port (wake bench, tt, signed
-configuration).
-It is made by tools/plot_wake.py from the wake run (`make wake`).
+canceller, and the current out of the out port (wake bench, tt, models
+configuration with the control core extracted, last whole signoff run). It is
+made by tools/plot_wake.py from that run's wake record, as `make wake` makes
+build/wake_tt.png.
 
 ## Use
 
