@@ -102,16 +102,23 @@ def printed(log, name):
     return float(found[0])
 
 
-# Inject from a kit buffer pair behind a source resistance. hold = 1 keeps it
-# high for the held operating points.
-HELD_POINT = """
-vfire      fire_source  vss  {hold * supply_vdd}
+# Inject from a kit buffer pair behind a source resistance
+INJECT_BUFFERS = """
 rfire      fire_source  fire  200
 xfire      fire vss vss vdd vdd inject_pre  sky130_fd_sc_hd__buf_2
 xinject    inject_pre vss vss vdd vdd inject  sky130_fd_sc_hd__buf_8
 vload_enable  load_enable  inject  0
 .option method=gear
-.control
+"""
+
+
+def inject_drive(source):
+    """The inject drive of the turn-on decks, from the given fire source."""
+    return f"\nvfire      fire_source  vss  {source}" + INJECT_BUFFERS
+
+
+# hold = 1 keeps inject high for the held operating points
+HELD_POINT = inject_drive("{hold * supply_vdd}") + """.control
 op
 print i(vboard_vddh) i(vout_sense)
 .endc

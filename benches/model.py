@@ -224,14 +224,7 @@ def model_stop(parameters):
 # Block run: turn-on and ramp, trimmed, toff 00
 # ------------------------------------------------------------------------------
 
-STIMULUS = f"""
-vfire      fire_source  vss  pulse(0 {{supply_vdd}} {EDGE - 0.1 * NS} 0.2n 0.2n {ON_TIME} 1)
-rfire      fire_source  fire  200
-xfire      fire vss vss vdd vdd inject_pre  sky130_fd_sc_hd__buf_2
-xinject    inject_pre vss vss vdd vdd inject  sky130_fd_sc_hd__buf_8
-vload_enable  load_enable  inject  0
-.option method=gear
-.control
+STIMULUS = bench.inject_drive(f"pulse(0 {{supply_vdd}} {EDGE - 0.1 * NS} 0.2n 0.2n {ON_TIME} 1)") + f""".control
 save v(vdd) v(vss) v(inject) i(vout_sense) i(vboard_vddh) i(vboard_vdd)
 tran STEP {STOP}
 let inject_level = v(inject) - v(vss)

@@ -13,15 +13,7 @@ EDGE = 2e-9
 ON_TIME = 10e-9
 STOP = 30e-9
 
-# Inject from a kit buffer pair behind a source resistance
-STIMULUS = f"""
-vfire      fire_source  vss  pulse(0 {{supply_vdd}} {EDGE - 0.1 * NS} 0.2n 0.2n {ON_TIME} 1)
-rfire      fire_source  fire  200
-xfire      fire vss vss vdd vdd inject_pre  sky130_fd_sc_hd__buf_2
-xinject    inject_pre vss vss vdd vdd inject  sky130_fd_sc_hd__buf_8
-vload_enable  load_enable  inject  0
-.option method=gear
-"""
+STIMULUS = bench.inject_drive(f"pulse(0 {{supply_vdd}} {EDGE - 0.1 * NS} 0.2n 0.2n {ON_TIME} 1)")
 
 TRANSIENT = STIMULUS + f"""
 .control
