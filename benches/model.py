@@ -297,10 +297,14 @@ def body():
     code, _, _ = bench.trim_at_test(folder, header, netlist)
     block = block_run(folder, header, netlist, code, vdd)
 
-    # Transistor wake with the same code
-    time, wave_t = wake.simulate(folder, header, netlist, "wake", code)
+    # Transistor wake with the same code. The load of the bench starts when
+    # load_enable crosses half of vdd.
+    time, wave_t = wake.simulate(folder, header, netlist, "wake", code,
+                                 signals={**wake.SIGNALS, "load_enable": "v(load_enable) - v(vss)"},
+                                 saved=wake.SAVED + " v(load_enable)")
     edge_t = measure.crossing(time, wave_t["inject_level"], vdd / 2, rising=True)
     fall_t = measure.crossing(time, wave_t["inject_level"], vdd / 2, rising=False, after=edge_t)
+    load_start_t = measure.crossing(time, wave_t["load_enable"], vdd / 2, rising=True)
     transistor = {
         "first_droop": measure.first_droop(time, wave_t["rail"], edge_t),
         "uncancelled_droop": measure.first_droop(time, wave_t["rail_reference"], edge_t),
@@ -308,12 +312,18 @@ def body():
         "charge": measure.charge_above_idle(time, wave_t["supply"], edge_t, time[-1]),
     }
 
-    # Model wake with the block figures and the wake's own on-time. A ramp
-    # that leaves 90% of peak sooner than a linear ramp from the fall of inject
-    # would is started at the fall, because the model cannot ramp earlier.
+    # Model wake with the block figures and the stimulus of the transistor
+    # wake: its on-time, and the lead of its load over the inject pin's edge.
+    # The sequencer raises pwr_en and inject together, but inject's buffer
+    # drives the canceller's input and pwr_en's drives the load's enable
+    # alone, so the load starts first, and the first droop is sensitive to
+    # that lead (model agreement note). A ramp that leaves 90% of peak sooner than a linear
+    # ramp from the fall of inject would is started at the fall, because the
+    # model cannot ramp earlier.
     parameters = {
         "EDGE_NS": 50.0,
         "ON_TIME_NS": (fall_t - edge_t) / NS,
+        "LOAD_LEAD_NS": (edge_t - load_start_t) / NS,
         "DELAY_NS": block["delay"] / NS,
         "RISE_NS": block["rise"] / NS,
         "HELD_MA": block["held"] * 1e3,
@@ -342,6 +352,7 @@ def body():
         "ramp_delay_ns": parameters["RAMP_DELAY_NS"],
         "block_ramp_delay_ns": block["ramp_delay"] / NS,
         "on_time_ns": parameters["ON_TIME_NS"],
+        "load_lead_ns": parameters["LOAD_LEAD_NS"],
         "decap_vdd_nf": parameters["DECAP_VDD_NF"],
         "decap_vddh_nf": parameters["DECAP_VDDH_NF"],
         "idle_vdd_ua": block["idle_vdd"] * 1e6,

@@ -7,6 +7,7 @@
 module droop_canceller_tb #(
     parameter real EDGE_NS          = 50.0,
     parameter real ON_TIME_NS       = 10.0,
+    parameter real LOAD_LEAD_NS     = 0.0,
     parameter real STOP_NS          = 400.0,
     parameter real SAMPLE_NS        = 0.01,
     parameter real DELAY_NS         = 0.73,
@@ -116,11 +117,17 @@ module droop_canceller_tb #(
         if (file == 0)
             $fatal(1, "cannot open %s", path);
 
-        #(EDGE_NS);
-        inject = 1;
-        pwr_en = 1;
-        #(ON_TIME_NS);
-        inject = 0;
+        // The sequencer raises pwr_en and inject on one clock edge. Their
+        // buffers carry different loads, so the load starts LOAD_LEAD_NS
+        // before the inject pin's edge (after it, if negative). The lead is a
+        // figure of the bench, not of the canceller.
+        fork
+            #(EDGE_NS - LOAD_LEAD_NS) pwr_en = 1;
+            begin
+                #(EDGE_NS) inject = 1;
+                #(ON_TIME_NS) inject = 0;
+            end
+        join_none
     end
 
     always #(SAMPLE_NS) begin

@@ -192,6 +192,20 @@ class Network(unittest.TestCase):
                         0.5 * measure.first_droop(time, wave["rail_reference"], 50 * NS))
 
 
+class LoadLead(unittest.TestCase):
+    """LOAD_LEAD_NS starts the load earlier and leaves the canceller on the
+    inject edge."""
+
+    def test_lead_moves_the_load_alone(self):
+        base = {"EDGE_NS": 50.0, "STOP_NS": 70.0, "HELD_MA": 48.0, "DELAY_NS": 0.7}
+        time, plain = run_model(base)
+        _, led = run_model({**base, "LOAD_LEAD_NS": 0.4})
+        departs = lambda wave: measure.crossing(time, wave["rail_reference"], 1.8 - 1e-4, rising=False)
+        self.assertAlmostEqual((departs(plain) - departs(led)) / NS, 0.4, delta=0.02)
+        half = lambda wave: measure.crossing(time, wave["out"], 0.024, rising=True)
+        self.assertAlmostEqual(half(plain), half(led), delta=0.02 * NS)
+
+
 class CancellerCurrent(unittest.TestCase):
     """The model's out current, measured as the bench measures the block."""
 
