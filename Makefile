@@ -6,7 +6,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim layout sequencer flow wake sweep_on_time sweep_turnoff unit signoff test clean
+.PHONY: all netlist sim layout sequencer flow wake curves sweep_on_time sweep_turnoff unit signoff test clean
 
 all: netlist sim layout
 
@@ -70,6 +70,15 @@ $(VENV)/bin/python:
 wake: netlist sim $(VENV)/bin/python
 	signoff sim signoff/droop_canceller.toml wake --corner tt
 	$(VENV)/bin/python tools/plot_wake.py $(WAKE_RUN)/wake.txt build/wake_tt.png
+
+# Turn-on and ramp at the five corners, from the records of a whole signoff
+# run of droop_canceller.toml, which SPEC_RUN names
+
+SPEC_RUN  := build/signoff/droop_canceller/spec
+
+curves: $(VENV)/bin/python
+	$(VENV)/bin/python tools/plot_curves.py turnon $(SPEC_RUN) build/turnon_corners.png
+	$(VENV)/bin/python tools/plot_curves.py ramp $(SPEC_RUN) build/ramp_corners.png
 
 # ------------------------------------------------------------------------------
 # Model sweeps

@@ -152,9 +152,11 @@ and 3.0 V at -40 C with high resistance and capacitance, ff_hot 1.98 V and
 repeat the extremes with resistors and capacitors at the opposite end. Each
 corner repeats the trim at 27 C first. Where a second figure is given, the
 first is from the same bench on the schematic of the three cells
-(`signoff sim --schematic`, no mismatch, outside CI). Those schematic runs
-of the final driver had not finished when this table was written, so they
-read "not run".
+(`signoff sim signoff/droop_canceller.toml wake turnon ramp refire
+--schematic --samples 0`, no mismatch, outside CI, on the same design). On
+the schematic the refire deck's operating point fails at ss_cold and
+ss_cold_rc_low, written "op failed", and the ramp is shorter (54.4 to
+71.6 ns) because the ramp mirror is set for the drawn sink gate's wiring.
 
 The characteristics are listed below.
 
@@ -170,51 +172,51 @@ The characteristics are listed below.
      - Limit
      - Bench
    * - First-droop ratio
-     - not run / 0.291
-     - not run / 0.449
-     - not run / 0.442
-     - not run / 0.377
-     - not run / 0.337
+     - 0.277 / 0.291
+     - 0.408 / 0.449
+     - 0.399 / 0.442
+     - 0.318 / 0.377
+     - 0.321 / 0.337
      - 0.45 max
      - wake
    * - Second droop (mV)
-     - not run / 21.0
-     - not run / 26.2
-     - not run / 22.7
-     - not run / 36.1
-     - not run / 23.2
+     - 25.0 / 21.0
+     - 32.8 / 26.2
+     - 21.6 / 22.7
+     - 24.9 / 36.1
+     - 28.0 / 23.2
      - 40 max
      - wake
    * - Charge from vddh per wake (nC)
-     - not run / 2.32
-     - not run / 1.95
-     - not run / 2.79
-     - not run / 2.21
-     - not run / 3.13
+     - 1.88 / 2.32
+     - 1.61 / 1.95
+     - 2.10 / 2.79
+     - 1.81 / 2.21
+     - 2.31 / 3.13
      - 6 max at tt
      - wake
    * - On-time current (mA)
-     - not run / 49.4
-     - not run / 39.9
-     - not run / 57.4
-     - not run / 44.0
-     - not run / 53.9
+     - 48.9 / 49.4
+     - 40.0 / 39.9
+     - 55.7 / 57.4
+     - 43.2 / 44.0
+     - 53.4 / 53.9
      - 42 to 54
      - wake
    * - Wake edge to 50% injection (ns)
-     - not run / 0.676
-     - not run / 0.879
-     - not run / 0.591
-     - not run / 0.829
-     - not run / 0.652
+     - 0.659 / 0.676
+     - 0.813 / 0.879
+     - 0.596 / 0.591
+     - 0.764 / 0.829
+     - 0.709 / 0.652
      - 1.1 max
      - turnon
    * - Out current with inject held (mA)
-     - not run / 48.1
-     - not run / 42.4
-     - not run / 53.5
-     - not run / 43.2
-     - not run / 53.5
+     - 47.8 / 48.1
+     - 42.6 / 42.4
+     - 53.9 / 53.5
+     - 43.8 / 43.2
+     - 54.0 / 53.5
      - 
      - turnon
    * - Half step low, held (mA)
@@ -234,11 +236,11 @@ The characteristics are listed below.
      - 54 max
      - turnon
    * - Current at 5 ns over held value
-     - not run / 1.021
-     - not run / 0.929
-     - not run / 1.062
-     - not run / 1.009
-     - not run / 0.999
+     - 1.017 / 1.021
+     - 0.928 / 0.929
+     - 1.024 / 1.062
+     - 0.978 / 1.009
+     - 0.980 / 0.999
      - 0.9 to 1.1
      - turnon
    * - Current at 9 ns over held value
@@ -266,11 +268,11 @@ The characteristics are listed below.
      - 0.9 to 1.1
      - turnon
    * - Turn-off, code 00 (ns)
-     - not run / 75.8
-     - not run / 72.5
-     - not run / 77.3
-     - not run / 69.0
-     - not run / 93.0
+     - 60.3 / 75.8
+     - 60.5 / 72.5
+     - 59.6 / 77.3
+     - 54.4 / 69.0
+     - 71.6 / 93.0
      - 60 to 110
      - ramp
    * - Reference start-up after the ramp (us)
@@ -314,19 +316,19 @@ The characteristics are listed below.
      - 5 max
      - powerorder
    * - Second wake at 635 ns, ratio
-     - not run / 0.287
-     - not run / 0.492
-     - not run / 0.429
-     - not run / 0.301
-     - not run / 0.347
+     - 0.306 / 0.287
+     - op failed / 0.492
+     - 0.390 / 0.429
+     - op failed / 0.301
+     - 0.384 / 0.347
      - 0.45 max
      - refire
    * - Second wake over first, peak current
-     - not run / 0.985
-     - not run / 0.932
-     - not run / 1.004
-     - not run / 0.958
-     - not run / 0.984
+     - 0.983 / 0.985
+     - op failed / 0.932
+     - 0.992 / 1.004
+     - op failed / 0.958
+     - 0.980 / 0.984
      - 0.95 to 1.05
      - refire
 
@@ -349,6 +351,17 @@ ss_cold_rc_low 65.4 to 71.3         0.983 to 1.016
 ff_hot_rc_high 87.9 to 98.0         0.990 to 1.028
 ============== ==================== ======================
 
+The plots below are made from the records of the same whole run: the wake
+at tt by tools/plot_wake.py (`make wake` makes it from its own run), and
+the turn-on of the trimmed part and the ramp of the wake bench at the five
+corners by tools/plot_curves.py (`make curves`).
+
+.. image:: plots/wake_tt.png
+
+.. image:: plots/turnon_corners.png
+
+.. image:: plots/ramp_corners.png
+
 With vdd first and vddh held at 0 V, outside the sequencing rule, the array
 drain junctions carry about 0.46 A from vdd into vddh at tt
 (powerorder_vdd_first bench). The reference recovers once vddh is applied.
@@ -361,7 +374,11 @@ droop_canceller.toml (kind models, every row of the specification and the
 project's rows, the model, the sequencer and its flow) and the analog
 configurations of the three drawn cells (section 7). The last whole run of
 droop_canceller.toml took about 55 minutes on 8 cores, shared at times with
-other runs. The bench times of one corner are listed below.
+other runs, and a CI run of the whole set on a clean clone of this design
+took 4425 s (74 minutes), well over the 30 minutes that CI aims at. That
+run ended FAIL on the gate driver's configuration alone, whose row signoff
+reads as met on the schematic (section 7); that row is now a 'tool:' row of
+the pending list. The bench times of one corner are listed below.
 
 ========================= ===============================================
 Bench                     Time of one corner
@@ -370,7 +387,7 @@ wake                      8 to 10 min (trim on operating points, two wakes)
 turnon                    2.5 min, 1.3 min for a mismatch sample
 ramp                      30 to 40 s a sample, 13 runs a corner
 ramp_codes                1 to 2 min
-refire                    3 to 4 min
+refire                    3 to 9 min (9 at ss_cold)
 powerup                   10 s
 powerorder                17 s
 powerorder_vdd_first      5 to 8 s
@@ -434,31 +451,39 @@ Each block's benches were run once outside CI at the crossings of the supply
 and temperature ranges, with `signoff sim` on the signed configuration, a base
 corner with changed supplies or temperature, and no mismatch. The resistor and
 capacitor corners against the opposite transistor corner are locked corners
-and run in CI. The crossings were run on the gate driver before its sink
-gate reservoir, its pass-gated strength bits and its deeper kick, with the
-driver's schematic and the reference and level shifter extracted. They were
-not repeated on the final driver, so each crossing stays in the pending list
-until it is. The results of that run are listed below.
+and run in CI. The wake, ramp and refire benches were run at the crossings on
+the final design, with the control core extracted (`signoff sim
+signoff/droop_canceller.toml wake ramp refire --corner C --at ... --samples
+0`). The results are listed below.
 
-============================== ====== ====== ===== ======== ======== =======
-Crossing                       Ratio  Second 50%   Turn-off On-time  Second
-                                      (mV)   (ns)  (ns)     (mA)     wake
-============================== ====== ====== ===== ======== ======== =======
-ss at 85 C, 1.62 V and 3.0 V   0.429  44.6   0.79  111.4    54.8     0.334
-ff at 85 C, 1.62 V and 3.0 V   0.357  27.2   0.77  84.5     54.1     0.269
-ss at -40 C, 1.98 V and 3.0 V  0.461  33.1   0.67  73.9     35.4     0.456
-ss at -40 C, 1.62 V and 3.6 V  0.335  25.9   0.80  78.9     45.3     failed
-============================== ====== ====== ===== ======== ======== =======
+============================== ====== ====== ======== ======= ====== =============
+Crossing                       Ratio  Second Turn-off On-time Charge Second wake,
+                                      (mV)   (ns)     (mA)    (nC)   current/ratio
+============================== ====== ====== ======== ======= ====== =============
+ss at 85 C, 1.62 V and 3.0 V   0.528  58.2   110.5    58.4    6.20   0.860 / 0.568
+ss at 85 C, 1.98 V and 3.0 V   0.360  26.3            45.8    2.42
+ff at 85 C, 1.62 V and 3.0 V   0.376  26.3   79.9     53.5    2.81   0.986 / 0.289
+ss at -40 C, 1.62 V and 3.6 V  0.352  25.7   73.2     47.0    2.22   0.873 / 0.397
+ss at -40 C, 1.98 V and 3.6 V  0.287  18.6            45.4    1.94
+============================== ====== ====== ======== ======= ====== =============
 
-The columns come from the wake, turnon, ramp and refire benches. The misses
-are kept in the pending list: at ss and 85 C the ramp (111.4 ns), the second
-droop, the charge from vddh (6.48 nC) and the toff 10 measure, at ss -40 C with
-vdd 1.98 V the ratio, which is also a row of the configuration, and with vddh
-3.6 V the operating point of the refire deck. The powerup, powerorder and
-loop benches were run at the same crossings before the last two changes of
-the driver (the two-stage base enable and the ramp mirror) and before the
-power-up row with the ramp state started set. They held every row they had
-then, and they do not exercise the enable or the ramp.
+The rows with vdd 1.98 V come from the wake bench's cold-headroom row,
+which runs at vdd 1.98 V beside each crossing; the same case at -40 C with
+vddh 3.0 V is a row of the configuration and runs in CI. ss at 85 C and
+resistors and capacitors high misses most rows at vdd 1.62 V: the trimmed
+part holds 58.4 mA during the on-time there against 45.8 mA at 1.98 V. The
+rail then sags most 9.6 ns after the edge, in the later sag that the vddh
+current sets through the shared vss inductance (model agreement note), and
+the longer ramp from that current carries the charge past 6 nC. ff at 85 C with low supplies meets every row of those benches,
+with the on-time current at 53.5 mA inside the project's window. ss at -40 C
+with vddh 3.6 V meets every row but the second wake's current, 0.873 of the
+first, the restore tail of the sink gate that sets the second-wake rows at
+ss_cold (second wake note). The two misses stand in the pending list. The
+turnon bench, whose edge-to-half row holds 0.88 ns at ss_cold, was not run
+at the crossings on the final design. The powerup, powerorder and loop
+benches were run at the same crossings on an earlier driver, before the
+power-up row with the ramp state started set, and held every row they had
+then; they do not exercise the enable or the ramp, and were not repeated.
 
 7. Layout
 ---------
@@ -471,13 +496,13 @@ row on the extracted cell at five corners. The row figures below are from the
 same benches in the last whole run of the models configuration, which
 simulates the same three extracted cells.
 
-============== ========== ===== === ======================================
-Cell           Area (um2) DRC   LVS Row on the extracted cell
-============== ========== ===== === ======================================
+============== ========== ===== ===== ======================================
+Cell           Area (um2) DRC   LVS   Row on the extracted cell
+============== ========== ===== ===== ======================================
 bias_reference 4726       clean match startup_time 0 us, five corners
 level_shifter  286        clean match edge_to_half 0.59 to 0.88 ns
 gate_driver    64637      clean match turnoff_ramp 69.0 to 93.0 ns
-============== ========== ===== === ======================================
+============== ========== ===== ===== ======================================
 
 The reference has a common-centroid mirror row and its K = 8 core with MN1 at
 the centre and dummies at both ends. The driver's sink base and strength bits
@@ -486,7 +511,7 @@ sink diode in the same rows, and its replica is three array units. The six
 reservoir units stand in one row below the driver, with their bottom plates
 on vss. The rows on the extracted cells are read by signoff as met on the
 schematic, because the injection unit is schematic in the array (a 'tool:'
-row of the pending list for the reference and the level shifter). The drawn
+row of the pending list for each of the three cells). The drawn
 driver's sink gate carries about 0.37 pF of wiring and about 80 fF of
 coupling to the sink drains, so its ramp mirror is set for the extracted
 gate (section 3.2), and the reservoir takes the coupled charge.
@@ -573,6 +598,12 @@ DECAP_VDDH_NF     1.001   nF   AC run of the vddh decap instances
 STEP_NS           0.001   ns   Fixed time step
 ================= ======= ==== ==============================================
 
+The testbench, droop_canceller_tb, adds the stimulus: EDGE_NS, the inject
+edge; ON_TIME_NS, the on-time of the transistor wake; LOAD_LEAD_NS, the time
+by which the load of the transistor wake starts before the inject pin's
+edge, from the crossing of load_enable to that of inject at half of vdd; and
+STOP_NS. These are figures of the bench, not of the canceller.
+
 Note that the delay is taken to half of the held current and not of the
 peak, unlike the turnon bench, because that is what the model means by it.
 The transistor ramp leaves 90% of its peak sooner than a linear ramp from the
@@ -588,43 +619,49 @@ in an AC run at the corner, and trims the strength code at test as the wake
 bench does. It then runs one 10 ns turn-on and ramp of the trimmed part at
 toff 00 through the signoff header and netlist (reference, level shifter and
 gate driver extracted, array schematic), and takes the model parameters from
-it. Last it runs the model with those parameters and the on-time of the
-transistor wake, and the transistor wake with the same code. The bench
+it. Then it runs the transistor wake with the same code, and last the
+model with those parameters, the on-time of the transistor wake and the
+lead of its load. The bench
 fails, with its reason, on a missing tool or file, an unread line, a failed
 measure, a crash or a time-out.
 
-The figures of the model bench in the last whole `signoff run` of
-signoff/droop_canceller.toml (tt, models configuration) are listed below.
-The parameters were trim code 12, delay 0.671 ns, rise 0.692 ns, held
-current 49.40 mA, turn-off 73.49 ns, on-time 9.98 ns, decap 1.000 nF on each
-rail, and idle currents of 1.4 uA on vdd and 20.6 uA on vddh.
+The figures of the model bench below come from `signoff sim
+signoff/droop_canceller.toml model --corner tt` (tt, models configuration,
+extracted core, outside CI) on the design of the last whole signoff run,
+with the load's lead in the model's testbench. The parameters were trim
+code 12, delay 0.671 ns, rise 0.692 ns, held current 49.40 mA, turn-off
+73.49 ns, on-time 9.98 ns, load lead 0.176 ns, decap 1.000 nF on each rail,
+and idle currents of 1.4 uA on vdd and 20.6 uA on vddh.
 
 ============================== ======= =========== ======================
 Figure                         Model   Transistors Row
 ============================== ======= =========== ======================
-First droop (mV)               35.64   28.75
+First droop (mV)               29.27   28.75
 Uncancelled first droop (mV)   98.70   98.69
-First-droop ratio              0.361   0.291
-Second droop (mV)              22.0    21.0
+First-droop ratio              0.297   0.291
+Second droop (mV)              19.7    21.0
 Charge from vddh per wake (nC) 2.87    2.32
-Droop error (%)                23.96               10 max, missed
+Droop error (%)                1.78                10 max, met
 Power overhead (%)             0.503               1 max, stretch, met
 Turn-off, model parameter (ns) 73.49               60 to 110 (project)
 ============================== ======= =========== ======================
 
-The model misses its agreement row on the final driver. Its rail sags most
-6 ns after the edge, while the transistors' rail sags most at 8.6 ns, the
-half period of the vddh package inductance with its decap, and dips first
-at 2 ns, where the model's faster linear rise leaves less. The same bench
-gave 5.23% on the driver before its deeper kick (model 32.25 mV against
-30.65 mV), so the cause lies in how the model's vddh loop meets the
-transistors' and is not yet found. The row stands in the pending list.
-The uncancelled droops agree within 0.01 mV, so the network equations hold
-for the load alone. The power overhead is the charge from vddh per wake
-times vddh at 50k wake-ups per second, plus the idle power of both rails,
-over 60 mA times vdd. The model's charge is 24% above the transistors',
-because its linear ramp holds more current early in the ramp than the
-transistor ramp does, so the overhead is a bound from above.
+The sequencer raises pwr_en and inject on one clock edge through equal kit
+buffer chains, but inject's buffer drives the canceller's input and
+pwr_en's drives only the load's enable, so in the transistor wake the load
+starts 0.176 ns before the inject pin's edge. The model's testbench takes
+that lead (LOAD_LEAD_NS, a figure of the bench and not of the canceller)
+from the transistor wake of the same run. Without it the same bench gave
+23.96% (model 35.64 mV), because the first droop is set by the later sag
+from the vddh current through the shared vss inductance, whose depth
+depends on how much the early dip has already driven into the vdd package
+(model agreement note). The uncancelled droops agree within 0.01 mV, so
+the network equations hold for the load alone. The power overhead is the
+charge from vddh per wake times vddh at 50k wake-ups per second, plus the
+idle power of both rails, over 60 mA times vdd. The model's charge is 24%
+above the transistors', because its linear ramp holds more current early
+in the ramp than the transistor ramp does, so the overhead is a bound from
+above.
 
 8.4 On-time sweep
 ~~~~~~~~~~~~~~~~~
@@ -637,11 +674,11 @@ MODEL_RUN set to a copy of that run's folder. The results are listed below.
 ============ ================ ================= =========== =============
 On-time (ns) First droop (mV) Second droop (mV) Charge (nC) Limits missed
 ============ ================ ================= =========== =============
-5            36.14            30.1              2.61        none
-10           35.64            22.0              2.87        none
-20           35.64            21.8              3.39        none
-40           35.64            16.2              4.42        none
-75           35.64            9.3               6.24        charge
+5            30.96            24.9              2.61        none
+10           29.27            19.7              2.87        none
+20           29.27            20.5              3.39        none
+40           29.27            18.6              4.42        none
+75           29.27            11.6              6.24        charge
 ============ ================ ================= =========== =============
 
 The first droop does not depend on the on-time once inject stays high past
@@ -668,12 +705,12 @@ to a copy of that run's folder. The results are listed below.
 ============= ================ ================= =========== =============
 Turn-off (ns) First droop (mV) Second droop (mV) Charge (nC) Limits missed
 ============= ================ ================= =========== =============
-10            35.64            28.1              0.81        none
-40            35.64            24.0              1.78        none
-80            35.64            21.6              3.08        none
-140           35.64            20.7              5.02        none
-180           35.64            20.4              6.32        charge
-200           35.64            20.3              6.97        charge
+10            29.27            25.9              0.81        none
+40            29.27            20.5              1.78        none
+80            29.27            19.5              3.08        none
+140           29.27            19.2              5.02        none
+180           29.27            19.2              6.32        charge
+200           29.27            19.2              6.97        charge
 ============= ================ ================= =========== =============
 
 The first droop peaks before inject falls, so the turn-off does not move it.
@@ -691,12 +728,12 @@ parameters from the model bench).
 -------------
 
 Every locked row of the specification is met on the extracted core at the
-five corners except the model's agreement with the transistors (section
-8.3). The on-time current of a trimmed part leaves the 42 to 54 mA window at
-ss_cold and ff_hot, a part trimmed half a step high reaches 54.03 mA at
-ff_hot, and code 0 overshoots 1.1 of its held current 5 ns after the edge at
-tt and ff_hot. These three project rows stand out of reach after three
-recorded attempts each (design review, R15 and R18). The crossings were run
-on the driver before its last changes and wait to be repeated (section 6).
-The pending list of the signoff configurations holds each of these with its
-figure.
+five corners, and the model's agreement at tt (section 8.3). The on-time
+current of a trimmed part leaves the 42 to 54 mA window at ss_cold and
+ff_hot, a part trimmed half a step high reaches 54.03 mA at ff_hot, and code
+0 overshoots 1.1 of its held current 5 ns after the edge at tt and ff_hot.
+These three project rows stand out of reach after three recorded attempts
+each (design review, R15 and R18). The second wake at the shortest gap
+injects 0.932 of the first at ss_cold, with two attempts recorded (design
+review, R17). Two crossings miss rows (section 6). The pending list of the
+signoff configurations holds each of these with its figure.

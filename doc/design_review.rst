@@ -234,12 +234,17 @@ extracted, and the failure notes give the attempts.
        fire's current.
      - Major
      - The sequencer blocks a fire for 127 cycles (635 ns) after inject
-       falls, long enough for the sink gate to return to its bias at every
-       locked corner. The block after reset stays at 63 cycles. The sink
-       gate reservoir of R18 stays apart from the gate for about 0.5 us
-       after the ramp, so that it does not share its charge with the
-       discharged gate. At 315 ns the second wake still injects 0.63 of the
-       first at ss_cold (sink gate reservoir note).
+       falls. The block after reset stays at 63 cycles. The sink gate
+       reservoir of R18 stays apart from the gate for about 0.5 us after
+       the ramp, so that it does not share its charge with the discharged
+       gate. At 315 ns the second wake still injects 0.63 of the first at
+       ss_cold (sink gate reservoir note). On the drawn driver with its
+       deeper kick the second wake at 635 ns injects 0.932 of the first at
+       ss_cold, with a ratio of 0.492: sg is still 7 mV low and kick_ref
+       86 mV off its bias there. Moving the kick reference's sink mirror to
+       the reservoir gave 0.934 and 0.460 and was not adopted. Open, with
+       two attempts recorded; an active restore of sg is the next step
+       (second wake note).
      - refire rows second_wake_ratio and second_wake_current at toff 11,
        every corner, and the sequencer's Icarus bench
    * - R18

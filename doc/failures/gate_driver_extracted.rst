@@ -6,14 +6,14 @@ With the drawn gate driver extracted (capacitance only) beside the drawn
 reference and level shifter, the benches gave the figures below against the
 same benches with the driver's schematic (signoff sim, outside CI).
 
-====================================== ========== ========= =========
-Figure                                 Corner     Schematic Extracted
-====================================== ========== ========= =========
-Wake edge to 50% injection (ns)        ss_cold    0.91      1.106
-First-droop ratio                      ss_cold    0.446     0.513
-Turn-off, code 00 (ns)                 tt         83.6      107.2
-Turn-off, code 00 (ns)                 ff_hot_rc_high 102.5 132.2
-====================================== ========== ========= =========
+====================================== ============== ========= =========
+Figure                                 Corner         Schematic Extracted
+====================================== ============== ========= =========
+Wake edge to 50% injection (ns)        ss_cold        0.91      1.106
+First-droop ratio                      ss_cold        0.446     0.513
+Turn-off, code 00 (ns)                 tt             83.6      107.2
+Turn-off, code 00 (ns)                 ff_hot_rc_high 102.5     132.2
+====================================== ============== ========= =========
 
 The base enable came 0.3 ns late at ss_cold, because the extracted or2_4 and
 buf_16 with their junctions and wiring are slower than the kit's plain

@@ -21,7 +21,7 @@ at tt. A longer or stronger timed pulse overshoots at tt and ff_hot instead.
 ------
 
 The kick now ends on a level. It pulls pg through MKF, a PMOS follower whose
-gate kick_ref sits two PMOS |Vgs| below vddh (MKD1 and MKD2 on a copy of the
+gate kick_ref sits two PMOS Vgs below vddh (MKD1 and MKD2 on a copy of the
 sink diode current), so it lets go of pg near the array threshold at every
 corner. MKT switches on straight from inject, which removes three gate delays
 from the start of the kick, and the two delay gates only bound it through MKS.

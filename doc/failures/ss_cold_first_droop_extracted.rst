@@ -1,6 +1,6 @@
-==========================================
+============================================
 First droop at ss_cold with the drawn driver
-==========================================
+============================================
 
 With the sink gate reservoir in place and all three control cells extracted,
 the first whole signoff run of the models configuration gave a first-droop

@@ -43,40 +43,46 @@ extracted figure (right of the slash, or alone) is from the last whole
 reference, level shifter and gate driver from their extracted layouts
 (capacitance) and the array as a schematic. The schematic figure (left of the
 slash) is from `signoff sim --schematic` of the same bench, without mismatch,
-outside CI. Those schematic runs of the final driver had not finished when
-the table was written, so they read "not run". Each corner repeats the
-strength trim at 27 C first.
+outside CI, on the same design. Each corner repeats the strength trim at
+27 C first.
 
 | Figure | tt | ss_cold | ff_hot | ss_cold_rc_low | ff_hot_rc_high | Limit | Bench |
 |---|---|---|---|---|---|---|---|
-| First-droop ratio | not run / 0.291 | not run / 0.449 | not run / 0.442 | not run / 0.377 | not run / 0.337 | at most 0.45 | wake |
-| Second droop (mV) | not run / 21.0 | not run / 26.2 | not run / 22.7 | not run / 36.1 | not run / 23.2 | at most 40 | wake |
-| Charge from vddh per wake (nC) | not run / 2.32 | not run / 1.95 | not run / 2.79 | not run / 2.21 | not run / 3.13 | at most 6 at tt | wake |
-| On-time current (mA) | not run / 49.4 | not run / 39.9 | not run / 57.4 | not run / 44.0 | not run / 53.9 | 42 to 54 (project) | wake |
-| Wake edge to 50% injection (ns) | not run / 0.676 | not run / 0.879 | not run / 0.591 | not run / 0.829 | not run / 0.652 | at most 1.1 | turnon |
-| Current at 5 ns over held value | not run / 1.021 | not run / 0.929 | not run / 1.062 | not run / 1.009 | not run / 0.999 | 0.9 to 1.1 (project) | turnon |
-| Turn-off, 80 ns setting (ns) | 75.8 | 72.5 | 77.3 | 69.0 | 93.0 | 60 to 110 | ramp |
-| Second wake over first, peak current | 0.985 | 0.932 | 1.004 | 0.958 | 0.984 | 0.95 to 1.05 (project) | refire |
+| First-droop ratio | 0.277 / 0.291 | 0.408 / 0.449 | 0.399 / 0.442 | 0.318 / 0.377 | 0.321 / 0.337 | at most 0.45 | wake |
+| Second droop (mV) | 25.0 / 21.0 | 32.8 / 26.2 | 21.6 / 22.7 | 24.9 / 36.1 | 28.0 / 23.2 | at most 40 | wake |
+| Charge from vddh per wake (nC) | 1.88 / 2.32 | 1.61 / 1.95 | 2.10 / 2.79 | 1.81 / 2.21 | 2.31 / 3.13 | at most 6 at tt | wake |
+| On-time current (mA) | 48.9 / 49.4 | 40.0 / 39.9 | 55.7 / 57.4 | 43.2 / 44.0 | 53.4 / 53.9 | 42 to 54 (project) | wake |
+| Wake edge to 50% injection (ns) | 0.659 / 0.676 | 0.813 / 0.879 | 0.596 / 0.591 | 0.764 / 0.829 | 0.709 / 0.652 | at most 1.1 | turnon |
+| Current at 5 ns over held value | 1.017 / 1.021 | 0.928 / 0.929 | 1.024 / 1.062 | 0.978 / 1.009 | 0.980 / 0.999 | 0.9 to 1.1 (project) | turnon |
+| Turn-off, 80 ns setting (ns) | 60.3 / 75.8 | 60.5 / 72.5 | 59.6 / 77.3 | 54.4 / 69.0 | 71.6 / 93.0 | 60 to 110 | ramp |
+| Second wake over first, peak current | 0.983 / 0.985 | op failed / 0.932 | 0.992 / 1.004 | op failed / 0.958 | 0.980 / 0.984 | 0.95 to 1.05 (project) | refire |
 | Reference start-up after the ramp (us) | 0 | 0 | 0 | 0 | 0 | at most 2 | powerup |
 | Idle current, both rails (uA) | 22.0 | 18.6 | 25.3 | 23.1 | 20.8 | at most 40 at tt | powerup |
 | Peak reference loop gain (dB) | -8.15 | -8.01 | -8.27 | -7.76 | -8.52 | at most -1 | loop |
 | Turn-off, 12 mismatch samples (ns) | 70.1 to 78.5 | 67.9 to 78.1 | 73.8 to 80.1 | 65.4 to 71.3 | 87.9 to 98.0 | 60 to 110 | ramp |
 
-Every locked row of the specification but the model's agreement is met on the
-extracted core at the five corners, with little margin on the first-droop
-ratio at ss_cold and ff_hot. The on-time current of a trimmed part still leaves the project's
-42 to 54 mA window at ss_cold and ff_hot, a part trimmed half a step high
-holds 54.03 mA at ff_hot, and code 0 overshoots 1.1 of its held current 5 ns
-after the edge at tt and ff_hot. These stand in signoff/pending after three
-recorded attempts each, with their figures. A second wake at the shortest
-gap injects 0.932 of the first at ss_cold. The real-number model misses its
-agreement row (24.0% on the first droop at tt, against 5.2% before the
-driver's last change), so the verdict of droop_canceller is SIGNOFF OPEN.
-The sequencer's
+On the schematic the refire deck's operating point fails at ss_cold and
+ss_cold_rc_low ("op failed"), and the ramp runs shorter because the ramp
+mirror is set for the drawn sink gate's wiring.
+
+Every locked row of the specification is met on the extracted core at the
+five corners, with little margin on the first-droop ratio at ss_cold and
+ff_hot. The model's agreement row is met at tt with a droop error of 1.78%
+(model bench, `signoff sim` at tt outside CI), once the model's testbench
+starts the load by the lead that the transistor wake measures (model
+agreement note). The on-time current of a trimmed part still leaves the
+project's 42 to 54 mA window at ss_cold and ff_hot, a part trimmed half a
+step high holds 54.03 mA at ff_hot, and code 0 overshoots 1.1 of its held
+current 5 ns after the edge at tt and ff_hot. These stand in signoff/pending
+after three recorded attempts each, with their figures. A second wake at the
+shortest gap injects 0.932 of the first at ss_cold, with two attempts
+recorded, and two crossings miss rows (ss at 85 C; ss at -40 C with vddh
+3.6 V), so the verdict of droop_canceller is SIGNOFF OPEN. The sequencer's
 bench around the model reports no failure and no unknown output after
 reset, and its OpenROAD flow routes with no violation and positive slack at
 the slow and fast corners. The datasheet in doc/datasheet.rst gives every
-row, the crossings, the layouts, the model and its sweeps.
+row, the crossings, the layouts, the model and its sweeps, and plots of the
+turn-on and the ramp at the five corners.
 
 ![Wake at tt](doc/plots/wake_tt.png)
 
