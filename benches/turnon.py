@@ -48,7 +48,7 @@ def body():
         bench.run_stepped(folder, name,
                           lambda step: bench.deck(name, header, netlist, params,
                                                   TRANSIENT.replace("STEP", step).replace("turnon.txt", f"{name}.txt")),
-                          ("10p", "12p", "8p", "15p"))
+                          ("10p", "12p", "8p", "15p", "20p"))
         time, wave = measure.read_wrdata(folder / f"{name}.txt", ["rail", "inject", "current"])
         edge = measure.crossing(time, wave["inject"], vdd / 2, rising=True)
         fall = measure.crossing(time, wave["inject"], vdd / 2, rising=False, after=edge)

@@ -374,11 +374,15 @@ droop_canceller.toml (kind models, every row of the specification and the
 project's rows, the model, the sequencer and its flow) and the analog
 configurations of the three drawn cells (section 7). The last whole run of
 droop_canceller.toml took about 55 minutes on 8 cores, shared at times with
-other runs, and a CI run of the whole set on a clean clone of this design
-took 4425 s (74 minutes), well over the 30 minutes that CI aims at. That
-run ended FAIL on the gate driver's configuration alone, whose row signoff
-reads as met on the schematic (section 7); that row is now a 'tool:' row of
-the pending list. The bench times of one corner are listed below.
+other runs. Two CI runs of the whole set on clean clones of this design
+took 4425 s and 4598 s (74 and 77 minutes), well over the 30 minutes that CI
+aims at. The first ended FAIL on the gate driver's configuration alone,
+whose row signoff reads as met on the schematic (section 7); that row is
+now a 'tool:' row of the pending list. The second ended OPEN on all four
+configurations, but in the level shifter's configuration the turn-on bench
+stopped at tt on its code 0 transient, which the turn-on bench now retries
+at a 20 ps step (turn-on first time point note). The bench times of one
+corner are listed below.
 
 ========================= ===============================================
 Bench                     Time of one corner
@@ -734,6 +738,6 @@ ff_hot, a part trimmed half a step high reaches 54.03 mA at ff_hot, and code
 0 overshoots 1.1 of its held current 5 ns after the edge at tt and ff_hot.
 These three project rows stand out of reach after three recorded attempts
 each (design review, R15 and R18). The second wake at the shortest gap
-injects 0.932 of the first at ss_cold, with two attempts recorded (design
+injects 0.932 of the first at ss_cold, with three attempts recorded (design
 review, R17). Two crossings miss rows (section 6). The pending list of the
 signoff configurations holds each of these with its figure.

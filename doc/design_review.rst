@@ -242,9 +242,10 @@ extracted, and the failure notes give the attempts.
        deeper kick the second wake at 635 ns injects 0.932 of the first at
        ss_cold, with a ratio of 0.492: sg is still 7 mV low and kick_ref
        86 mV off its bias there. Moving the kick reference's sink mirror to
-       the reservoir gave 0.934 and 0.460 and was not adopted. Open, with
-       two attempts recorded; an active restore of sg is the next step
-       (second wake note).
+       the reservoir gave 0.934 and 0.460, and with the reservoir's switch
+       driven four times as hard the same. Neither was adopted. Open, with
+       three attempts recorded; an active restore of sg is the next step
+       and is not built (second wake note).
      - refire rows second_wake_ratio and second_wake_current at toff 11,
        every corner, and the sequencer's Icarus bench
    * - R18

@@ -51,5 +51,17 @@ outside CI). kick_ref is then 2.780 V at the second edge, but the kick still
 stops shallower, since pg starts 0.57 V below vddh rather than at it and
 moves less, and sg is still 7 mV low. The deck gave 0.934 and a ratio of
 0.460 against 0.932 and 0.492. It is not in the design: it leaves both rows
-missed, and it would need the layout and every bench run again. The next
-step is an active restore of sg after the ramp, as the design review asks.
+missed, and it would need the layout and every bench run again.
+
+Attempt: the same deck with MKRM on the reservoir and res_on driven four
+times as hard (four copies of the nand2_1's pull-up on inject_b and of the
+res_on_b inverter, outside CI). res_on then reaches 1.29 V 1.5 ns after the
+second edge against 0.62 V, but the deck gave 0.934 and 0.460 again. sg
+stays some 6 mV below its level at the first wake through the on-time
+(0.846 against 0.852 V 4 ns after the edge), the 7 mV it lacked before the
+edge, so the speed of the reservoir's join does not set the miss. Not
+adopted.
+
+Three attempts are recorded. The miss is the restore of sg through the
+one-finger sink diode after the ramp, and the next step is an active
+restore of sg, as the design review asks; it is not built.
