@@ -482,12 +482,22 @@ the longer ramp from that current carries the charge past 6 nC. ff at 85 C with 
 with the on-time current at 53.5 mA inside the project's window. ss at -40 C
 with vddh 3.6 V meets every row but the second wake's current, 0.873 of the
 first, the restore tail of the sink gate that sets the second-wake rows at
-ss_cold (second wake note). The two misses stand in the pending list. The
-turnon bench, whose edge-to-half row holds 0.88 ns at ss_cold, was not run
-at the crossings on the final design. The powerup, powerorder and loop
-benches were run at the same crossings on an earlier driver, before the
-power-up row with the ramp state started set, and held every row they had
-then; they do not exercise the enable or the ramp, and were not repeated.
+ss_cold (second wake note). The two misses stand in the pending list.
+
+The turnon, ramp_codes, powerup, powerorder, powerorder_vdd_first and loop
+benches were then run at three of the crossings on the same design (`signoff
+sim` as above). ff at 85 C with 1.62 V and 3.0 V and ss at -40 C with vddh
+3.6 V meet every row of those benches but code 0's current at 5 ns at the
+latter (1.117, the out-of-reach row of R18): edge to half 0.760 and
+0.833 ns, held current 51.8 and 47.5 mA, toff 11 ramps 128.6 and 127.2 ns,
+idle current 23.9 and 20.0 uA, array current at power-up 0.79 and 0.74 uA,
+loop gain -8.23 and -8.07 dB. At ss at 85 C the power-up, power-order and
+loop rows are met (idle 28.7 uA, array at power-up 2.68 uA) and the edge to
+half is 0.864 ns, but the held current is 59.8 mA (half step high 60.5 mA),
+and the ramp_codes deck finds no 10% crossing of the toff 11 ramp in its
+window, so its rows give no value there. These belong to the listed ss at
+85 C item. ss at -40 C with 1.98 V and 3.0 V was still running these
+benches when this section was written and is not reported.
 
 7. Layout
 ---------
