@@ -496,8 +496,14 @@ loop rows are met (idle 28.7 uA, array at power-up 2.68 uA) and the edge to
 half is 0.864 ns, but the held current is 59.8 mA (half step high 60.5 mA),
 and the ramp_codes deck finds no 10% crossing of the toff 11 ramp in its
 window, so its rows give no value there. These belong to the listed ss at
-85 C item. ss at -40 C with 1.98 V and 3.0 V was still running these
-benches when this section was written and is not reported.
+85 C item. At ss -40 C with 1.98 V and 3.0 V, run with ramp and refire
+too, the edge to half is 0.640 ns, the ramp 69.4 ns, the toff 11 ramp
+120.9 ns and the power-up, power-order and loop rows are met (idle 20.4 uA,
+array at power-up 1.70 uA, loop gain -8.01 dB), but the held current is
+38.5 mA, so a part half a step low holds 38.2 mA against the 42 mA of
+half_step_low_current (the cause of R15), and the refire deck stops at its
+first time point ("timestep too small", node vss), so the second-wake rows
+give no value there. Both stand in the pending list.
 
 7. Layout
 ---------
