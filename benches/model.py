@@ -317,9 +317,9 @@ def body():
     # The sequencer raises pwr_en and inject together, but inject's buffer
     # drives the canceller's input and pwr_en's drives the load's enable
     # alone, so the load starts first, and the first droop is sensitive to
-    # that lead (model agreement note). A ramp that leaves 90% of peak sooner than a linear
-    # ramp from the fall of inject would is started at the fall, because the
-    # model cannot ramp earlier.
+    # that lead (model agreement note). A ramp that leaves 90% of peak sooner
+    # than a linear ramp from the fall of inject would is started at the fall,
+    # because the model cannot ramp earlier.
     parameters = {
         "EDGE_NS": 50.0,
         "ON_TIME_NS": (fall_t - edge_t) / NS,

@@ -20,32 +20,31 @@ import measure  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_rc_low", "ff_hot_rc_high"]
 
-# record, its columns, the inject and current columns, the window in ns
-# around the edge or the fall of inject, and the axis labels
+# record, its columns (inject and current among them), the window in ns
+# around the edge or the fall of inject, the axis label and the title
 KINDS = {
-    "turnon": ("turnon/{}/turnon.txt", ["rail", "inject", "current"], "inject", "current",
-               (-0.5, 4.0), "time from wake edge (ns)"),
-    "ramp": ("wake/{}/wake.txt", ["rail", "rail_reference", "inject", "current", "supply"], "inject", "current",
-             (-5.0, 150.0), "time from the fall of inject (ns)"),
+    "turnon": ("turnon/{}/turnon.txt", ["rail", "inject", "current"],
+               (-0.5, 4.0), "time from wake edge (ns)", "turn-on bench, trimmed code"),
+    "ramp": ("wake/{}/wake.txt", ["rail", "rail_reference", "inject", "current", "supply"],
+             (-5.0, 150.0), "time from the fall of inject (ns)", "wake bench, ramp at toff 00 (80 ns setting)"),
 }
 
 
 def main(kind, spec, target):
-    record, names, inject, current, window, label = KINDS[kind]
+    record, names, window, label, title = KINDS[kind]
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     for corner in CORNERS:
         time, wave = measure.read_wrdata(Path(spec) / record.format(corner), names)
-        half = max(wave[inject]) / 2
-        edge = measure.crossing(time, wave[inject], half, rising=True)
+        half = max(wave["inject"]) / 2
+        edge = measure.crossing(time, wave["inject"], half, rising=True)
         if kind == "ramp":
-            edge = measure.crossing(time, wave[inject], half, rising=False, after=edge)
+            edge = measure.crossing(time, wave["inject"], half, rising=False, after=edge)
         shown = [k for k, t in enumerate(time) if window[0] <= (t - edge) * 1e9 <= window[1]]
-        axis.plot([(time[k] - edge) * 1e9 for k in shown], [wave[current][k] * 1e3 for k in shown], label=corner)
+        axis.plot([(time[k] - edge) * 1e9 for k in shown], [wave["current"][k] * 1e3 for k in shown], label=corner)
     axis.set_xlabel(label)
     axis.set_ylabel("out (mA)")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
-    title = "turn-on bench, trimmed code" if kind == "turnon" else "wake bench, ramp at toff 00 (80 ns setting)"
     axis.set_title(f"{title}, models configuration, control core extracted", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
