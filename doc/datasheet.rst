@@ -754,6 +754,11 @@ ff_hot, a part trimmed half a step high reaches 54.03 mA at ff_hot, and code
 0 overshoots 1.1 of its held current 5 ns after the edge at tt and ff_hot.
 These three project rows stand out of reach after three recorded attempts
 each (design review, R15 and R18). The second wake at the shortest gap
-injects 0.932 of the first at ss_cold, with three attempts recorded (design
-review, R17). Two crossings miss rows (section 6). The pending list of the
+injects 0.932 of the first at ss_cold, with five attempts recorded (design
+review, R17); the last, a sink gate precharge, meets both second-wake rows
+at the five corners but was not adopted, since the forms of it compared at
+the same time step cost the first-droop ratio at ss_cold 0.002 to 0.008. That row is met at 0.4485 with the 25 ps
+step that the wake bench reaches at ss_cold, and gives 0.4503 with the same
+deck at 16 ps, so its margin lies inside the time step's error (first droop
+at ss_cold note). Two crossings miss rows (section 6). The pending list of the
 signoff configurations holds each of these with its figure.

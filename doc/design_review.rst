@@ -243,9 +243,16 @@ extracted, and the failure notes give the attempts.
        ss_cold, with a ratio of 0.492: sg is still 7 mV low and kick_ref
        86 mV off its bias there. Moving the kick reference's sink mirror to
        the reservoir gave 0.934 and 0.460, and with the reservoir's switch
-       driven four times as hard the same. Neither was adopted. Open, with
-       three attempts recorded; an active restore of sg is the next step
-       and is not built (second wake note).
+       driven four times as hard the same. Neither was adopted. An active
+       restore was then tried: a 1.5 pF precharge capacitor, charged to vdd
+       through the ramp and joined to sg or to the diode node when the ramp
+       ends. It meets both refire rows at the five corners (0.979 to 1.009,
+       ratio at most 0.4455), but the forms of it compared at the same
+       time step take 0.002 to 0.008 from the first-droop ratio at
+       ss_cold, whose margin is inside
+       the time step's error there, and a higher done threshold gave 0.966
+       and 0.451. Not adopted. Open, with these attempts recorded (second
+       wake note; first droop at ss_cold note).
      - refire rows second_wake_ratio and second_wake_current at toff 11,
        every corner, and the sequencer's Icarus bench
    * - R18

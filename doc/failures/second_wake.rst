@@ -62,6 +62,59 @@ stays some 6 mV below its level at the first wake through the on-time
 edge, so the speed of the reservoir's join does not set the miss. Not
 adopted.
 
-Three attempts are recorded. The miss is the restore of sg through the
-one-finger sink diode after the ramp, and the next step is an active
-restore of sg, as the design review asks; it is not built.
+The miss is the restore of sg through the one-finger sink diode after the
+ramp, so an active restore of sg was tried next, as the design review asks.
+
+Attempt: sink gate precharge
+----------------------------
+
+The refire deck of the extracted ss_cold run, with sg probed, shows why the
+one diode finger is slow: the ramp ends only some 270 ns after the edge,
+when sg has fallen to 0.55 to 0.60 V, and the diode then refills it with
+its reference current, 1.4 mV/ns at first and a tail of some 86 ns, so
+that 370 ns later sg is still 7 mV low. A precharge was therefore added to
+the driver (schematic and layout, DRC and LVS clean): a MIM capacitor CPRE,
+charged to vdd through a 2 um PMOS while the ramp runs, and joined by a
+4 um transmission gate, driven as the hold gate, when the ramp ends, so
+that its charge lands sg near its bias at once and the diode only takes
+off the rest. Each variant below was run with `signoff sim` on the
+extracted core (refire at the five corners, wake at ss_cold), outside CI.
+
+- CPRE of 35 um (2.5 pF) on sg, as a patch of the extracted netlist: the
+  gate sat 31 mV high at the second edge, 1.206 of the first peak at
+  ss_cold.
+- CPRE of 27.4 um (1.5 pF) on sg: 1.0035, 0.992 and 1.010 of the first
+  peak at ss_cold, tt and ff_hot_rc_high, ratios 0.421, 0.303 and 0.346,
+  and sg 2.4 mV above its bias at the second edge at ss_cold. The wake at
+  ss_cold then gave a first-droop ratio of 0.4508.
+- The same, kept apart from sg while inject is high by a nor2 of ramping
+  and inject: first-droop ratio 0.4552 at ss_cold. The two added gates
+  switch at the wake edge and draw their charge from vdd as the rail
+  falls; with the gate's transistors taken out of the extracted netlist
+  the ratio stayed at 0.4562 (25 ps step), and at 1 um instead of 4 um it
+  was 0.4556.
+- CPRE on the diode node instead of sg, gated by hold and ramping: every
+  refire row met at the five corners (0.979 to 1.009 of the first peak,
+  ratio at most 0.4455 at ff_hot), but the wake at ss_cold gave 0.4515
+  (20 ps step) and 0.4501 (25 ps step), against 0.4485 for the driver
+  without it at 25 ps.
+- That with a second gate on res_on, so that CPRE is apart from the diode
+  node but from the end of the ramp until the reservoir rejoins: 1.054 of
+  the first peak at ss_cold, and a first-droop ratio of 0.4526 at ss_cold
+  (0.4521 at a 16 ps step, 0.4528 at 25 ps).
+
+With the precharge the kick reference is back at its bias at the second
+edge, so the second wake at ff_hot now repeats the first (ratio 0.445
+against 0.429 without it, while the first wake's ratio there is 0.442).
+
+Another attempt, a done detector tripping higher (MDN at 1 um, so the
+ramp ends earlier and the diode has longer), gave 0.966 of the first peak
+and a ratio of 0.451 at ss_cold (extracted netlist patch).
+
+Five attempts are recorded in all (the reservoir restore switch, the two
+above, the higher done threshold and the precharge), and none is in the
+design. The precharge mends the second wake, but
+the forms of it compared at the same time step cost the first wake at
+ss_cold 0.002 to 0.008 of ratio, and that row has less margin than the time step's error there
+(first droop at ss_cold note). The second-wake rows stay open after these
+attempts, with the driver's figures of 0.932 and 0.492.

@@ -50,3 +50,18 @@ on-time current note). The driver keeps 2.8 um, the only width tried that
 meets 0.45 at both, with 0.001 of margin at ss_cold and 0.008 at ff_hot.
 A cut of the kick timeout to one delay gate did not relieve ff_hot, because
 the sag comes after the kick.
+
+Time step of the wake bench
+---------------------------
+
+The wake bench tries its transient at 20 ps first and falls back to 25,
+16 and 30 ps when a run stops at its first time point. At ss_cold the
+final driver's 20 ps run stops there, and the row is read from the 25 ps
+run: 0.4485. The same deck at 16 ps gives 0.4503 (outside CI: the deck of
+a `signoff sim` wake run at ss_cold, holding this driver's extracted
+netlist, run at each step with nothing else changed). So
+the 0.001 of margin that this row shows is inside the error that the time
+step gives at ss_cold, and the row is met at the step that the bench
+reaches, not with a margin. The other corners keep 0.008 or more. The
+drivers tried for the second wake (second wake note) gave 0.4501 to 0.4565
+at ss_cold, whichever step was taken.

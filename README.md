@@ -75,8 +75,13 @@ project's 42 to 54 mA window at ss_cold and ff_hot, a part trimmed half a
 step high holds 54.03 mA at ff_hot, and code 0 overshoots 1.1 of its held
 current 5 ns after the edge at tt and ff_hot. These stand in signoff/pending
 after three recorded attempts each, with their figures. A second wake at the
-shortest gap injects 0.932 of the first at ss_cold, with three attempts
-recorded, and two crossings miss rows (ss at 85 C; ss at -40 C with vddh
+shortest gap injects 0.932 of the first at ss_cold, with five attempts
+recorded: a sink gate precharge meets both second-wake rows at the five
+corners but costs the first-droop ratio at ss_cold 0.002 to 0.008 (forms
+compared at the same time step), and that row's margin (0.4485 at the
+bench's 25 ps step, 0.4503 at 16 ps, wake deck at ss_cold outside CI) lies
+inside the time step's error there (second wake and first droop at ss_cold
+notes). Two crossings miss rows (ss at 85 C; ss at -40 C with vddh
 3.6 V), so the verdict of droop_canceller is SIGNOFF OPEN. The sequencer's
 bench around the model reports no failure and no unknown output after
 reset, and its OpenROAD flow routes with no violation and positive slack at
