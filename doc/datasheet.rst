@@ -381,8 +381,11 @@ whose row signoff reads as met on the schematic (section 7); that row is
 now a 'tool:' row of the pending list. The second ended OPEN on all four
 configurations, but in the level shifter's configuration the turn-on bench
 stopped at tt on its code 0 transient, which the turn-on bench now retries
-at a 20 ps step (turn-on first time point note). The bench times of one
-corner are listed below.
+at a 20 ps step (turn-on first time point note). A third CI run, on a
+clean clone after the second wake's fifth attempt (design unchanged), ended
+OPEN on all four configurations with every fault caught and took 5781 s
+(96 minutes), of which the specification rows of droop_canceller.toml took
+4452 s. The bench times of one corner are listed below.
 
 ========================= ===============================================
 Bench                     Time of one corner
