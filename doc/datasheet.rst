@@ -760,8 +760,9 @@ each (design review, R15 and R18). The second wake at the shortest gap
 injects 0.932 of the first at ss_cold, with five attempts recorded (design
 review, R17); the last, a sink gate precharge, meets both second-wake rows
 at the five corners but was not adopted, since the forms of it compared at
-the same time step cost the first-droop ratio at ss_cold 0.002 to 0.008. That row is met at 0.4485 with the 25 ps
-step that the wake bench reaches at ss_cold, and gives 0.4503 with the same
-deck at 16 ps, so its margin lies inside the time step's error (first droop
-at ss_cold note). Two crossings miss rows (section 6). The pending list of the
+the same time step cost the first-droop ratio at ss_cold 0.002 to 0.008.
+That row is met at 0.4485 with the 25 ps step that the wake bench reaches
+at ss_cold, and gives 0.4503 with the same deck at 16 ps (outside CI), so
+its margin lies inside the time step's error (first droop at ss_cold
+note). Two crossings miss rows (section 6). The pending list of the
 signoff configurations holds each of these with its figure.

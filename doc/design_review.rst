@@ -250,8 +250,9 @@ extracted, and the failure notes give the attempts.
        ratio at most 0.4455), but the forms of it compared at the same
        time step take 0.002 to 0.008 from the first-droop ratio at
        ss_cold, whose margin is inside the time step's error there, and a
-       higher done threshold gave 0.966 and 0.451. Not adopted. Open, with these attempts recorded (second
-       wake note; first droop at ss_cold note).
+       higher done threshold gave 0.966 and 0.451. Not adopted. Open,
+       with these attempts recorded (second wake note; first droop at
+       ss_cold note).
      - refire rows second_wake_ratio and second_wake_current at toff 11,
        every corner, and the sequencer's Icarus bench
    * - R18

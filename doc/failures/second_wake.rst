@@ -88,11 +88,12 @@ extracted core (refire at the five corners, wake at ss_cold), outside CI.
   and sg 2.4 mV above its bias at the second edge at ss_cold. The wake at
   ss_cold then gave a first-droop ratio of 0.4508.
 - The same, kept apart from sg while inject is high by a nor2 of ramping
-  and inject: first-droop ratio 0.4552 at ss_cold. The two added gates
-  switch at the wake edge and draw their charge from vdd as the rail
-  falls; with the gate's transistors taken out of the extracted netlist
-  the ratio stayed at 0.4562 (25 ps step), and at 1 um instead of 4 um it
-  was 0.4556.
+  and inject and an inverter: first-droop ratio 0.4552 at ss_cold. The
+  rail there is 0.5 to 0.7 mV lower than without the precharge from
+  0.25 ns after the edge, where the two added logic gates switch and draw
+  their charge from vdd. With the transmission gate taken out of the
+  extracted netlist and the logic gates left in, the ratio stayed at
+  0.4562 (25 ps step), and with a 1 um transmission gate it was 0.4556.
 - CPRE on the diode node instead of sg, gated by hold and ramping: every
   refire row met at the five corners (0.979 to 1.009 of the first peak,
   ratio at most 0.4455 at ff_hot), but the wake at ss_cold gave 0.4515
@@ -113,8 +114,8 @@ and a ratio of 0.451 at ss_cold (extracted netlist patch).
 
 Five attempts are recorded in all (the reservoir restore switch, the two
 above, the higher done threshold and the precharge), and none is in the
-design. The precharge mends the second wake, but
-the forms of it compared at the same time step cost the first wake at
-ss_cold 0.002 to 0.008 of ratio, and that row has less margin than the time step's error there
+design. The precharge mends the second wake, but the forms of it compared
+at the same time step cost the first wake at ss_cold 0.002 to 0.008 of
+ratio, and that row has less margin than the time step's error there
 (first droop at ss_cold note). The second-wake rows stay open after these
 attempts, with the driver's figures of 0.932 and 0.492.

@@ -59,9 +59,9 @@ The wake bench tries its transient at 20 ps first and falls back to 25,
 final driver's 20 ps run stops there, and the row is read from the 25 ps
 run: 0.4485. The same deck at 16 ps gives 0.4503 (outside CI: the deck of
 a `signoff sim` wake run at ss_cold, holding this driver's extracted
-netlist, run at each step with nothing else changed). So
-the 0.001 of margin that this row shows is inside the error that the time
-step gives at ss_cold, and the row is met at the step that the bench
-reaches, not with a margin. The other corners keep 0.008 or more. The
+netlist, run at each step with nothing else changed). So the 0.001 of
+margin that this row shows is inside the error that the time step gives
+at ss_cold, and the row is met at the step that the bench reaches, not
+with a margin. The other corners keep 0.008 or more. The
 drivers tried for the second wake (second wake note) gave 0.4501 to 0.4565
 at ss_cold, whichever step was taken.
