@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 from measure import MeasureError
@@ -81,6 +82,69 @@ def run(folder, name, text):
     return log
 
 
+class Session:
+    """One ngspice process in pipe mode on a deck with no control block,
+    answering a list of commands at a time. The trim's operating points share
+    it, so the models and cells are read once."""
+
+    MARK = "end of answer"
+
+    def __init__(self, folder, name, text):
+        path = folder / f"{name}.sp"
+        path.write_text(text)
+        self.name = name
+        self.log_path = folder / f"{name}.log"
+        self.log = []
+        self.process = subprocess.Popen(["ngspice", "-p", path.name], cwd=folder, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+        self.timer = threading.Timer(RUN_MINUTES * 60, self.process.kill)
+        self.timer.start()
+        self.ask([])
+
+    def ask(self, commands):
+        """The output of the commands; any ngspice error fails."""
+        try:
+            self.process.stdin.write("".join(f"{command}\n" for command in commands) + f"echo {self.MARK}\n")
+            self.process.stdin.flush()
+        except OSError:
+            raise BenchError(f"{self.name}: ngspice ended early, see {self.log_path}") from None
+        answer = []
+        for line in self.process.stdout:
+            if line.strip() == self.MARK:
+                break
+            answer.append(line)
+        else:
+            self.close()
+            raise BenchError(f"{self.name}: ngspice ended early or ran out of time, see {self.log_path}")
+        text = "".join(answer)
+        self.log.append(text)
+        self.log_path.write_text("".join(self.log))
+        if re.search(r"timestep too small", text, re.I) or FAILED.search(text):
+            raise BenchError(f"{self.name}: ngspice failed, see {self.log_path}")
+        return text
+
+    def close(self):
+        self.timer.cancel()
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+            try:
+                self.process.wait(60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *_):
+        self.close()
+
+
 def run_stepped(folder, name, deck_for_step, steps):
     """Runs the deck for each step of the list in turn until one ends
     without a timestep too small. XSPICE events stopped some runs that way
@@ -117,27 +181,21 @@ def inject_drive(source):
     return f"\nvfire      fire_source  vss  {source}" + INJECT_BUFFERS
 
 
-# hold = 1 keeps inject high for the held operating points
-HELD_POINT = inject_drive("{hold * supply_vdd}") + """.control
-op
-print i(vboard_vddh) i(vout_sense)
-.endc
-"""
-
-
-def operating_point(folder, header, netlist, name, code, hold, trim):
-    """vddh board current and out current at the operating point, as drawn
-    currents (a source reports the current into its plus node)."""
-    params = f"{code_params(code)} t1=0 t0=0 hold={hold} load_scale=0"
-    log = run(folder, name, deck(name, header, netlist, params, HELD_POINT, trim))
-    return -printed(log, "i(vboard_vddh)"), -printed(log, "i(vout_sense)")
-
-
 def trim_at_test(folder, header, netlist):
     """The strength trim of a tester, on held operating points at 27 C and
-    nominal supplies: code, its current above idle and the step."""
-    idle = operating_point(folder, header, netlist, "trim_idle", 0, 0, True)[0]
-    return trim(lambda code: operating_point(folder, header, netlist, f"trim_{code}", code, 1, True)[0] - idle)
+    nominal supplies in one ngspice session: code, its current above idle and
+    the step. The bits and inject are set by altering their sources."""
+    params = f"{code_params(0)} t1=0 t0=0 load_scale=0"
+    text = deck("trim", header, netlist, params, inject_drive("0"), trim=True)
+
+    with Session(folder, "trim", text) as session:
+        def vddh_current(code, hold):
+            bits = [f"alter vstrength{bit} = {((code >> bit) & 1) * TRIM_VDD}" for bit in range(STRENGTH_BITS)]
+            answer = session.ask(bits + [f"alter vfire = {hold * TRIM_VDD}", "op", "print i(vboard_vddh)"])
+            return -printed(answer, "i(vboard_vddh)")
+
+        idle = vddh_current(0, 0)
+        return trim(lambda code: vddh_current(code, 1) - idle)
 
 
 def trim(current_above_idle):

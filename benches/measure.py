@@ -112,11 +112,18 @@ PRE_WAKE_WINDOW = 40e-9
 STEADY_WINDOW = 50e-9
 
 
+def first_droop_point(time, rail, edge):
+    """Pre-wake mean, and the time and value of the largest excursion of
+    either sign from it within 12 ns of the edge."""
+    level = mean(time, rail, edge - PRE_WAKE_WINDOW, edge)
+    instant, value = max(_points(time, rail, edge, edge + FIRST_DROOP_WINDOW), key=lambda point: abs(point[1] - level))
+    return level, instant, value
+
+
 def first_droop(time, rail, edge):
     """Largest excursion of either sign from the pre-wake mean within 12 ns of the edge."""
-    level = mean(time, rail, edge - PRE_WAKE_WINDOW, edge)
-    points = _points(time, rail, edge, edge + FIRST_DROOP_WINDOW)
-    return max(abs(v - level) for _, v in points)
+    level, _, value = first_droop_point(time, rail, edge)
+    return abs(value - level)
 
 
 def second_droop(time, rail, fall):

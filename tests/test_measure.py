@@ -7,6 +7,7 @@ import unittest
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import bench  # noqa: E402
 import measure  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -47,6 +48,19 @@ class FirstDroop(unittest.TestCase):
         time, rail = sampled(lambda t: 1.8)
         with self.assertRaises(measure.MeasureError):
             measure.first_droop(time, rail, 10 * NS)
+
+    def test_point_of_larger_dip(self):
+        time, rail = sampled(lambda t: 1.8 + dip(t, 51 * NS, 0.020, 2 * NS) + dip(t, 55 * NS, -0.030, 2 * NS))
+        level, instant, value = measure.first_droop_point(time, rail, 50 * NS)
+        self.assertAlmostEqual(level, 1.8, places=9)
+        self.assertAlmostEqual(instant, 56 * NS, delta=0.01 * NS)
+        self.assertAlmostEqual(value, 1.77, places=6)
+
+    def test_point_of_larger_rise(self):
+        time, rail = sampled(lambda t: 1.8 + dip(t, 51 * NS, -0.020, 2 * NS) + dip(t, 55 * NS, 0.030, 2 * NS))
+        _, instant, value = measure.first_droop_point(time, rail, 50 * NS)
+        self.assertAlmostEqual(instant, 56 * NS, delta=0.01 * NS)
+        self.assertAlmostEqual(value, 1.83, places=6)
 
 
 class SecondDroop(unittest.TestCase):
@@ -119,3 +133,33 @@ class Reading(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Trim(unittest.TestCase):
+    """The tester's search on a made-up current of each code."""
+
+    @staticmethod
+    def linear(offset):
+        return lambda code: (1.0 * code + offset) * 1e-3
+
+    def test_code_at_or_below_target(self):
+        # 48 mA x 1.05 = 50.4 mA: code 50 is out of range, so 31 at 31.2 mA
+        code, current, step = bench.trim(self.linear(0.2))
+        self.assertEqual((code, round(current * 1e3, 6), round(step * 1e3, 6)), (31, 31.2, 1.0))
+
+    def test_nearest_of_two_codes(self):
+        # codes 12 and 13 give 50.1 and 51.1 mA against 50.4 mA: 12 is nearer
+        code, _, _ = bench.trim(lambda code: (38.1 + code) * 1e-3)
+        self.assertEqual(code, 12)
+
+    def test_next_code_up_when_nearer(self):
+        # codes 12 and 13 give 49.8 and 50.8 mA against 50.4 mA: 13 is nearer
+        code, current, step = bench.trim(lambda code: (37.8 + code) * 1e-3)
+        self.assertEqual(code, 13)
+        self.assertAlmostEqual(current, 50.8e-3, places=9)
+        self.assertAlmostEqual(step, 1.0e-3, places=9)
+
+    def test_code_zero_step_from_code_one(self):
+        code, _, step = bench.trim(lambda code: (60.0 + 2.0 * code) * 1e-3)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(step, 2.0e-3, places=9)
