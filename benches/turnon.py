@@ -11,54 +11,62 @@ import measure
 NS = 1e-9
 EDGE = 2e-9
 ON_TIME = 10e-9
-STOP = 30e-9
 
-STIMULUS = bench.inject_drive(f"pulse(0 {{supply_vdd}} {EDGE - 0.1 * NS} 0.2n 0.2n {ON_TIME} 1)")
+# The rows read the current up to 9 ns after the edge and its peak up to the
+# fall of inject, so the run ends 1 ns after the fall.
+STOP = EDGE + ON_TIME + 1e-9
 
-TRANSIENT = STIMULUS + f"""
+# hold = 1 keeps the fire source high for the held point, with no load
+STIMULUS = bench.inject_drive(f"pulse({{hold * supply_vdd}} {{supply_vdd}} {EDGE - 0.1 * NS} 0.2n 0.2n {ON_TIME} 1)")
+
+RUN = STIMULUS + f"""
 .control
+op
+print i(vout_sense)
+alterparam hold = 0
+alterparam load_scale = 1
+reset
 save v(vdd) v(vss) v(inject) i(vout_sense)
 tran STEP {STOP}
 let rail = v(vdd) - v(vss)
 let inject_level = v(inject) - v(vss)
 let injection = -i(vout_sense)
-wrdata turnon.txt rail inject_level injection
+wrdata RECORD rail inject_level injection
 .endc
 """
 
 
 def body():
     header, netlist, folder = bench.environment()
-
-    def operating_point(name, code, hold, trim):
-        return bench.operating_point(folder, header, netlist, name, code, hold, trim)
-
-    code, trimmed, step = bench.trim_at_test(folder, header, netlist)
-
-    # Parts whose trim lands half a step below or above the target, scaled
-    # from this part at the same corner
-    mirror = operating_point("mirror", code, 1, False)[1]
-    half_low = mirror * (bench.TRIM_TARGET - step / 2) / trimmed
-    half_high = mirror * (bench.TRIM_TARGET + step / 2) / trimmed
-
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    def transient(name, code):
-        params = f"{bench.code_params(code)} t1=0 t0=0 load_scale=1"
-        bench.run_stepped(folder, name,
-                          lambda step: bench.deck(name, header, netlist, params,
-                                                  TRANSIENT.replace("STEP", step).replace("turnon.txt", f"{name}.txt")),
-                          ("10p", "12p", "8p", "15p", "20p"))
+    def held_and_transient(name, code):
+        """Held out current at the corner, then the turn-on transient."""
+        params = f"{bench.code_params(code)} t1=0 t0=0 hold=1 load_scale=0"
+        text = RUN.replace("RECORD", f"{name}.txt")
+        # 12 ps leads the list because 10 ps stopped at the first time point
+        # of most runs, and each such attempt costs a whole run.
+        log = bench.run_stepped(folder, name,
+                                lambda step: bench.deck(name, header, netlist, params, text.replace("STEP", step)),
+                                ("12p", "10p", "8p", "15p", "20p"))
+        held = -bench.printed(log, "i(vout_sense)")
         time, wave = measure.read_wrdata(folder / f"{name}.txt", ["rail", "inject", "current"])
         edge = measure.crossing(time, wave["inject"], vdd / 2, rising=True)
         fall = measure.crossing(time, wave["inject"], vdd / 2, rising=False, after=edge)
-        return time, wave["current"], edge, fall
+        return held, time, wave["current"], edge, fall
 
     def held_ratios(time, current, edge, held):
         return (measure.mean(time, current, edge + 4.9 * NS, edge + 5.1 * NS) / held,
                 measure.mean(time, current, edge + 8.9 * NS, edge + 9.1 * NS) / held)
 
-    time, current, edge, fall = transient("turnon", code)
+    code, trimmed, step = bench.trim_at_test(folder, header, netlist)
+    mirror, time, current, edge, fall = held_and_transient("turnon", code)
+
+    # Parts whose trim lands half a step below or above the target, scaled
+    # from this part at the same corner
+    half_low = mirror * (bench.TRIM_TARGET - step / 2) / trimmed
+    half_high = mirror * (bench.TRIM_TARGET + step / 2) / trimmed
+
     ratio_5ns, ratio_9ns = held_ratios(time, current, edge, mirror)
     figures = {
         "trim_code": code,
@@ -78,8 +86,7 @@ def body():
     if os.environ.get("SIGNOFF_SEED", "0") not in ("", "0"):
         return figures
     for label, end_code in (("code0", 0), ("top", 2 ** bench.STRENGTH_BITS - 1)):
-        held = operating_point(f"mirror_{label}", end_code, 1, False)[1]
-        time, current, edge, _ = transient(f"turnon_{label}", end_code)
+        held, time, current, edge, _ = held_and_transient(f"turnon_{label}", end_code)
         figures[f"current_5ns_ratio_{label}"], figures[f"current_9ns_ratio_{label}"] = held_ratios(time, current, edge, held)
     return figures
 
