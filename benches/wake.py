@@ -11,14 +11,34 @@ import measure
 NS = 1e-9
 CLOCK = 5e-9
 
-# The sequencer blocks a fire for 63 cycles after reset, so the request comes
-# after that and the wake edge lands near 345 ns.
-RESET_RELEASE = 10e-9
-WAKE_REQUEST = 330e-9
-STOP = 600e-9
+# The sequencer counts its block after reset on a 2 GHz clock, which the
+# canceller does not see, and then runs at 200 MHz, whose cycles set the
+# on-time. Its request comes 2.5 ns before a rising edge and inject rises on
+# the third, and the run ends 257.5 ns after that edge, as it always has,
+# because the second droop's steady level is the mean of the run's last
+# 50 ns.
+RESET_RELEASE = 2e-9
+FAST_CLOCK = 0.5e-9
+FAST_CYCLES = 150
+FAST_EDGE = 50e-12
+FIRST_EDGE = 80e-9
+WAKE_REQUEST = FIRST_EDGE - 2.5e-9
+FIRE_EDGE = FIRST_EDGE + 2 * CLOCK
+STOP = FIRE_EDGE + 257.5e-9
 
 # The on-time current is read after the kick has settled
 ON_CURRENT_FROM = 3e-9
+
+
+def fast_clock():
+    """PWL of the reset block's clock, low again before the slow clock starts."""
+    points = []
+    for cycle in range(FAST_CYCLES):
+        rise = 1e-9 + cycle * FAST_CLOCK
+        fall = rise + FAST_CLOCK / 2
+        points += [(rise, "0"), (rise + FAST_EDGE, "{supply_vdd}"), (fall, "{supply_vdd}"), (fall + FAST_EDGE, "0")]
+    words = [f"{time * 1e9:.3f}n {value}" for time, value in [(0, "0")] + points]
+    return "\n".join("+ " + " ".join(words[k:k + 8]) for k in range(0, len(words), 8))
 
 
 def stimulus():
@@ -29,7 +49,9 @@ def stimulus():
     """
     request = f"pwl(0 0 {WAKE_REQUEST} 0 {WAKE_REQUEST + 0.1 * NS} {{supply_vdd}})"
     return f"""
-vclock      clock_source  vss  pulse(0 {{supply_vdd}} {CLOCK / 2} 100p 100p {CLOCK / 2 - 100e-12} {CLOCK})
+vclock_fast  clock_source  clock_slow  pwl(
+{fast_clock()} )
+vclock_slow  clock_slow  vss  pulse(0 {{supply_vdd}} {FIRST_EDGE} 100p 100p {CLOCK / 2 - 100e-12} {CLOCK})
 rclock      clock_source  clk  200
 vreset      reset_source  vss  pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 0.1 * NS} {{supply_vdd}})
 rreset      reset_source  rst_n  1k
@@ -105,6 +127,8 @@ def body():
 
     vdd = float(os.environ["SIGNOFF_VDD"])
     edge = measure.crossing(time, wave["inject_level"], vdd / 2, rising=True)
+    if not FIRE_EDGE < edge < FIRE_EDGE + 2 * NS:
+        raise bench.BenchError(f"inject rose at {edge / NS:.3f} ns, not on the clock edge at {FIRE_EDGE / NS:.1f} ns")
     fall = measure.crossing(time, wave["inject_level"], vdd / 2, rising=False, after=edge)
     droop = measure.first_droop(time, wave["rail"], edge)
     droop_reference = measure.first_droop(time, wave["rail_reference"], edge)
