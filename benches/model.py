@@ -224,8 +224,11 @@ def model_stop(parameters):
 # Block run: turn-on and ramp, trimmed, toff 00
 # ------------------------------------------------------------------------------
 
+# The run ends once the out current is below 1 mA after inject falls, past
+# the ramp's 10% point, which is the last time that the block figures read.
 STIMULUS = bench.inject_drive(f"pulse(0 {{supply_vdd}} {EDGE - 0.1 * NS} 0.2n 0.2n {ON_TIME} 1)") + f""".control
 save v(vdd) v(vss) v(inject) i(vout_sense) i(vboard_vddh) i(vboard_vdd)
+stop when time > {EDGE + ON_TIME} when i(vout_sense) > -1m
 tran STEP {STOP}
 let inject_level = v(inject) - v(vss)
 let injection = -i(vout_sense)

@@ -12,6 +12,7 @@ droop canceller second wake at the shortest gap
 .param  t_second = {t_edge + t_on + t_gap}
 .csparam half_vdd = {0.5 * vdd}
 .csparam second_edge = {t_second}
+.csparam run_end = {t_second + 15n}
 
 * ------------------------------------------------------------------------------
 * Board supplies and package, with and without the canceller
@@ -70,7 +71,8 @@ bload_ref    vdd_ref vss_ref  i = 60m * min(max(v(load_ramp), 0), 1)
 .control
 save i(vout_sense) v(inject) v(vdd) v(vss) v(vdd_ref) v(vss_ref)
 
-tran 20p 680n
+* The figures read up to 12 ns after the second edge.
+tran 20p $&run_end
 
 * ------------------------------------------------------------------------------
 * Second wake edge and first droops
