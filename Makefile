@@ -6,7 +6,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim layout sequencer flow wake curves sweep_on_time sweep_turnoff unit signoff test clean
+.PHONY: all netlist sim layout sequencer flow wake curves sweep_on_time sweep_turnoff unit signoff signoff-% test clean
 
 all: netlist sim layout
 
@@ -67,7 +67,7 @@ $(VENV)/bin/python:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet matplotlib==3.11.2
 
-wake: netlist sim $(VENV)/bin/python
+wake: netlist sim layout $(VENV)/bin/python
 	signoff sim signoff/droop_canceller.toml wake --corner tt
 	$(VENV)/bin/python tools/plot_wake.py $(WAKE_RUN)/wake.txt build/wake_tt.png
 
@@ -100,17 +100,32 @@ sweep_on_time sweep_turnoff: sweep_%: $(VENV)/bin/python $(MODEL_RUN)/model_para
 # Tests
 # ------------------------------------------------------------------------------
 # signoff runs every configuration whole, and a SIGNOFF FAIL or ERROR fails
-# the target. The pending list is printed after the verdicts.
+# the target. The four configurations run side by side: the models
+# configuration, which holds nearly all the simulation time, on every core,
+# and each analog one on two. Each run's output is printed whole once it
+# ends, and the pending list after the verdicts.
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORES        := $(shell nproc)
+ANALOG_CORES := 2
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 signoff: netlist sim layout
 	@status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) --no-print-directory --output-sync=target --keep-going -j $(words $(CONFIGS)) \
+	    $(CONFIGS:signoff/%.toml=signoff-%) || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+signoff-droop_canceller: CONFIG_CORES = $(CORES)
+signoff-%: CONFIG_CORES ?= $(ANALOG_CORES)
+
+signoff-%:
+	@start=$$(date +%s); status=0; \
+	signoff run signoff/$*.toml -j $(CONFIG_CORES) || status=$$?; \
+	echo "signoff run signoff/$*.toml: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
 test: unit signoff
