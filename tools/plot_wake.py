@@ -27,8 +27,17 @@ def main(source, target):
 
     figure, (rail, current) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True,
                                            gridspec_kw={"height_ratios": [2, 1]})
-    rail.plot(axis_time, [wave["rail_reference"][k] for k in shown], color="0.6", label="without canceller")
-    rail.plot(axis_time, [wave["rail"][k] for k in shown], color="C0", label="with canceller")
+    rail.axvspan(0, measure.FIRST_DROOP_WINDOW * 1e9, color="0.93", label="first-droop window")
+    droops = {}
+    for name, colour, label in (("rail_reference", "0.6", "without canceller"), ("rail", "C0", "with canceller")):
+        rail.plot(axis_time, [wave[name][k] for k in shown], color=colour, label=label)
+        level, instant, value = measure.first_droop_point(time, wave[name], edge)
+        rail.axhline(level, color=colour, linestyle=":", linewidth=0.8)
+        rail.plot([(instant - edge) * 1e9] * 2, [level, value], color=colour, linewidth=2)
+        rail.plot((instant - edge) * 1e9, value, "o", color=colour, markersize=4)
+        droops[name] = abs(value - level)
+    ratio = droops["rail"] / droops["rail_reference"]
+    rail.text(0.98, 0.95, f"first-droop ratio {ratio:.3f}", transform=rail.transAxes, ha="right", va="top", fontsize=9)
     rail.set_ylabel("vdd - vss (V)")
     rail.legend(loc="lower right", fontsize=8)
     rail.grid(alpha=0.3)

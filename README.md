@@ -21,18 +21,18 @@ a trimmed current and a slew-controlled ramp.
 ```
               vddh (3.3 V)
                  |
-   +-------------+-----------------------------+
-   |             |                             |
-   |   bias_reference --ibias,iramp--+         |
-   |   (constant gm, start-up)       |         |
-   |                                 v         |
+   +-------------+------------------------------------+
+   |             |                                    |
+   |   bias_reference --ibias,iramp--+                |
+   |   (constant gm, start-up)       |                |
+   |                                 v                |
    |   level_shifter --kgate--> gate_driver ---pg---> injection_array --out--> vdd
-   |        ^  (releases keeper)   ^   ^  ^    |       (60 units,            (synthesizer
-   |        |                      |   |  |    |        5 V PMOS)             node)
-   +--------|----------------------|---|--|----+
-            sw_en            inject  toff  strength
-                               ^
-   wake_sequencer (200 MHz) ---+--- pwr_en --> baseband power switch
+   |   (releases keeper) <--sw_en--   ^  ^  ^         |  (60 units,          (synthesizer
+   |                                  |  |  |         |   5 V PMOS)           node)
+   +----------------------------------|--|--|---------+
+                                 inject toff strength
+                                      ^
+   wake_sequencer (200 MHz) ----------+--- pwr_en --> baseband power switch
 ```
 
 ## Results
