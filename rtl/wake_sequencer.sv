@@ -18,10 +18,13 @@ module wake_sequencer (
 
     // A new fire waits 127 cycles (635 ns) after inject falls, so that the
     // slowest turn-off ramp has ended and the driver's sink gate is back at
-    // its bias, and 63 cycles (315 ns) after reset ends. The counter is
-    // loaded on the edge itself, hence one less.
-    localparam logic [6:0] FIRE_BLOCK_LOAD  = 7'd126;
-    localparam logic [6:0] RESET_BLOCK_LOAD = 7'd62;
+    // its bias. The counter is loaded on the edge itself, hence one less.
+    //
+    // Reset loads the same block, because inject falls with any reset that
+    // comes during injection or the ramp. A shorter block after a reset from
+    // idle would need a flag that survives rst_n. With no power-on reset that
+    // flag powers up unknown, and only a reset could clear it.
+    localparam logic [6:0] BLOCK_LOAD = 7'd126;
 
     typedef enum logic [1:0] {
         IDLE   = 2'd0,
@@ -72,7 +75,8 @@ module wake_sequencer (
     wire [5:0] ramp_limit = (ramp_cycles == 6'd0) ? 6'd1 : ramp_cycles;
     wire       clear      = (block_count == 7'd0);
 
-    // test_hold fires from any state but ON once the block has cleared
+    // test_hold fires from IDLE or AWAKE once the block has cleared. The
+    // block outlasts the longest ramp, so RAMP never sees it clear.
     wire fire = clear && (hold || (wake && state == IDLE));
 
     always_comb begin
@@ -80,8 +84,7 @@ module wake_sequencer (
         case (state)
             IDLE:  if (fire)                                state_next = ON;
             ON:    if (!hold && on_count >= on_limit)       state_next = RAMP;
-            RAMP:  if (fire)                                state_next = ON;
-                   else if (ramp_count >= ramp_limit)       state_next = AWAKE;
+            RAMP:  if (ramp_count >= ramp_limit)            state_next = AWAKE;
             AWAKE: if (fire)                                state_next = ON;
                    else if (!wake && !hold)                 state_next = IDLE;
             default:                                        state_next = IDLE;
@@ -93,7 +96,7 @@ module wake_sequencer (
             state       <= IDLE;
             on_count    <= 4'd0;
             ramp_count  <= 6'd0;
-            block_count <= RESET_BLOCK_LOAD;
+            block_count <= BLOCK_LOAD;
         end else begin
             state <= state_next;
 
@@ -103,7 +106,7 @@ module wake_sequencer (
             if (state_next == RAMP && state != RAMP) ramp_count <= 6'd1;
             else if (ramp_count != 6'd63)            ramp_count <= ramp_count + 6'd1;
 
-            if (state == ON && state_next != ON) block_count <= FIRE_BLOCK_LOAD;
+            if (state == ON && state_next != ON) block_count <= BLOCK_LOAD;
             else if (!clear)                     block_count <= block_count - 7'd1;
         end
 

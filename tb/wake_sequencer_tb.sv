@@ -6,9 +6,10 @@
 
 module wake_sequencer_tb;
 
-    localparam int FIRE_BLOCK_CYCLES  = 127;
-    localparam int RESET_BLOCK_CYCLES = 63;
-    localparam int SYNC_CYCLES  = 2;
+    localparam int  FIRE_BLOCK_CYCLES  = 127;
+    localparam int  RESET_BLOCK_CYCLES = 127;
+    localparam int  SYNC_CYCLES        = 2;
+    localparam real CLOCK_NS           = 5.0;
 
     logic       clk = 1'b0;
     logic       rst_n;
@@ -22,6 +23,10 @@ module wake_sequencer_tb;
 
     int failures = 0;
     int cycle    = 0;
+
+    // The seed lives in the module because $random on an automatic
+    // variable crashes vvp 13.
+    int seed = 20240611;
 
     wake_sequencer dut (
         .clk         (clk),
@@ -136,18 +141,23 @@ module wake_sequencer_tb;
     // Outputs are sampled 1 ns after each falling clock edge, where stimulus
     // and asynchronous reset have settled.
 
-    logic prev_pwr   = 1'b0;
-    logic prev_inj   = 1'b0;
-    logic prev_awake = 1'b0;
-    int   inj_width  = 0;
-    int   inj_low    = 0;
-    int   low_block  = RESET_BLOCK_CYCLES;
-    int   since_fall = 0;
-    bit   hold_seen  = 1'b0;
+    logic prev_pwr    = 1'b0;
+    logic prev_inj    = 1'b0;
+    logic prev_awake  = 1'b0;
+    int   inj_width   = 0;
+    int   since_fall  = 0;
+    bit   hold_seen   = 1'b0;
+    bit   reset_seen  = 1'b0;
+    bit   in_reset;
+
+    // A reset pulse can begin and end between two samples.
+    always @(negedge rst_n) reset_seen = 1'b1;
 
     always @(negedge clk) begin
         #1;
         cycle++;
+        in_reset   = !rst_n || reset_seen;
+        reset_seen = 1'b0;
 
         if ((^{pwr_en, inject, awake}) === 1'bx)
             fail($sformatf("unknown output %b%b%b", pwr_en, inject, awake));
@@ -161,14 +171,11 @@ module wake_sequencer_tb;
 
         if (test_hold || ref_hold != 2'b00) hold_seen = 1'b1;
 
-        if (rst_n) begin
+        if (!in_reset) begin
             if (pwr_en && !prev_pwr && !(inject && !prev_inj))
                 fail("pwr_en rose without inject");
             if (inject && !prev_inj && !prev_pwr && !pwr_en)
                 fail("inject rose without pwr_en");
-
-            if (inject && !prev_inj && inj_low < low_block)
-                fail($sformatf("inject fired %0d cycles after the last release", inj_low));
 
             if (!inject && prev_inj && !hold_seen && inj_width != on_limit())
                 fail($sformatf("inject high for %0d cycles, expected %0d",
@@ -184,11 +191,6 @@ module wake_sequencer_tb;
                 fail("awake fell while powered");
         end
 
-        if (!rst_n || inject) inj_low = 0;
-        else                  inj_low++;
-        if (!rst_n)                low_block = RESET_BLOCK_CYCLES;
-        else if (!inject && prev_inj) low_block = FIRE_BLOCK_CYCLES;
-
         if (inject && !prev_inj) begin
             inj_width = 0;
             hold_seen = test_hold || ref_hold != 2'b00;
@@ -201,6 +203,39 @@ module wake_sequencer_tb;
         prev_pwr   = pwr_en;
         prev_inj   = inject;
         prev_awake = awake;
+    end
+
+    // -------------------------------------------------------------------------
+    // Fire spacing
+    // -------------------------------------------------------------------------
+    // Inject falls on a clock edge or at once with reset, and every path must
+    // keep it low for the whole fire block. After reset the first fire comes
+    // no sooner than the synchroniser and the reset block, counted in rising
+    // edges from the first one that sees rst_n high.
+
+    realtime last_fall   = 0.0;
+    int      reset_edges = 0;
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n) reset_edges = 0;
+        else        reset_edges++;
+
+    always @(negedge inject) last_fall = $realtime;
+
+    always @(posedge inject) begin
+        if ($realtime - last_fall < FIRE_BLOCK_CYCLES * CLOCK_NS)
+            fail($sformatf("inject fired %.3f ns after it fell", $realtime - last_fall));
+        if (reset_edges < SYNC_CYCLES + RESET_BLOCK_CYCLES)
+            fail($sformatf("inject fired on rising edge %0d after reset", reset_edges));
+    end
+
+    // Reset coverage, read before the outputs clear
+    int resets_in_injection = 0;
+    int resets_in_ramp      = 0;
+
+    always @(negedge rst_n) begin
+        if (inject === 1'b1) resets_in_injection++;
+        if (pwr_en === 1'b1 && inject === 1'b0 && awake === 1'b0) resets_in_ramp++;
     end
 
     // -------------------------------------------------------------------------
@@ -276,6 +311,26 @@ module wake_sequencer_tb;
         rst_n = 1'b1;
     endtask
 
+    task automatic wait_reset_block;
+        idle(SYNC_CYCLES + RESET_BLOCK_CYCLES + 2);
+    endtask
+
+    // Reset edges fall between clock edges and samples, at 0.15 ns plus a
+    // whole number of 0.1 ns steps after a falling clock edge.
+    task automatic off_edge_delay;
+        #(0.15 + ($unsigned($random(seed)) % 45) * 0.1);
+    endtask
+
+    // Called on the falling edge at or just before the release of rst_n,
+    // with a request already high. The fire must come on the rising edge
+    // after the synchroniser and the reset block, and not one sooner.
+    task automatic expect_first_fire(input string label);
+        idle(SYNC_CYCLES + RESET_BLOCK_CYCLES - 1);
+        expect_outputs(3'b000, {label, ", last blocked cycle"});
+        idle(1);
+        expect_outputs(3'b110, {label, ", first fire"});
+    endtask
+
     typedef enum int {PWR_EN, INJECT, AWAKE} output_t;
 
     function automatic logic pick(input output_t which);
@@ -317,7 +372,7 @@ module wake_sequencer_tb;
 
     task automatic case_nominal;
         apply_reset(4, 2, 16);
-        idle(80);
+        wait_reset_block;
         wake_cycle(20);
 
         // wake inside the block window
@@ -333,7 +388,7 @@ module wake_sequencer_tb;
 
     task automatic case_short_settings;
         apply_reset(3, 0, 0);
-        idle(70);
+        wait_reset_block;
         repeat (3) begin
             wake_cycle(0);
             idle(5);
@@ -343,14 +398,14 @@ module wake_sequencer_tb;
 
     task automatic case_single_cycle;
         apply_reset(2, 1, 1);
-        idle(70);
+        wait_reset_block;
         wake_cycle(3);
         idle(70);
     endtask
 
     task automatic case_long_settings;
         apply_reset(5, 15, 63);
-        idle(70);
+        wait_reset_block;
 
         // sleep request before awake
         @(negedge clk) wake_req = 1'b1;
@@ -369,9 +424,34 @@ module wake_sequencer_tb;
         idle(70);
     endtask
 
+    task automatic case_reset_from_idle;
+        apply_reset(3, 2, 8);
+        wake_req = 1'b1;
+        expect_first_fire("reset from idle");
+        wait_for(AWAKE, 1'b1, 20);
+        @(negedge clk) wake_req = 1'b0;
+        wait_for(PWR_EN, 1'b0, 5);
+
+        // test_hold held through a reset
+        @(negedge clk) test_hold = 1'b1;
+        idle(10);
+        rst_n = 1'b0;
+        idle(2);
+        rst_n = 1'b1;
+        expect_first_fire("reset under test_hold");
+        idle(20);
+        expect_outputs(3'b110, "test_hold after reset");
+        @(negedge clk) test_hold = 1'b0;
+        wait_for(AWAKE, 1'b1, 20);
+        wait_for(PWR_EN, 1'b0, 5);
+        idle(70);
+    endtask
+
     task automatic case_reset_in_injection;
         apply_reset(2, 15, 1);
-        idle(70);
+        wait_reset_block;
+
+        // reset held over clock edges
         @(negedge clk) wake_req = 1'b1;
         wait_for(INJECT, 1'b1, 10);
         idle(3);
@@ -381,20 +461,52 @@ module wake_sequencer_tb;
             fail("reset did not clear outputs at once");
         idle(3);
         rst_n = 1'b1;
-        idle(1);
-        expect_outputs(3'b000, "one cycle after reset");
-        idle(RESET_BLOCK_CYCLES - 2);
-        expect_outputs(3'b000, "block after reset");
-        wait_for(INJECT, 1'b1, 10);
+        expect_first_fire("reset in injection");
+
+        // reset pulse between two samples, released before the rising edge
+        idle(2);
+        #1.3 rst_n = 1'b0;
+        #0.9 rst_n = 1'b1;
+        expect_first_fire("short reset in injection");
+
         wait_for(AWAKE, 1'b1, 30);
         @(negedge clk) wake_req = 1'b0;
         wait_for(PWR_EN, 1'b0, 5);
         idle(70);
     endtask
 
+    task automatic case_reset_in_ramp;
+        apply_reset(3, 2, 40);
+        wait_reset_block;
+
+        // reset early in the ramp
+        @(negedge clk) wake_req = 1'b1;
+        wait_for(INJECT, 1'b1, 10);
+        wait_for(INJECT, 1'b0, 10);
+        idle(4);
+        rst_n = 1'b0;
+        idle(2);
+        rst_n = 1'b1;
+        expect_first_fire("reset in ramp");
+
+        // reset while awake, late in the fire block
+        wait_for(AWAKE, 1'b1, 60);
+        idle(60);
+        expect_outputs(3'b101, "awake before reset");
+        rst_n = 1'b0;
+        idle(1);
+        rst_n = 1'b1;
+        expect_first_fire("reset while awake");
+
+        @(negedge clk) wake_req = 1'b0;
+        wait_for(AWAKE, 1'b1, 60);
+        wait_for(PWR_EN, 1'b0, 5);
+        idle(70);
+    endtask
+
     task automatic case_test_hold;
         apply_reset(4, 1, 5);
-        idle(70);
+        wait_reset_block;
 
         @(negedge clk) test_hold = 1'b1;
         idle(SYNC_CYCLES + 1);
@@ -427,7 +539,7 @@ module wake_sequencer_tb;
 
     task automatic case_request_in_ramp;
         apply_reset(3, 2, 40);
-        idle(70);
+        wait_reset_block;
 
         // request dropped and raised again during the ramp
         @(negedge clk) wake_req = 1'b1;
@@ -475,9 +587,21 @@ module wake_sequencer_tb;
     // Random traffic, fixed seed
     // -------------------------------------------------------------------------
 
-    // The seed lives in the module because $random on an automatic
-    // variable crashes vvp 13.
-    int seed = 20240611;
+    // Asserted anywhere in a cycle and held for part of a cycle to a few.
+    // Half the resets wait for a ramp first, which random requests alone
+    // seldom meet.
+    task automatic random_reset;
+        if ($unsigned($random(seed)) % 2 == 0) begin
+            for (int i = 0; i < 200 && {pwr_en, inject, awake} !== 3'b100; i++)
+                @(negedge clk);
+            idle($unsigned($random(seed)) % ramp_limit());
+        end
+        off_edge_delay;
+        rst_n = 1'b0;
+        repeat (1 + $unsigned($random(seed)) % 4) @(negedge clk);
+        off_edge_delay;
+        rst_n = 1'b1;
+    endtask
 
     task automatic case_random(input int rounds);
         for (int round = 0; round < rounds; round++) begin
@@ -486,6 +610,7 @@ module wake_sequencer_tb;
                         $unsigned($random(seed)) % 64);
             for (int step = 0; step < 60; step++) begin
                 idle(1 + $unsigned($random(seed)) % 40);
+                if ($unsigned($random(seed)) % 10 == 0) random_reset;
                 wake_req = $random(seed);
                 if ($unsigned($random(seed)) % 8 == 0) test_hold = ~test_hold;
             end
@@ -516,14 +641,21 @@ module wake_sequencer_tb;
         case_short_settings;
         case_single_cycle;
         case_long_settings;
+        case_reset_from_idle;
         case_reset_in_injection;
+        case_reset_in_ramp;
         case_test_hold;
         case_request_in_ramp;
         case_random(12);
 
         if (pulses_checked == 0) fail("out current never checked during injection");
         if (idle_checks == 0)    fail("out current never checked while idle");
+        if (resets_in_injection < 2 || resets_in_ramp < 2)
+            fail($sformatf("too few resets met a fire: %0d in injection, %0d in the ramp",
+                           resets_in_injection, resets_in_ramp));
         $display("pulses_checked = %0d", pulses_checked);
+        $display("resets_in_injection = %0d", resets_in_injection);
+        $display("resets_in_ramp = %0d", resets_in_ramp);
 
         $display("failures = %0d", failures);
         $finish(0);
