@@ -6,6 +6,7 @@ vvp 13 at time zero, before any output. The random case kept its seed in a
 variable of an automatic task and passed it to ``$random``. The seed was moved to
 module scope, and the bench then ran to its end.
 
-The same run showed one wrong expectation. After a 63-cycle ramp the block has
-already ended when ``awake`` rises, so a new request fires at once. The case now
-checks the prompt fire.
+The same run showed one wrong expectation. The block after a fire was then 63
+cycles, so after a 63-cycle ramp it had already ended when ``awake`` rose, and a
+new request fired at once. The case was changed to check the prompt fire. The
+block has since grown to 127 cycles, which outlasts every ramp.
