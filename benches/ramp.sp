@@ -86,6 +86,7 @@ let t_fall = -1
 let ipeak  = -1
 let t90    = -1
 let t10    = -1
+let t_end  = -1
 
 meas tran t_rise when inject_level=$&half_vdd rise=1
 meas tran t_fall when inject_level=$&half_vdd fall=1
@@ -95,15 +96,19 @@ let i90 = 0.9 * ipeak
 let i10 = 0.1 * ipeak
 meas tran t90 when iout=$&i90 fall=last
 meas tran t10 when iout=$&i10 fall=last
+meas tran t_end when iout=1m fall=last
 
 * ------------------------------------------------------------------------------
 * Figure
 * ------------------------------------------------------------------------------
 
-if t_rise > 0 & t_fall > t_rise & ipeak > 0 & t90 > t_rise & t10 > t90
-  let turnoff_ns = 1e9 * (t10 - t90)
-  let peak_ma    = 1e3 * ipeak
-  print peak_ma
+* The end of the ramp, where the out current falls below 1 mA, sets the
+* least ramp_cycles of the sequencer.
+if t_rise > 0 & t_fall > t_rise & ipeak > 0 & t90 > t_rise & t10 > t90 & t_end > t10
+  let turnoff_ns  = 1e9 * (t10 - t90)
+  let peak_ma     = 1e3 * ipeak
+  let ramp_end_ns = 1e9 * (t_end - t_fall)
+  print peak_ma ramp_end_ns
   echo turnoff_ns = $&turnoff_ns
 else
   echo ramp measure failed

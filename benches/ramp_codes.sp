@@ -90,6 +90,7 @@ foreach code 1 2 3
   let ipeak  = -1
   let t90    = -1
   let t10    = -1
+  let t_end  = -1
 
   meas tran t_rise when inject_level=$&half_vdd rise=1
   meas tran t_fall when inject_level=$&half_vdd fall=1
@@ -99,9 +100,11 @@ foreach code 1 2 3
   let i10 = 0.1 * ipeak
   meas tran t90 when iout=$&i90 fall=last
   meas tran t10 when iout=$&i10 fall=last
+  meas tran t_end when iout=1m fall=last
 
-  if t_rise > 0 & t_fall > t_rise & ipeak > 0 & t90 > t_rise & t10 > t90
+  if t_rise > 0 & t_fall > t_rise & ipeak > 0 & t90 > t_rise & t10 > t90 & t_end > t10
     let turnoff = 1e9 * (t10 - t90)
+    let ramp_end = 1e9 * (t_end - t_fall)
   else
     echo ramp measure failed at toff code $code
     quit 1
@@ -109,12 +112,15 @@ foreach code 1 2 3
 
   if $code = 1
     echo turnoff_01_ns = $&turnoff
+    echo ramp_end_01_ns = $&ramp_end
   end
   if $code = 2
     echo turnoff_10_ns = $&turnoff
+    echo ramp_end_10_ns = $&ramp_end
   end
   if $code = 3
     echo turnoff_11_ns = $&turnoff
+    echo ramp_end_11_ns = $&ramp_end
   end
 end
 .endc
