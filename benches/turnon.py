@@ -88,6 +88,7 @@ def body():
     for label, end_code in (("code0", 0), ("top", 2 ** bench.STRENGTH_BITS - 1)):
         held, time, current, edge, _ = held_and_transient(f"turnon_{label}", end_code)
         figures[f"current_5ns_ratio_{label}"], figures[f"current_9ns_ratio_{label}"] = held_ratios(time, current, edge, held)
+        figures[f"held_{label}_ma"] = held * 1e3
     return figures
 
 
