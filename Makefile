@@ -59,16 +59,18 @@ flow:
 # ------------------------------------------------------------------------------
 # Main job: one wake at tt, with and without the canceller
 # ------------------------------------------------------------------------------
+# The supplies are tt's own, so that the cold-headroom row's supplies are not
+# run at tt as well.
 
 VENV      := build/venv
-WAKE_RUN  := build/signoff/droop_canceller.sim.wake/spec/wake/tt
+WAKE_RUN  := build/signoff/droop_canceller.sim.wake/spec/wake/tt_vdd_1.8_vddh_3.3
 
 $(VENV)/bin/python:
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet matplotlib==3.11.2
 
 wake: netlist sim layout $(VENV)/bin/python
-	signoff sim signoff/droop_canceller.toml wake --corner tt
+	signoff sim signoff/droop_canceller.toml wake --corner tt --at vdd=1.8 --at vddh=3.3
 	$(VENV)/bin/python tools/plot_wake.py $(WAKE_RUN)/wake.txt build/wake_tt.png
 
 # Turn-on and ramp at the five corners, from the records of a whole signoff
