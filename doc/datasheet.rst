@@ -30,35 +30,48 @@ schematic with estimated routing resistance.
 -------
 
 The canceller pins are listed below. Every logic input is a 1.8 V CMOS level
-referred to vss.
+referred to vss, drives only MOS gates and draws no DC current. The loads are
+the input capacitance at 1 MHz with the canceller idle, toff 00 and strength
+01100 (pins bench, tt, control core extracted, `signoff sim
+signoff/droop_canceller.toml pins --corner tt`, outside CI).
 
-=================== ========= ===================================================
-Pin                 Direction Function
-=================== ========= ===================================================
-vddh                supply    3.0 to 3.6 V. Must not fall more than 0.3 V below vdd
-vdd                 supply    1.62 to 1.98 V, shared rail and logic supply
-vss                 supply    Shared ground
-out                 output    Array drains, tied to vdd at the synthesizer node
-inject              input     Rising edge is the wake edge, falling edge starts the ramp
-toff1, toff0        input     Turn-off time, static (section 3.2)
-strength4..0        input     Injection strength, static, trimmed at test (section 3.3)
-=================== ========= ===================================================
+============= ========= ====== ================ ========= =========================================
+Pin           Direction Domain Level            Load (fF) Function
+============= ========= ====== ================ ========= =========================================
+vddh          supply    vddh   3.0 to 3.6 V                Must not fall more than 0.3 V below vdd
+vdd           supply    vdd    1.62 to 1.98 V              Shared rail and logic supply
+vss           supply           0 V                         Shared ground
+out           output    vdd    vdd                         Array drains, tied to vdd at the
+                                                           synthesizer node
+inject        input     vdd    1.8 V CMOS       PIN_INJECT Rising edge is the wake edge, falling edge
+                                                           starts the ramp
+toff1, toff0  input     vdd    1.8 V CMOS       PIN_TOFF   Turn-off time, static (section 3.2)
+strength4..0  input     vdd    1.8 V CMOS       PIN_STR    Injection strength, static, trimmed at
+                                                           test (section 3.3)
+============= ========= ====== ================ ========= =========================================
 
-The sequencer pins are listed below.
+The sequencer pins are listed below. The sequencer runs on vdd from the kit's
+sky130_fd_sc_hd cells, and every input drives one buffer that the flow
+inserts. The loads are the buffer's pin and the routed wire, read with
+OpenSTA from the flow bench's routed netlist and parasitics with the typical
+Liberty corner, outside CI.
 
-=================== ========= ===================================================
-Pin                 Direction Function
-=================== ========= ===================================================
-clk                 input     200 MHz clock
-rst_n               input     Asynchronous active-low reset, released synchronously
-wake_req            input     Level request, synchronized inside
-test_hold           input     Static test input, holds inject and pwr_en high
-on_cycles[3:0]      input     Injection hold in cycles, 2 gives 10 ns, 0 counts as 1
-ramp_cycles[5:0]    input     Cycles after inject falls before awake, 0 counts as 1
-pwr_en              output    Baseband power-switch enable
-inject              output    Canceller fire, on the same edge as pwr_en
-awake               output    Handback complete, a sleep request waits for it
-=================== ========= ===================================================
+================ ========= ============ ========= ==============================================
+Pin              Direction Level        Load (fF) Function
+================ ========= ============ ========= ==============================================
+clk              input     1.8 V CMOS   10.7      200 MHz clock
+rst_n            input     1.8 V CMOS   3.3       Asynchronous active-low reset, released
+                                                  synchronously
+wake_req         input     1.8 V CMOS   3.5       Level request, synchronized inside
+test_hold        input     1.8 V CMOS   3.4       Static test input, holds inject and pwr_en high
+on_cycles[3:0]   input     1.8 V CMOS   4.0 to 4.8 Injection hold in cycles, 2 gives 10 ns, 0
+                                                  counts as 1
+ramp_cycles[5:0] input     1.8 V CMOS   3.6 to 4.7 Cycles after inject falls before awake, 0
+                                                  counts as 1
+pwr_en           output    1.8 V CMOS             Baseband power-switch enable
+inject           output    1.8 V CMOS             Canceller fire, on the same edge as pwr_en
+awake            output    1.8 V CMOS             Handback complete, a sleep request waits for it
+================ ========= ============ ========= ==============================================
 
 3. Operation
 ------------
@@ -90,9 +103,19 @@ from the start of the ramp until about 0.5 us after it ends, or until the
 next inject, so that the diode first restores the discharged sink gate and
 the two then rejoin with no charge to share.
 
-A fire is blocked for 127 cycles (635 ns) after inject falls, so that a new
-wake never meets a ramp in progress and finds the sink gate back at its bias,
-and for 63 cycles (315 ns) after reset.
+The sequencer raises pwr_en and inject on the third rising clock edge after
+wake_req rises, once its block has cleared, and their pins follow that edge
+by about 0.3 ns. A fire is blocked for 127 cycles (635 ns) after inject
+falls, so that a new wake never meets a ramp in progress and finds the sink
+gate back at its bias. Reset clears inject at once and loads the same block,
+because inject falls with a reset that comes during injection or the ramp.
+The first fire after reset therefore comes no sooner than the 129th rising
+clock edge after rst_n rises. The shortest gap between two fires is
+635 ns after a fire ended by its count or by test_hold, and more than
+640 ns when a reset comes during injection, during the ramp or while idle.
+A block of 63 cycles after a reset from idle would need a flag that
+survives the reset, and with no power-on reset that flag would power up
+unknown (sequencer reset block note).
 
 3.2 Turn-off codes
 ~~~~~~~~~~~~~~~~~~
@@ -139,6 +162,57 @@ brown-out, because the array drains sit on vdd and its n-well on vddh. With
 vddh up and vdd absent the sink cannot be enabled and the keeper holds the
 gate at vddh, so the array stays off. The order with vdd first is outside
 this rule. Section 4 gives its currents.
+
+3.5 Test conditions
+~~~~~~~~~~~~~~~~~~~
+
+Every table in this datasheet comes from the benches in benches/ on the
+package network of the specification, which is the same in each. The
+network and stimulus are listed below.
+
+====================== =========================================================
+Item                   Condition
+====================== =========================================================
+vdd and vss package    1.5 nH and 50 mohm in each, from ideal board supplies
+vdd decap              1 nF of kit MIM from vdd to vss at the synthesizer node
+vddh package           7.5 nH and 250 mohm
+vddh decap             1 nF of kit MIM from vddh to vss on chip
+Baseband load          60 mA from vdd to vss, rising linearly with 1 ns from
+                       10% to 90%, from the 50% crossing of pwr_en (wake) or
+                       of inject (other benches)
+inject drive           Kit buf_2 and buf_8 behind 200 ohm, or the sequencer
+                       with kit buf_1, buf_2 and buf_8 on each output (wake)
+On-time                10 ns (on_cycles 2 at 200 MHz)
+Turn-off code          00, and 11 in the refire bench
+Strength code          Trimmed at 27 C and nominal supplies (wake, turnon,
+                       model), 10000 (ramp, ramp_codes), 01100 (refire)
+Corners                tt, ss_cold, ff_hot, ss_cold_rc_low, ff_hot_rc_high
+                       (section 4)
+Mismatch               12 fixed-seed samples at every corner (ramp, turnon)
+====================== =========================================================
+
+3.6 Integration
+~~~~~~~~~~~~~~~
+
+The strength target is set by the load step. The first-droop ratio is
+lowest when the injected current is about 0.7 to 0.8 of the load step, and
+it rises again above that, because the current returns through the vss
+package that the load shares. For another load, trim the vddh current above
+idle to about 0.8 of the load step times 1.05, within the range of the
+strength code, which runs from STRENGTH_RANGE (held out current at codes 0
+and 31, turnon bench, CI_RUN). The charge from vddh per wake scales with the
+current.
+
+The turn-off code is chosen for the package. Its 90% to 10% turn-off at the
+fastest corner and sample must be at least 2L/R of the vdd package, and the
+table in section 3.2 gives the fastest of each code. For this package,
+2L/R is 60 ns and every code qualifies, code 00 with the least charge.
+ramp_cycles must then cover the whole ramp of that code at its slowest
+corner, so that awake means that the package has taken the load back.
+
+on_cycles and ramp_cycles are read on every clock edge, so they must not
+change from the rise of inject until awake rises. They may change while the
+sequencer is idle or awake.
 
 4. Characteristics
 ------------------

@@ -284,3 +284,157 @@ extracted, and the failure notes give the attempts.
        only DC state is clear. No bench gives it a nodeset.
      - powerup row injection_off_at_powerup with the node started set, and
        powerorder row injection_off_without_vdd, every corner
+
+4. Findings on the drawn core
+-----------------------------
+
+The design with the reference, level shifter and gate driver drawn and
+extracted was reviewed again by reading its sources and by short runs of the
+project's benches on the extracted core at the locked corners and at
+crossings, beside a newcomer's run of the README's commands and a whole CI
+run on a clean clone. The table below keeps each finding with its failing
+case, the fix and the row or run that covers it. R21 to R23 and R27 belong
+to the revision of the injected current in the architecture's section 7,
+which is not built yet, so they are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - At ss, 85 C, vdd 1.62 V and vddh 3.0 V a part trimmed at 27 C holds
+       59.8 mA against 46.5 mA at vdd 1.98 V, because the sink cascodes take
+       their gate from vdd and the sinks fall into triode. The wake there
+       gives a ratio of 0.528.
+     - Critical
+     - Open. The cascode gates are to be biased from a level made on vddh
+       from ibias, switched with the enable and pulled to vss without vdd
+       (R30).
+     - Crossing item crossing_ss_85c and row on_time_current, pending
+   * - R22
+     - ibias drifts -8.5% and +6.9% from 27 C to -40 and 85 C, so a trimmed
+       part holds 0.888 of its trim at ss_cold and 1.115 at ff_hot, and no
+       kit resistor cancels it. The array-over-replica drain term adds
+       17.0 to 19.4 over the vddh range.
+     - Critical
+     - Open. A branch that falls with temperature is to be summed with the
+       constant-gm current for the sink alone, and the drain term removed by
+       a servo or another route (R31, R33).
+     - Rows on_time_current and half_step_high_current, pending
+   * - R23
+     - A second wake 635 ns after inject falls injects 0.932 of the first at
+       ss_cold (ratio 0.492), and the precharge that met both rows was
+       turned down for want of first-droop margin.
+     - Major
+     - Open, with the restore from copies of the summed sink bias (R34),
+       once R21 and R22 give the margin.
+     - Rows second_wake_ratio and second_wake_current, pending
+   * - R24
+     - Each analog configuration listed the injection unit with no layout,
+       so signoff judged every row on the schematic, and three 'tool:' rows
+       stood in the pending list for it.
+     - Major
+     - INJECTION_UNIT_FIX
+     - INJECTION_UNIT_COVER
+   * - R25
+     - The ramp mirror was one 2/8 and one 2.72/8 device side by side, the
+       ramp capacitors single squares, and the sink diode one finger at a
+       row end.
+     - Major
+     - GATE_DRIVER_FIX
+     - GATE_DRIVER_COVER
+   * - R26
+     - A reset during injection loaded the 63-cycle block, so a new fire
+       could come about 330 ns after inject fell.
+     - Major
+     - Every reset loads the 127-cycle block, and the RAMP to ON branch,
+       which the block made unreachable, is gone. A flag that kept 63
+       cycles for a reset from idle would power up unknown, with no
+       power-on reset to clear it (sequencer reset block note).
+     - Sequencer bench: inject low for 635 ns after every fall, resets
+       included, and no fire before the 129th rising edge after reset, with
+       directed and random resets in injection and in the ramp; the reset
+       test on RTL and netlist; flow rows
+   * - R27
+     - The rail rings past the 12 ns window to +32.8 mV at tt, +45.9 mV at
+       ff_hot and +50.0 mV at ss_cold_rc_low, more than the in-window
+       droop, and the held current drifts up about 3 mA through the
+       on-time.
+     - Minor
+     - Open. The cause among the vdd loop, the vddh tank and the current's
+       drift is to be found with the revision of the injected current.
+     - Stretch row on the whole-wake excursion, not built, pending
+   * - R28
+     - CI took 74 to 96 minutes against a 30-minute aim.
+     - Critical
+     - The trim runs its operating points in one ngspice session, the wake
+       reaches its edge at 90 ns by clocking the sequencer's reset block at
+       2 GHz, each transient ends at the last time its rows read, the ramp
+       decks step at 100 ps, every simulation uses KLU, and the four
+       configurations run side by side. Every row, corner and sample is
+       kept.
+     - CI time of a clean clone and the bench times, datasheet section 5
+   * - R29
+     - make wake stopped on a fresh clone for want of the layouts.
+     - Major
+     - The target builds the layouts and runs tt's own supplies alone.
+     - The README's two commands on a fresh clone with an empty HOME
+       (outside CI, datasheet section 5)
+
+5. Review of the changes after the drawn core
+---------------------------------------------
+
+The revision in the architecture's section 7 was reviewed by reading, with
+operating points of single kit devices and of the gate driver's schematic.
+Its findings belong to that revision, which is not built yet, apart from R32.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R30
+     - A cascode bias made on vddh and held at 1.9 V with vdd at 0 V lets
+       19.0 mA at tt flow into the unpowered rail.
+     - Critical
+     - Open: the bias node is to be pulled to vss by a device driven from
+       the vddh side whenever vdd is absent.
+     - Rows injection_off_without_vdd and injection_off_at_powerup, every
+       corner, once the bias is built
+   * - R31
+     - The replica's drain never sits below the array gate, which is above
+       vdd at ff_hot and at vddh 3.6 V, so a passive change leaves the drain
+       term (about 56 mA at ff, 85 C, vdd 1.62 V and vddh 3.6 V).
+     - Critical
+     - Open: a servo enabled with inject that holds the replica's drain at
+       out, with its loop shown at every corner, or another route.
+     - Crossing row at ff, 85 C, vdd 1.62 V and vddh 3.6 V, not built,
+       pending
+   * - R32
+     - The bench times of the drawn core gave 250 to 310 core-minutes
+       against 240 in 30 minutes on eight cores.
+     - Major
+     - As R28.
+     - As R28
+   * - R33
+     - A temperature branch with a loop of its own can power up dead, and a
+       part trimmed with it running would then inject 27 to 36 mA.
+     - Major
+     - Open: the branch is to be derived from the started constant-gm core,
+       or given its own start-up, power-up and loop rows.
+     - Power-up rows on the summed sink bias, once built
+   * - R34
+     - A restore fed by copies of ibias alone settles the sink gate 15 to
+       38 mV low.
+     - Minor
+     - Open: the restore is to be fed from copies of the summed bias.
+     - Refire rows, pending
