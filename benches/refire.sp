@@ -66,8 +66,10 @@ rload_ramp   load_ramp  0  1g
 bload        vdd vss          i = 60m * min(max(v(load_ramp), 0), 1)
 bload_ref    vdd_ref vss_ref  i = 60m * min(max(v(load_ramp), 0), 1)
 
-* KLU took a quarter less time than the default solver on this deck.
-.option method=gear klu
+* The tighter absolute tolerances clear a timestep failure at the first
+* transient point at ss_cold_rc_low with the drawn injection unit. KLU took
+* a quarter less time on this deck but lost its operating point at ff_hot.
+.option method=gear abstol=1e-11 vntol=1e-5
 
 .control
 save i(vout_sense) v(inject) v(vdd) v(vss) v(vdd_ref) v(vss_ref)
