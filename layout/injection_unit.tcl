@@ -36,7 +36,8 @@ proc via2 {x y} {
 # The unit is drawn 12 x 9.62 um, the n-well's height, and tiles at a 12 um
 # pitch in x, so ten units keep the 120 um rows of the array estimate. It is
 # 0.62 um taller than the estimated 9 um, which the 14 um row pitch absorbs.
-# Every strap runs from edge to edge and joins its neighbour's on abutment.
+# Every strap runs from edge to edge and joins its neighbour's on abutment,
+# and the wells of neighbours stand 3.39 um apart.
 
 set width    12.0
 set centre_x 6.0
@@ -60,6 +61,8 @@ set cell [magic::gencell_makecell sky130::sky130_fd_pr__pfet_g5v0d10v5 \
 getcell $cell child 0 0 parent ${centre_x}um ${centre_y}um
 identify xm1
 
+# With no bottom contact the generator centres the diffusion 0.18 um below
+# the cell origin, and its ring contacts lie 4.335 um below it.
 set diffusion_mid    [expr {$centre_y - 0.18}]
 set diffusion_bottom [expr {$diffusion_mid - $w / 2.0}]
 set diffusion_top    [expr {$diffusion_mid + $w / 2.0}]
