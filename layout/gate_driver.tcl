@@ -155,55 +155,61 @@ proc devices {list x_left gap} {
 }
 
 # ------------------------------------------------------------------------------
-# Sink array row
+# Finger rows: sink array and ramp mirror
 # ------------------------------------------------------------------------------
-# Single fingers of nfet_01v8 1/0.5 at a pitch of 1.36 um, gate contacts on
-# the bundle side. Sources drop to a met1 rail on the far side of the ring,
-# drains rise to their tracks, and the sg gates share one met1 strap with a
-# single riser at its left end.
+# Single nfet_01v8 fingers, each in its own diffusion, at a pitch of L plus
+# 0.86 um, gate contacts on the bundle side. Sources drop to a met1 rail on
+# the far side of the ring, drains rise to their tracks, and each run of
+# fingers shares one met1 gate strap with a single riser at its left end.
+# A dummy or a diode finger ends the run, and a diode takes its gate from
+# ibias.
 
-proc sink_row {name tokens} {
-    set nf   [llength $tokens]
-    set s    [side]
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 0.5 nf $nf \
-                  doverlap 0 guard 1 topc [expr {$s > 0}] botc [expr {$s < 0}]]
+proc finger_row {name w l gate tokens {x_left 0}} {
+    set nf    [llength $tokens]
+    set s     [side]
+    set cell  [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $w l $l nf $nf \
+                   doverlap 0 guard 1 topc [expr {$s > 0}] botc [expr {$s < 0}]]
     lassign [ring_of $cell] half_x half_y
-    set cx   $half_x
-    set cy   [expr {-$s * $half_y}]
-    set yc   [expr {$cy - $s * 0.155}]
-    set far  [expr {$cy - $s * $half_y}]
-    set gate [expr {$cy + $s * 0.7}]
+    set cx    [expr {$x_left + $half_x}]
+    set cy    [expr {-$s * $half_y}]
+    set yc    [expr {$cy - $s * 0.155}]
+    set far   [expr {$cy - $s * $half_y}]
+    set edge  [expr {$w / 2.0 - 0.155}]
+    set pad   [expr {$cy + $s * ($edge + 0.355)}]
+    set pitch [expr {$l + 0.86}]
+    set reach [expr {$l / 2.0 + 0.145}]
+    set flank [expr {$l / 2.0 - 0.02}]
     place $cell $cx $cy [expr {$cy - $half_y - 0.3}] [expr {$cy + $half_y + 0.3}] $name
 
-    rect metal1 0 [expr {$far - 0.115}] [expr {2 * $half_x}] [expr {$far + 0.115}]
-    rect mcon 0.2 [expr {$far - 0.085}] [expr {2 * $half_x - 0.2}] [expr {$far + 0.085}]
-    terminal vss 0 $far
+    rect metal1 $x_left [expr {$far - 0.115}] [expr {$x_left + 2 * $half_x}] [expr {$far + 0.115}]
+    rect mcon [expr {$x_left + 0.2}] [expr {$far - 0.085}] [expr {$x_left + 2 * $half_x - 0.2}] [expr {$far + 0.085}]
+    terminal vss $x_left $far
 
     set strap {}
     set index 0
     foreach token [concat $tokens dummy] {
-        set xg [expr {$cx + ($index - ($nf - 1) / 2.0) * 1.36}]
+        set xg [expr {$cx + ($index - ($nf - 1) / 2.0) * $pitch}]
         incr index
         if {$token in {dummy diode} && [llength $strap]} {
-            rect metal1 [expr {[lindex $strap 0] - 0.23}] [expr {$cy + $s * 0.505}] \
-                        [expr {[lindex $strap end] + 0.23}] [expr {$cy + $s * 0.735}]
-            terminal sg [expr {[lindex $strap 0] - 0.25}] $gate
+            rect metal1 [expr {[lindex $strap 0] - $flank}] [expr {$cy + $s * ($edge + 0.16)}] \
+                        [expr {[lindex $strap end] + $flank}] [expr {$cy + $s * ($edge + 0.39)}]
+            terminal $gate [expr {[lindex $strap 0] - 0.25}] $pad
             set strap {}
         }
         if {$index > $nf} break
 
-        set xs [expr {$xg - 0.395}]
-        set xd [expr {$xg + 0.395}]
+        set xs [expr {$xg - $reach}]
+        set xd [expr {$xg + $reach}]
         rect metal1 [expr {$xs - 0.115}] $yc [expr {$xs + 0.115}] $far
         switch $token {
             dummy {
                 rect metal1 [expr {$xd - 0.115}] $yc [expr {$xd + 0.115}] $far
-                rect locali [expr {$xg - 0.085}] [expr {$cy + $s * 0.62}] \
+                rect locali [expr {$xg - 0.085}] [expr {$cy + $s * ($edge + 0.275)}] \
                             [expr {$xg + 0.085}] [expr {$cy + $s * $half_y}]
             }
             diode {
                 terminal diode_drain $xd $yc
-                terminal ibias [expr {$xg - 0.25}] $gate
+                terminal ibias [expr {$xg - 0.25}] $pad
             }
             default {
                 terminal $token $xd $yc
@@ -211,6 +217,7 @@ proc sink_row {name tokens} {
             }
         }
     }
+    return [expr {$x_left + 2 * $half_x}]
 }
 
 # ------------------------------------------------------------------------------
@@ -407,8 +414,9 @@ devices {
 # ------------------------------------------------------------------------------
 # Each bit takes its fingers at evenly spaced places along one sequence, so
 # every bit spreads over the whole array with its centroid at the middle.
-# The sequence is folded into rows with a dummy at each end, and the diode
-# finger closes the second row, where it leaves the sg strap whole.
+# The sequence is folded into rows with a dummy at each end. The diode
+# finger stands in the middle of the second row, the nearest place to that
+# centroid, and splits the row's sg strap in two.
 
 set bits {drain_base 248 drain_4 120 drain_3 60 drain_2 30 drain_1 15 drain_0 8}
 set rows 4
@@ -421,22 +429,21 @@ foreach {net count} $bits {
 }
 set sequence [lmap item [lsort -real -index 0 $sequence] {lindex $item 1}]
 set per_row  [expr {int(ceil(([llength $sequence] + 1.0) / $rows))}]
-set sequence [linsert $sequence [expr {2 * $per_row - 1}] diode]
+set sequence [linsert $sequence [expr {$per_row + $per_row / 2}] diode]
 
 for {set row 0} {$row < $rows} {incr row} {
     set fingers [lrange $sequence [expr {$row * $per_row}] [expr {($row + 1) * $per_row - 1}]]
     while {[llength $fingers] < $per_row} {lappend fingers dummy}
     new_slab sink$row [expr {$row % 2 ? -1 : 1}]
-    sink_row xsink$row [concat dummy $fingers dummy]
+    finger_row xsink$row 1 0.5 sg [concat dummy $fingers dummy]
 }
 
 # ------------------------------------------------------------------------------
-# Ramp: hold gates, kickback trims, ramp mirror and toff capacitors
+# Ramp: hold gates, kickback trims and ramp mirror
 # ------------------------------------------------------------------------------
-# Every device on sg stands in this one row beside the sink array, with each
-# toff switch next to the bottom plate it grounds, so that sg and the two
-# floating plates carry little wire. The ramp mirror pair stands side by side
-# between two dummies, with CRAMP next to it.
+# The devices on sg stand in this row beside the sink array. The ramp mirror
+# is seven 1.36/8 units, MRD's three between MRM's four in one row, so the
+# two share a centroid, with a dummy unit at each end.
 
 new_slab ramp 1
 
@@ -451,21 +458,40 @@ set x [capacitors {
     xcq3     2.12   enable_3_b     sg
     xcq4     3.0    enable_4_b     sg
 } $x]
-set x [devices {
-    xmrdd    nfet_01v8      2     8     1  vss          vss          vss          vss
-    xmrd     nfet_01v8      2     8     1  vss          iramp        iramp        vss
-    xmrm     nfet_01v8      2.72  8     1  vss          iramp        ramp_source  vss
-    xmrmd    nfet_01v8      2.72  8     1  vss          vss          vss          vss
+set x [finger_row xmramp 1.36 8 iramp {
+    dummy ramp_source iramp ramp_source iramp ramp_source iramp ramp_source dummy
+} $x]
+devices {
     xmrs     nfet_01v8      1     0.15  1  ramp_source  ramping      sg           vss
-} $x 1.6]
-set x [capacitors {xcramp 11.4 sg vss  xct0 15.65 sg toff_cap_0} $x]
+} [expr {$x + 1.6}] 1.6
+
+# ------------------------------------------------------------------------------
+# Ramp capacitors
+# ------------------------------------------------------------------------------
+# CRAMP, CT0 and CT1 are one, two and four MIM units of 11.07 um in one row,
+# each capacitor's units placed symmetrically about CRAMP in the middle, and
+# a dummy unit with both plates on vss closes each end. Every unit sees the
+# same neighbours across the row, the bundle on one side and the next slab
+# on the other. The toff switches stand at the left end, so the two floating
+# plates carry no more wire than the row's length.
+
+new_slab ramp_caps 1
+
 set x [devices {
     xmt0     nfet_01v8      2     0.15  1  vss          toff0        toff_cap_0   vss
-} $x 1.6]
-set x [capacitors {xct1 22.14 sg toff_cap_1} $x]
-devices {
     xmt1     nfet_01v8      2     0.15  1  vss          toff1        toff_cap_1   vss
-} $x 1.6
+} 0 1.6]
+
+set units {}
+set index 0
+foreach plate {dummy toff_cap_1 toff_cap_0 toff_cap_1 vss toff_cap_1 toff_cap_0 toff_cap_1 dummy} {
+    if {$plate eq "dummy"} {
+        lappend units xcunit[incr index] 11.07 vss vss
+    } else {
+        lappend units xcunit[incr index] 11.07 sg $plate
+    }
+}
+capacitors $units $x
 
 # ------------------------------------------------------------------------------
 # Kick switches, ramp state and reservoir switch

@@ -219,7 +219,7 @@ C {lab_pin.sym} 800 1570 0 1 {name=l139 sig_type=std_logic lab=diode_drain}
 C {lab_pin.sym} 760 1600 0 0 {name=l140 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 800 1630 0 1 {name=l141 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 1600 0 1 {name=l142 sig_type=std_logic lab=vss}
-T {sink diode, one finger, drain held like the sink drains} 720 1660 0 0 0.18 0.18 {}
+T {sink diode, one finger in the middle of the sink array, drain held like the sink drains} 720 1660 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 1600 0 0 {name=MHOLDN W=16 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1060 1570 0 1 {name=l143 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1020 1600 0 0 {name=l144 sig_type=std_logic lab=hold}
@@ -231,13 +231,13 @@ C {lab_pin.sym} 1320 1630 0 1 {name=l147 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1280 1600 0 0 {name=l148 sig_type=std_logic lab=ramping}
 C {lab_pin.sym} 1320 1570 0 1 {name=l149 sig_type=std_logic lab=sg}
 C {lab_pin.sym} 1320 1600 0 1 {name=l150 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 1600 0 0 {name=MRD W=2 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1600 0 0 {name=MRD W=4.08 L=8 nf=3 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1580 1570 0 1 {name=l151 sig_type=std_logic lab=iramp}
 C {lab_pin.sym} 1540 1600 0 0 {name=l152 sig_type=std_logic lab=iramp}
 C {lab_pin.sym} 1580 1630 0 1 {name=l153 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 1600 0 1 {name=l154 sig_type=std_logic lab=vss}
-T {ramp mirror, long L for matching, 36% above unity to centre the ramp of the drawn driver, whose sink gate carries some 0.4 pF of wiring, between the passive corners} 1500 1660 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 1600 0 0 {name=MRM W=2.72 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {ramp mirror of 1.36/8 units, three in MRD and four in MRM, interdigitated between two dummies. A third above unity centres the ramp of the drawn driver, whose sink gate carries some 0.4 pF of wiring, between the passive corners} 1500 1660 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 1600 0 0 {name=MRM W=5.44 L=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1840 1570 0 1 {name=l155 sig_type=std_logic lab=ramp_source}
 C {lab_pin.sym} 1800 1600 0 0 {name=l156 sig_type=std_logic lab=iramp}
 C {lab_pin.sym} 1840 1630 0 1 {name=l157 sig_type=std_logic lab=vss}
@@ -248,10 +248,10 @@ C {lab_pin.sym} -20 1920 0 0 {name=l160 sig_type=std_logic lab=ramping}
 C {lab_pin.sym} 20 1950 0 1 {name=l161 sig_type=std_logic lab=ramp_source}
 C {lab_pin.sym} 20 1920 0 1 {name=l162 sig_type=std_logic lab=vss}
 T {ramp switch} -60 1980 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1920 0 0 {name=CRAMP W=11.4 L=11.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1920 0 0 {name=CRAMP W=11.07 L=11.07 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 260 1890 0 0 {name=l163 sig_type=std_logic lab=sg}
 C {lab_pin.sym} 260 1950 0 0 {name=l164 sig_type=std_logic lab=vss}
-T {integrator, 0.26 pF beside the sink gates} 200 1980 0 0 0.18 0.18 {}
+T {integrator, one MIM unit of 11.07 um (0.25 pF), in one row with the two units of CT0 and the four of CT1} 200 1980 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1920 0 0 {name=CT0 W=15.65 L=15.65 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 520 1890 0 0 {name=l165 sig_type=std_logic lab=sg}
 C {lab_pin.sym} 520 1950 0 0 {name=l166 sig_type=std_logic lab=toff_cap_0}
