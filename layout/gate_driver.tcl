@@ -160,9 +160,10 @@ proc devices {list x_left gap} {
 # Single nfet_01v8 fingers, each in its own diffusion, at a pitch of L plus
 # 0.86 um, gate contacts on the bundle side. Sources drop to a met1 rail on
 # the far side of the ring, drains rise to their tracks, and each run of
-# fingers shares one met1 gate strap with a single riser at its left end.
-# A dummy or a diode finger ends the run, and a diode takes its gate from
-# ibias.
+# fingers between dummies shares one met1 gate strap with a single riser at
+# its left end. A diode finger takes its gate from ibias, and the strap
+# crosses it in met3, because a second sg riser would carry the sg track
+# along the drain tracks to the middle of the row.
 
 proc finger_row {name w l gate tokens {x_left 0}} {
     set nf    [llength $tokens]
@@ -185,16 +186,28 @@ proc finger_row {name w l gate tokens {x_left 0}} {
     rect mcon [expr {$x_left + 0.2}] [expr {$far - 0.085}] [expr {$x_left + 2 * $half_x - 0.2}] [expr {$far + 0.085}]
     terminal vss $x_left $far
 
-    set strap {}
-    set index 0
+    set strap  {}
+    set riser  0
+    set bridge {}
+    set index  0
     foreach token [concat $tokens dummy] {
         set xg [expr {$cx + ($index - ($nf - 1) / 2.0) * $pitch}]
         incr index
         if {$token in {dummy diode} && [llength $strap]} {
             rect metal1 [expr {[lindex $strap 0] - $flank}] [expr {$cy + $s * ($edge + 0.16)}] \
                         [expr {[lindex $strap end] + $flank}] [expr {$cy + $s * ($edge + 0.39)}]
-            terminal $gate [expr {[lindex $strap 0] - 0.25}] $pad
+            if {!$riser} {
+                terminal $gate [expr {[lindex $strap 0] - 0.25}] $pad
+                set riser 1
+            }
+            if {$token eq "diode"} {
+                set bridge [expr {[lindex $strap end] - 0.25}]
+            }
             set strap {}
+        }
+        if {$token eq "dummy"} {
+            set riser  0
+            set bridge {}
         }
         if {$index > $nf} break
 
@@ -214,6 +227,15 @@ proc finger_row {name w l gate tokens {x_left 0}} {
             default {
                 terminal $token $xd $yc
                 lappend strap $xg
+                if {$bridge ne ""} {
+                    set xb [expr {$xg - 0.25}]
+                    foreach x [list $bridge $xb] {
+                        via1 $x $pad
+                        via2 $x $pad
+                    }
+                    rect metal3 [expr {$bridge - 0.2}] [expr {$pad - 0.2}] [expr {$xb + 0.2}] [expr {$pad + 0.2}]
+                    set bridge {}
+                }
             }
         }
     }
