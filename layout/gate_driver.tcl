@@ -464,7 +464,7 @@ for {set row 0} {$row < $rows} {incr row} {
 # Ramp: hold gates, kickback trims and ramp mirror
 # ------------------------------------------------------------------------------
 # The devices on sg stand in this row beside the sink array. The ramp mirror
-# is seven 1.36/8 units, MRD's three between MRM's four in one row, so the
+# is seven 1/8 units, MRD's three between MRM's four in one row, so the
 # two share a centroid, with a dummy unit at each end.
 
 new_slab ramp 1
@@ -480,7 +480,7 @@ set x [capacitors {
     xcq3     2.12   enable_3_b     sg
     xcq4     3.0    enable_4_b     sg
 } $x]
-set x [finger_row xmramp 1.36 8 iramp {
+set x [finger_row xmramp 1 8 iramp {
     dummy ramp_source iramp ramp_source iramp ramp_source iramp ramp_source dummy
 } $x]
 devices {

@@ -231,13 +231,13 @@ C {lab_pin.sym} 1320 1630 0 1 {name=l147 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1280 1600 0 0 {name=l148 sig_type=std_logic lab=ramping}
 C {lab_pin.sym} 1320 1570 0 1 {name=l149 sig_type=std_logic lab=sg}
 C {lab_pin.sym} 1320 1600 0 1 {name=l150 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 1600 0 0 {name=MRD W=4.08 L=8 nf=3 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1600 0 0 {name=MRD W=3 L=8 nf=3 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1580 1570 0 1 {name=l151 sig_type=std_logic lab=iramp}
 C {lab_pin.sym} 1540 1600 0 0 {name=l152 sig_type=std_logic lab=iramp}
 C {lab_pin.sym} 1580 1630 0 1 {name=l153 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 1600 0 1 {name=l154 sig_type=std_logic lab=vss}
-T {ramp mirror of 1.36/8 units, three in MRD and four in MRM, interdigitated between two dummies. A third above unity centres the ramp of the drawn driver, whose sink gate carries some 0.4 pF of wiring, between the passive corners} 1500 1660 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 1600 0 0 {name=MRM W=5.44 L=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {ramp mirror of 1/8 units, three in MRD and four in MRM, interdigitated between two dummies. A third above unity centres the ramp of the drawn driver, whose sink gate carries some 0.4 pF of wiring, between the passive corners} 1500 1660 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 1600 0 0 {name=MRM W=4 L=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1840 1570 0 1 {name=l155 sig_type=std_logic lab=ramp_source}
 C {lab_pin.sym} 1800 1600 0 0 {name=l156 sig_type=std_logic lab=iramp}
 C {lab_pin.sym} 1840 1630 0 1 {name=l157 sig_type=std_logic lab=vss}
