@@ -22,9 +22,10 @@ sink and ramp currents. A level shifter releases the array-gate keeper. The
 gate driver holds the replica, a kick through the PMOS dead zone, the switched
 and trimmed sink and the ramp integrator. The array has 60 units of
 g5v0d10v5 PMOS, 3.36 mm in all at L = 0.5 um, with its drains on their own
-pin. The reference, the level shifter and the gate driver are drawn in Magic
-(section 7) and signed off from their extracted layouts. The array stays a
-schematic with estimated routing resistance.
+pin. The reference, the level shifter, the gate driver and the injection
+unit are drawn in Magic (section 7) and signed off from their extracted
+layouts. The array is the hand SPICE of 60 extracted units with estimated
+strap resistance.
 
 2. Pins
 -------
@@ -35,20 +36,20 @@ the input capacitance at 1 MHz with the canceller idle, toff 00 and strength
 01100 (pins bench, tt, control core extracted, `signoff sim
 signoff/droop_canceller.toml pins --corner tt`, outside CI).
 
-============= ========= ====== ================ ========= =========================================
-Pin           Direction Domain Level            Load (fF) Function
-============= ========= ====== ================ ========= =========================================
-vddh          supply    vddh   3.0 to 3.6 V                Must not fall more than 0.3 V below vdd
-vdd           supply    vdd    1.62 to 1.98 V              Shared rail and logic supply
-vss           supply           0 V                         Shared ground
-out           output    vdd    vdd                         Array drains, tied to vdd at the
-                                                           synthesizer node
-inject        input     vdd    1.8 V CMOS       PIN_INJECT Rising edge is the wake edge, falling edge
-                                                           starts the ramp
-toff1, toff0  input     vdd    1.8 V CMOS       PIN_TOFF   Turn-off time, static (section 3.2)
-strength4..0  input     vdd    1.8 V CMOS       PIN_STR    Injection strength, static, trimmed at
-                                                           test (section 3.3)
-============= ========= ====== ================ ========= =========================================
+============= ========= ====== ============== ========== ==========================================
+Pin           Direction Domain Level          Load (fF)  Function
+============= ========= ====== ============== ========== ==========================================
+vddh          supply    vddh   3.0 to 3.6 V              Must not fall more than 0.3 V below vdd
+vdd           supply    vdd    1.62 to 1.98 V            Shared rail and logic supply
+vss           supply           0 V                       Shared ground
+out           output    vdd    vdd                       Array drains, tied to vdd at the
+                                                         synthesizer node
+inject        input     vdd    1.8 V CMOS     137        Rising edge is the wake edge, falling
+                                                         edge starts the ramp
+toff1, toff0  input     vdd    1.8 V CMOS     10.4, 9.3  Turn-off time, static (section 3.2)
+strength4..0  input     vdd    1.8 V CMOS     64 to 71   Injection strength, static, trimmed at
+                                                         test (section 3.3)
+============= ========= ====== ============== ========== ==========================================
 
 The sequencer pins are listed below. The sequencer runs on vdd from the kit's
 sky130_fd_sc_hd cells, and every input drives one buffer that the flow
@@ -56,22 +57,22 @@ inserts. The loads are the buffer's pin and the routed wire, read with
 OpenSTA from the flow bench's routed netlist and parasitics with the typical
 Liberty corner, outside CI.
 
-================ ========= ============ ========= ==============================================
-Pin              Direction Level        Load (fF) Function
-================ ========= ============ ========= ==============================================
-clk              input     1.8 V CMOS   10.7      200 MHz clock
-rst_n            input     1.8 V CMOS   3.3       Asynchronous active-low reset, released
-                                                  synchronously
-wake_req         input     1.8 V CMOS   3.5       Level request, synchronized inside
-test_hold        input     1.8 V CMOS   3.4       Static test input, holds inject and pwr_en high
+================ ========= ============ ========== ==============================================
+Pin              Direction Level        Load (fF)  Function
+================ ========= ============ ========== ==============================================
+clk              input     1.8 V CMOS   10.7       200 MHz clock
+rst_n            input     1.8 V CMOS   3.3        Asynchronous active-low reset, released
+                                                   synchronously
+wake_req         input     1.8 V CMOS   3.5        Level request, synchronized inside
+test_hold        input     1.8 V CMOS   3.4        Static test input, holds inject and pwr_en high
 on_cycles[3:0]   input     1.8 V CMOS   4.0 to 4.8 Injection hold in cycles, 2 gives 10 ns, 0
-                                                  counts as 1
+                                                   counts as 1
 ramp_cycles[5:0] input     1.8 V CMOS   3.6 to 4.7 Cycles after inject falls before awake, 0
-                                                  counts as 1
-pwr_en           output    1.8 V CMOS             Baseband power-switch enable
-inject           output    1.8 V CMOS             Canceller fire, on the same edge as pwr_en
-awake            output    1.8 V CMOS             Handback complete, a sleep request waits for it
-================ ========= ============ ========= ==============================================
+                                                   counts as 1
+pwr_en           output    1.8 V CMOS              Baseband power-switch enable
+inject           output    1.8 V CMOS              Canceller fire, on the same edge as pwr_en
+awake            output    1.8 V CMOS              Handback complete, a sleep request waits for it
+================ ========= ============ ========== ==============================================
 
 3. Operation
 ------------
@@ -194,14 +195,16 @@ Mismatch               12 fixed-seed samples at every corner (ramp, turnon)
 3.6 Integration
 ~~~~~~~~~~~~~~~
 
-The strength target is set by the load step. The first-droop ratio is
-lowest when the injected current is about 0.7 to 0.8 of the load step, and
-it rises again above that, because the current returns through the vss
-package that the load shares. For another load, trim the vddh current above
-idle to about 0.8 of the load step times 1.05, within the range of the
-strength code, which runs from STRENGTH_RANGE (held out current at codes 0
-and 31, turnon bench, CI_RUN). The charge from vddh per wake scales with the
-current.
+The strength target is set by the load step. In a linear calculation of
+this network with ideal current sources, an injection of 0.6, 0.7, 0.8, 0.9
+and 1.0 of the load step, delayed 0.3 ns behind it, gives first-droop ratios
+of 0.45, 0.36, 0.28, 0.35 and 0.47, because the injected current returns
+through the vss package that the load shares. For another load, trim the
+vddh current above idle to about 0.8 of the load step times 1.05, within the
+range of the strength code. The held out current runs from 31.9 to 42.4 mA
+at code 0 and from 59.5 to 78.1 mA at code 31 over the five corners, 36.5
+to 67.4 mA at tt (turnon bench, CI run of section 5). The charge from vddh
+per wake scales with the current.
 
 The turn-off code is chosen for the package. Its 90% to 10% turn-off at the
 fastest corner and sample must be at least 2L/R of the vdd package, and the
@@ -446,36 +449,40 @@ drain junctions carry about 0.46 A from vdd into vddh at tt
 CI runs every configuration in signoff/ whole at the five corners:
 droop_canceller.toml (kind models, every row of the specification and the
 project's rows, the model, the sequencer and its flow) and the analog
-configurations of the three drawn cells (section 7). The last whole run of
-droop_canceller.toml took about 55 minutes on 8 cores, shared at times with
-other runs. Two CI runs of the whole set on clean clones of this design
-took 4425 s and 4598 s (74 and 77 minutes), well over the 30 minutes that CI
-aims at. The first ended FAIL on the gate driver's configuration alone,
-whose row signoff reads as met on the schematic (section 7); that row is
-now a 'tool:' row of the pending list. The second ended OPEN on all four
-configurations, but in the level shifter's configuration the turn-on bench
-stopped at tt on its code 0 transient, which the turn-on bench now retries
-at a 20 ps step (turn-on first time point note). A third CI run, on a
-clean clone after the second wake's fifth attempt (design unchanged), ended
-OPEN on all four configurations with every fault caught and took 5781 s
-(96 minutes), of which the specification rows of droop_canceller.toml took
-4452 s. The bench times of one corner are listed below.
+configurations of the three drawn cells of the control core (section 7).
+The four run side by side, the models configuration on every core and each
+analog one on two. The last whole run, on a clean clone of this design with
+an empty HOME (CI_RUN_NAME), took CI_TOTAL. The analog configurations ended
+in SIGNOFF PASS after 594 s (gate_driver), 748 s (level_shifter) and 897 s
+(bias_reference). CI_MODELS_SENTENCE
+
+The benches were made shorter without moving a figure. The trim at test
+runs its operating points in one ngspice session, the wake bench clocks the
+sequencer's reset block at 2 GHz so that its edge comes at 90 ns with the
+same 257.5 ns after it, the turn-on, ramp and model runs end at the last
+time their rows read, the ramp decks step at 100 ps, and the wake, turn-on,
+model and trim decks use KLU. At tt every figure of the changed benches
+stayed within 0.1% of its value before (first-droop ratio 0.29132 against
+0.29135, second wake 0.28662 against 0.28661), except the model's droop
+error, a difference of two droops, which went from 1.78% to 1.79%. The time
+of each run in that CI run, with the machine shared by every run, is listed
+below. The same runs alone took about a third of these times (wake 4 min,
+turnon 57 s, ramp 21 s at tt).
 
 ========================= ===============================================
-Bench                     Time of one corner
+Bench                     Time of one run in the CI run
 ========================= ===============================================
-wake                      8 to 10 min (trim on operating points, two wakes)
-turnon                    2.5 min, 1.3 min for a mismatch sample
-ramp                      30 to 40 s a sample, 13 runs a corner
-ramp_codes                1 to 2 min
-refire                    3 to 9 min (9 at ss_cold)
-powerup                   10 s
-powerorder                17 s
-powerorder_vdd_first      5 to 8 s
+wake                      9 to 15 min a corner (trim and one wake)
+turnon                    4.3 to 5.2 min a corner, 37 to 89 s a sample
+ramp                      1.7 to 3.1 min a corner, 50 to 101 s a sample
+ramp_codes                RAMP_CODES_TIME
+refire                    21 min a corner
+powerup                   2 min
+powerorder                4 to 8 s
+powerorder_vdd_first      under 10 s
 loop                      under 5 s
-model                     10 min at tt alone (trim, block run, both wakes)
-sequencer                 20 s, once, synthesis included
-flow                      80 s, once, on 2 cores
+model                     12.7 min at tt alone (trim, block run, both wakes)
+sequencer                 21 s, once, synthesis included
 ========================= ===============================================
 
 The sequencer bench runs the sequencer's RTL against the real-number
@@ -535,7 +542,12 @@ capacitor corners against the opposite transistor corner are locked corners
 and run in CI. The wake, ramp and refire benches were run at the crossings on
 the final design, with the control core extracted (`signoff sim
 signoff/droop_canceller.toml wake ramp refire --corner C --at ... --samples
-0`). The results are listed below.
+0`), before the injection unit was drawn and the driver's matching was
+added. They were not repeated on this design. A fourth crossing, ff at 85 C
+with vdd 1.62 V and vddh 3.6 V on the ff_hot corner's resistors and
+capacitors, where the replica's drain term is estimated to give about
+56 mA held, is not run yet and stands in the pending list. The results are
+listed below.
 
 ============================== ====== ====== ======== ======= ====== =============
 Crossing                       Ratio  Second Turn-off On-time Charge Second wake,
@@ -585,39 +597,53 @@ give no value there. Both stand in the pending list.
 7. Layout
 ---------
 
-The three cells of the control core are drawn by one Magic Tcl script each
-(layout/), with the kit's device generators and hand-placed wires. Each has
-an analog configuration that runs DRC in the kit's KLayout deck and in
-Magic's full rules, LVS with netgen and a capacitance extraction, and its one
-row on the extracted cell at five corners. The row figures below are from the
-same benches in the last whole run of the models configuration, which
-simulates the same three extracted cells.
+The three cells of the control core and the injection unit are drawn by one
+Magic Tcl script each (layout/), with the kit's device generators and
+hand-placed wires. Each cell of the core has an analog configuration that
+runs DRC in the kit's KLayout deck and in Magic's full rules, LVS with
+netgen and a capacitance extraction of all four drawn cells, and its one
+row on the extracted cells at five corners. Every configuration simulates
+the kit buffers of its benches from the kit's layout, extracted. The cells
+are listed below, with the last line and row figures of each analog
+configuration in the CI run of section 5.
 
-============== ========== ===== ===== ======================================
-Cell           Area (um2) DRC   LVS   Row on the extracted cell
-============== ========== ===== ===== ======================================
-bias_reference 4726       clean match startup_time 0 us, five corners
-level_shifter  286        clean match edge_to_half 0.59 to 0.88 ns
-gate_driver    64637      clean match turnoff_ramp 69.0 to 93.0 ns
-============== ========== ===== ===== ======================================
+============== ========== ===== ===== ================================================
+Cell           Area (um2) DRC   LVS   Row on the extracted cells, five corners
+============== ========== ===== ===== ================================================
+bias_reference 4726       clean match startup_time 0 us, SIGNOFF PASS
+level_shifter  286        clean match edge_to_half 0.646 to 0.958 ns, SIGNOFF PASS
+gate_driver    65415      clean match turnoff_ramp 69.9 to 92.9 ns, SIGNOFF PASS
+injection_unit 115        clean match held through the array current rows
+============== ========== ===== ===== ================================================
 
-The reference has a common-centroid mirror row and its K = 8 core with MN1 at
-the centre and dummies at both ends. The driver's sink base and strength bits
-are unit fingers on common sg straps, each bit spread along the rows, with the
-sink diode in the same rows, and its replica is three array units. The six
+The reference has a common-centroid mirror row and its K = 8 core with MN1
+at the centre and dummies at both ends. In the driver the sink base and the
+strength bits are unit fingers on common sg straps, each bit spread along
+the rows, and the sink diode stands in the middle of the sink array, with
+the sg strap crossing it in met3. The ramp mirror is seven 1/8 units, three
+of MRD and four of MRM, interdigitated between two dummies. CRAMP, CT0 and
+CT1 are one, two and four 11.07 um MIM units in one common-centroid row
+with a dummy at each end. The replica is three array units, and the six
 reservoir units stand in one row below the driver, with their bottom plates
-on vss. The rows on the extracted cells are read by signoff as met on the
-schematic, because the injection unit is schematic in the array (a 'tool:'
-row of the pending list for each of the three cells). The drawn
-driver's sink gate carries about 0.37 pF of wiring and about 80 fF of
-coupling to the sink drains, so its ramp mirror is set for the extracted
-gate (section 3.2), and the reservoir takes the coupled charge.
+on vss. The drawn driver's sink gate carries about 0.40 pF of wiring, so
+its ramp mirror is set for the extracted gate (section 3.2), and the
+reservoir takes the charge coupled from the sink drains.
+
+The injection unit is one pfet_g5v0d10v5 of eight 7/0.5 um fingers in its
+own n+ ring tied to vddh, on a 12 x 9.62 um tile with the met1 gate bus,
+the met2 drain strap and the met3 source strap running edge to edge, so
+ten units abut into each 120 um row of the array's floor plan. Its wiring
+adds 8.9 fF to the array gate in each unit, 0.53 pF over the array, which
+slows the turn-on at ss_cold by 74 ps and is the cause of the first-droop
+miss there (section 9, injection unit wiring note).
 
 .. image:: plots/gate_driver_layout.png
 
 .. image:: plots/bias_reference_layout.png
 
 .. image:: plots/level_shifter_layout.png
+
+.. image:: plots/injection_unit_layout.png
 
 8. Real-number model
 --------------------
@@ -714,33 +740,31 @@ The model bench (benches/model.py) runs at tt alone. It reads the package
 values and the load from their SPICE sources, simulates the decap instances
 in an AC run at the corner, and trims the strength code at test as the wake
 bench does. It then runs one 10 ns turn-on and ramp of the trimmed part at
-toff 00 through the signoff header and netlist (reference, level shifter and
-gate driver extracted, array schematic), and takes the model parameters from
+toff 00 through the signoff header and netlist (reference, level shifter,
+gate driver and array units extracted), and takes the model parameters from
 it. Then it runs the transistor wake with the same code, and last the
 model with those parameters, the on-time of the transistor wake and the
 lead of its load. The bench
 fails, with its reason, on a missing tool or file, an unread line, a failed
 measure, a crash or a time-out.
 
-The figures of the model bench below come from `signoff sim
-signoff/droop_canceller.toml model --corner tt` (tt, models configuration,
-extracted core, outside CI) on the design of the last whole signoff run,
-with the load's lead in the model's testbench. The parameters were trim
-code 12, delay 0.671 ns, rise 0.692 ns, held current 49.40 mA, turn-off
-73.49 ns, on-time 9.98 ns, load lead 0.176 ns, decap 1.000 nF on each rail,
-and idle currents of 1.4 uA on vdd and 20.6 uA on vddh.
+The figures of the model bench below come from the whole CI run of section 5
+(tt, models configuration, core and array units extracted). The parameters
+were trim code 11, delay 0.748 ns, rise 0.793 ns, held current 50.37 mA,
+turn-off 75.66 ns, on-time 10.00 ns, load lead 0.176 ns, decap 1.000 nF on
+each rail, and idle currents of 1.4 uA on vdd and 20.6 uA on vddh.
 
 ============================== ======= =========== ======================
 Figure                         Model   Transistors Row
 ============================== ======= =========== ======================
-First droop (mV)               29.27   28.75
+First droop (mV)               30.73   30.77
 Uncancelled first droop (mV)   98.70   98.69
-First-droop ratio              0.297   0.291
-Second droop (mV)              19.7    21.0
-Charge from vddh per wake (nC) 2.87    2.32
-Droop error (%)                1.78                10 max, met
-Power overhead (%)             0.503               1 max, stretch, met
-Turn-off, model parameter (ns) 73.49               60 to 110 (project)
+First-droop ratio              0.311   0.312
+Second droop (mV)              20.5    22.8
+Charge from vddh per wake (nC) 2.99    2.33
+Droop error (%)                0.11                10 max, met
+Power overhead (%)             0.522               1 max, stretch, met
+Turn-off, model parameter (ns) 75.66               60 to 110 (project)
 ============================== ======= =========== ======================
 
 The sequencer raises pwr_en and inject on one clock edge through equal kit
@@ -748,14 +772,14 @@ buffer chains, but inject's buffer drives the canceller's input and
 pwr_en's drives only the load's enable, so in the transistor wake the load
 starts 0.176 ns before the inject pin's edge. The model's testbench takes
 that lead (LOAD_LEAD_NS, a figure of the bench and not of the canceller)
-from the transistor wake of the same run. Without it the same bench gave
-23.96% (model 35.64 mV), because the first droop is set by the later sag
+from the transistor wake of the same run. Without it the bench gave 23.96%
+on an earlier design (model 35.64 mV), because the first droop is set by the later sag
 from the vddh current through the shared vss inductance, whose depth
 depends on how much the early dip has already driven into the vdd package
 (model agreement note). The uncancelled droops agree within 0.01 mV, so
 the network equations hold for the load alone. The power overhead is the
 charge from vddh per wake times vddh at 50k wake-ups per second, plus the
-idle power of both rails, over 60 mA times vdd. The model's charge is 24%
+idle power of both rails, over 60 mA times vdd. The model's charge is 28%
 above the transistors', because its linear ramp holds more current early
 in the ramp than the transistor ramp does, so the overhead is a bound from
 above.
@@ -824,19 +848,20 @@ parameters from the model bench).
 9. Open items
 -------------
 
-Every locked row of the specification is met on the extracted core at the
-five corners, and the model's agreement at tt (section 8.3). The on-time
-current of a trimmed part leaves the 42 to 54 mA window at ss_cold and
-ff_hot, a part trimmed half a step high reaches 54.03 mA at ff_hot, and code
-0 overshoots 1.1 of its held current 5 ns after the edge at tt and ff_hot.
-These three project rows stand out of reach after three recorded attempts
-each (design review, R15 and R18). The second wake at the shortest gap
-injects 0.932 of the first at ss_cold, with five attempts recorded (design
-review, R17); the last, a sink gate precharge, meets both second-wake rows
-at the five corners but was not adopted, since the forms of it compared at
-the same time step cost the first-droop ratio at ss_cold 0.002 to 0.008.
-That row is met at 0.4485 with the 25 ps step that the wake bench reaches
-at ss_cold, and gives 0.4503 with the same deck at 16 ps (outside CI), so
-its margin lies inside the time step's error (first droop at ss_cold
-note). Two crossings miss rows (section 6). The pending list of the
-signoff configurations holds each of these with its figure.
+With the injection unit drawn and extracted, every locked row holds at the
+five corners but the first-droop ratio at ss_cold (0.476) and the second
+droop at ss_cold_rc_low (40.4 mV). The unit's gate wiring, 0.53 pF over the
+array, slows the turn-on at ss_cold by 74 ps (drawn injection unit note),
+and the driver was not retuned for it. The project rows on the on-time
+current, a part half a step high, code 0 at 5 ns and the second wake at
+ss_cold stay out of reach after their recorded attempts (design review,
+R15, R17 and R18), and code 0 at 9 ns and the current at 9 ns under
+mismatch at ff_hot have missed since the unit was drawn. The revision of
+the injected current over temperature and supply, with the restore of the
+sink gate (design review, R21 to R23 and R30 to R34), is what takes these
+up. The wake bench's load starts at the first time point after pwr_en
+crosses half of vdd, so the first-droop ratio at ss_cold moves by about
+0.0003 per ps of that start between netlists (load start note). Four
+crossings and the stretch row on the rail after the window (R27) are
+listed too. The pending list of the signoff configurations holds each of
+these with its figure.

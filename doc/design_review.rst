@@ -146,7 +146,8 @@ was checked with the shortest run that shows it.
        reset during injection fires again within a few cycles.
      - The sequencer blocks a fire for 63 cycles (315 ns) after inject falls
        and after reset. R17 later raised the block after a fire to 127
-       cycles. The datasheet gives the least ramp_cycles for each
+       cycles, and R26 the block after reset. The datasheet gives the least
+       ramp_cycles for each
        turn-off code.
      - Icarus bench and reset test of the sequencer (make sequencer). Its
        signoff bench is not built and is listed as pending.
@@ -234,10 +235,10 @@ extracted, and the failure notes give the attempts.
        fire's current.
      - Major
      - The sequencer blocks a fire for 127 cycles (635 ns) after inject
-       falls. The block after reset stays at 63 cycles. The sink gate
-       reservoir of R18 stays apart from the gate for about 0.5 us after
-       the ramp, so that it does not share its charge with the discharged
-       gate. At 315 ns the second wake still injects 0.63 of the first at
+       falls. The block after reset stayed at 63 cycles until R26. The
+       sink gate reservoir of R18 stays apart from the gate for about 0.5 us
+       after the ramp, so that it does not share its charge with the
+       discharged gate. At 315 ns the second wake still injects 0.63 of the first at
        ss_cold (sink gate reservoir note). On the drawn driver with its
        deeper kick the second wake at 635 ns injects 0.932 of the first at
        ss_cold, with a ratio of 0.492: sg is still 7 mV low and kick_ref
@@ -339,15 +340,30 @@ which is not built yet, so they are open.
        so signoff judged every row on the schematic, and three 'tool:' rows
        stood in the pending list for it.
      - Major
-     - INJECTION_UNIT_FIX
-     - INJECTION_UNIT_COVER
+     - The injection unit is drawn in Magic, one pfet_g5v0d10v5 of eight
+       7/0.5 um fingers in its own n+ ring on a 12 x 9.62 um tile, and every
+       configuration simulates it extracted, as it does the kit buffers of
+       the benches. Its gate wiring adds 8.9 fF a unit, 0.53 pF over the
+       array, which slows the turn-on by 74 ps at ss_cold and takes the
+       first-droop ratio there to 0.475, listed (injection unit wiring
+       note).
+     - The three analog configurations end in SIGNOFF PASS on drawn cells
+       alone, and every wake and turnon row of the models configuration is
+       judged on extracted cells
    * - R25
      - The ramp mirror was one 2/8 and one 2.72/8 device side by side, the
        ramp capacitors single squares, and the sink diode one finger at a
        row end.
      - Major
-     - GATE_DRIVER_FIX
-     - GATE_DRIVER_COVER
+     - The ramp mirror is seven 1/8 units, three in MRD and four in MRM,
+       interdigitated between dummies. CRAMP, CT0 and CT1 are one, two and
+       four 11.07 um MIM units in one common-centroid row with end dummies.
+       The sink diode stands in the middle of the sink array, and the sg
+       strap crosses it in met3. The turn-off stays within 1.7% of its
+       earlier figures at the five corners (ramp mirror units note).
+     - ramp rows turnoff_ramp and turnoff_ramp_mismatch_corners, and turnon
+       rows mirror_current_5ns_mismatch and mirror_current_9ns_mismatch, on
+       the extracted core at five corners
    * - R26
      - A reset during injection loaded the 63-cycle block, so a new fire
        could come about 330 ns after inject fell.

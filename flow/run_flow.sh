@@ -27,8 +27,12 @@ fi
 mkdir -p "$work"
 rm -rf "$work/objects" "$work/logs" "$work/results" "$work/reports"
 
+# A parent make's flags (-j, --keep-going, --output-sync) reach here through
+# signoff when the configurations run side by side, and the flow's makefile
+# then lost its floorplan SDC. The flow runs its steps one after another.
 orfs() {
-    make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+    env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+        make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
         NUM_CORES="${NUM_CORES:-2}" "$@"
 }
 

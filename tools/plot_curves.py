@@ -45,7 +45,7 @@ def main(kind, spec, target):
     axis.set_ylabel("out (mA)")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
-    axis.set_title(f"{title}, models configuration, control core extracted", fontsize=9)
+    axis.set_title(f"{title}, models configuration, core and array units extracted", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 

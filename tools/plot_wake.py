@@ -47,7 +47,7 @@ def main(source, target):
     current.set_xlabel("time from wake edge (ns)")
     current.grid(alpha=0.3)
 
-    figure.suptitle("wake bench, tt, models configuration, control core extracted", fontsize=10)
+    figure.suptitle("wake bench, tt, models configuration, core and array units extracted", fontsize=10)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 
