@@ -122,26 +122,28 @@ unknown (sequencer reset block note).
 ~~~~~~~~~~~~~~~~~~
 
 The turn-off time is counted from 90% to 10% of the peak injection current.
-The codes are listed below, with the least ramp_cycles that covers the full
-ramp. That figure is the full ramp of an earlier driver at tt and code 00
-(124 ns from the fall of inject to 1% of peak, 79.5 ns code-00 turn-off),
-scaled by the code's slowest turn-off over the five corners and by 1.05 for
-mismatch.
+The codes are listed below with the least ramp_cycles that covers the whole
+ramp, counted from the fall of inject to the point where the out current
+falls below 1 mA. That is the slowest ramp end over the five corners, over
+the 60 mismatch samples too for code 00 (155.6 ns), and 5% more for
+mismatch for the other codes (178.3, 208.6 and 236.7 ns at ff_hot_rc_high),
+in cycles of 5 ns.
 
-============ ========== ========================= ============= =================
-toff1, toff0 Nominal    Turn-off at tt (ns)       Slowest (ns)  Least ramp_cycles
-============ ========== ========================= ============= =================
-00           80 ns      75.8                      93.0          31
-01           100 ns     92.0                      116.4         39
-10           120 ns     107.9                     139.2         46
-11           140 ns     124.4                     161.9         54
-============ ========== ========================= ============= =================
+============ ========== =========== ============= ============= =================
+toff1, toff0 Nominal    At tt (ns)  Fastest (ns)  Slowest (ns)  Least ramp_cycles
+============ ========== =========== ============= ============= =================
+00           80 ns      76.5        64.8          97.5          32
+01           100 ns     93.2        84.2          117.7         38
+10           120 ns     110.7       98.3          142.3         44
+11           140 ns     127.4       110.6         165.3         50
+============ ========== =========== ============= ============= =================
 
-The turn-off figures are from the ramp and ramp_codes benches of the last
-whole signoff run (reference, level shifter and gate driver extracted), and
-the slowest corner is ff_hot_rc_high for every code. Code 00
-is the fastest and the only one signed off against 60 to 110 ns. No code is
-faster than 2L/R at any corner run.
+The turn-off figures are from the ramp and ramp_codes benches of the CI run
+of section 5 (core and array units extracted). The fastest and slowest of
+code 00 are over its 60 mismatch samples, and those of the other codes over
+the five corners, at ss_cold_rc_low and ff_hot_rc_high. Code 00 is the
+fastest and the only one signed off against 60 to 110 ns. No code is faster
+than 2L/R at any corner run.
 
 3.3 Trim at test
 ~~~~~~~~~~~~~~~~
@@ -220,20 +222,20 @@ sequencer is idle or awake.
 4. Characteristics
 ------------------
 
-The figures below are from the last whole `signoff run` of
-signoff/droop_canceller.toml, which simulates the drawn reference, level
-shifter and gate driver from their extracted layouts (capacitance only) and
-the array from its schematic. tt is 1.8 V and 3.3 V at 27 C, ss_cold 1.62 V
-and 3.0 V at -40 C with high resistance and capacitance, ff_hot 1.98 V and
-3.6 V at 85 C with low resistance and capacitance, and the two rc corners
-repeat the extremes with resistors and capacitors at the opposite end. Each
-corner repeats the trim at 27 C first. Where a second figure is given, the
-first is from the same bench on the schematic of the three cells
-(`signoff sim signoff/droop_canceller.toml wake turnon ramp refire
---schematic --samples 0`, no mismatch, outside CI, on the same design). On
-the schematic the refire deck's operating point fails at ss_cold and
-ss_cold_rc_low, written "op failed", and the ramp is shorter (54.4 to
-71.6 ns) because the ramp mirror is set for the drawn sink gate's wiring.
+The figures below are from the whole CI run on a clean clone of this design
+(section 5), which simulates the drawn reference, level shifter, gate driver
+and the 60 injection units from their extracted layouts (capacitance only),
+and the kit buffers of the benches from the kit's layout. tt is 1.8 V and
+3.3 V at 27 C, ss_cold 1.62 V and 3.0 V at -40 C with high resistance and
+capacitance, ff_hot 1.98 V and 3.6 V at 85 C with low resistance and
+capacitance, and the two rc corners repeat the extremes with resistors and
+capacitors at the opposite end. Each corner repeats the trim at 27 C first.
+Where a second figure is given, the first is from the same bench on the
+schematics (`signoff sim signoff/droop_canceller.toml wake turnon ramp
+--schematic --samples 0` at each corner with its own supplies, no mismatch,
+outside CI, on the same design). On the schematic the ramp is shorter
+(55.9 to 71.3 ns) because the ramp mirror is set for the drawn sink gate's
+wiring.
 
 The characteristics are listed below.
 
@@ -249,115 +251,131 @@ The characteristics are listed below.
      - Limit
      - Bench
    * - First-droop ratio
-     - 0.277 / 0.291
-     - 0.408 / 0.449
-     - 0.399 / 0.442
-     - 0.318 / 0.377
-     - 0.321 / 0.337
+     - 0.277 / 0.312
+     - 0.408 / 0.476
+     - 0.400 / 0.409
+     - 0.318 / 0.414
+     - 0.321 / 0.347
      - 0.45 max
      - wake
    * - Second droop (mV)
-     - 25.0 / 21.0
-     - 32.8 / 26.2
-     - 21.6 / 22.7
-     - 24.9 / 36.1
-     - 28.0 / 23.2
+     - 25.1 / 22.8
+     - 33.7 / 26.9
+     - 22.5 / 17.6
+     - 24.3 / 40.4
+     - 29.2 / 25.8
      - 40 max
      - wake
    * - Charge from vddh per wake (nC)
-     - 1.88 / 2.32
-     - 1.61 / 1.95
-     - 2.10 / 2.79
-     - 1.81 / 2.21
-     - 2.31 / 3.13
+     - 1.84 / 2.33
+     - 1.60 / 1.93
+     - 2.05 / 2.64
+     - 1.80 / 2.20
+     - 2.25 / 3.06
      - 6 max at tt
      - wake
    * - On-time current (mA)
-     - 48.9 / 49.4
-     - 40.0 / 39.9
-     - 55.7 / 57.4
-     - 43.2 / 44.0
-     - 53.4 / 53.9
+     - 48.9 / 50.4
+     - 40.0 / 40.2
+     - 55.7 / 56.4
+     - 43.2 / 44.6
+     - 53.4 / 54.7
      - 42 to 54
      - wake
    * - Wake edge to 50% injection (ns)
-     - 0.659 / 0.676
-     - 0.813 / 0.879
-     - 0.596 / 0.591
-     - 0.764 / 0.829
-     - 0.709 / 0.652
+     - 0.659 / 0.756
+     - 0.813 / 0.958
+     - 0.596 / 0.646
+     - 0.764 / 0.893
+     - 0.709 / 0.738
      - 1.1 max
      - turnon
    * - Out current with inject held (mA)
-     - 47.8 / 48.1
-     - 42.6 / 42.4
-     - 53.9 / 53.5
-     - 43.8 / 43.2
-     - 54.0 / 53.5
+     - 47.8 / 47.8
+     - 42.6 / 42.8
+     - 53.9 / 53.2
+     - 43.8 / 43.6
+     - 54.0 / 53.6
      - 
      - turnon
    * - Half step low, held (mA)
-     - 47.41
-     - 42.07
-     - 52.83
-     - 42.91
-     - 53.18
+     - 47.37 / 47.38
+     - 42.31 / 42.09
+     - 53.18 / 52.89
+     - 42.55 / 42.94
+     - 53.51 / 53.10
      - 42 min
      - turnon
    * - Half step high, held (mA)
-     - 48.34
-     - 42.90
-     - 54.03
-     - 44.15
-     - 54.02
+     - 48.45 / 48.45
+     - 43.31 / 42.93
+     - 54.34 / 53.96
+     - 43.84 / 44.20
+     - 54.44 / 54.08
      - 54 max
      - turnon
    * - Current at 5 ns over held value
-     - 1.017 / 1.021
-     - 0.928 / 0.929
-     - 1.024 / 1.062
-     - 0.978 / 1.009
-     - 0.980 / 0.999
+     - 1.017 / 1.044
+     - 0.928 / 0.926
+     - 1.024 / 1.048
+     - 0.978 / 1.010
+     - 0.980 / 1.010
      - 0.9 to 1.1
      - turnon
    * - Current at 9 ns over held value
-     - 1.036
-     - 0.948
-     - 1.090
-     - 1.012
-     - 1.023
+     - 1.032 / 1.066
+     - 0.950 / 0.952
+     - 1.046 / 1.076
+     - 0.982 / 1.016
+     - 1.002 / 1.040
      - 0.9 to 1.1
      - turnon
    * - Code 0, current at 5 ns over held
-     - 1.112
-     - 1.047
-     - 1.112
-     - 1.010
-     - 1.100
+     - 1.089 / 1.110
+     - 0.990 / 1.045
+     - 1.101 / 1.108
+     - 0.978 / 1.012
+     - 1.086 / 1.095
+     - 0.9 to 1.1
+     - turnon
+   * - Code 0, current at 9 ns over held
+     - 1.020 / 1.082
+     - 0.958 / 1.025
+     - 1.041 / 1.103
+     - 0.982 / 1.011
+     - 1.071 / 1.089
      - 0.9 to 1.1
      - turnon
    * - Top code, current at 5 ns over held
-     - 0.997
-     - 0.912
-     - 1.029
-     - 0.964
-     - 1.009
+     - 0.970 / 0.995
+     - 0.851 / 0.907
+     - 0.998 / 1.027
+     - 0.940 / 0.963
+     - 0.972 / 1.005
+     - 0.9 to 1.1
+     - turnon
+   * - Top code, current at 9 ns over held
+     - 0.996 / 1.025
+     - 0.884 / 0.948
+     - 1.032 / 1.067
+     - 0.869 / 0.923
+     - 0.995 / 1.036
      - 0.9 to 1.1
      - turnon
    * - Turn-off, code 00 (ns)
-     - 60.3 / 75.8
-     - 60.5 / 72.5
-     - 59.6 / 77.3
-     - 54.4 / 69.0
-     - 71.6 / 93.0
+     - 60.9 / 76.5
+     - 61.9 / 73.1
+     - 59.6 / 77.1
+     - 55.9 / 69.9
+     - 71.3 / 92.9
      - 60 to 110
      - ramp
    * - Reference start-up after the ramp (us)
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
      - 2 max
      - powerup
    * - Idle current, both rails (uA)
@@ -369,11 +387,11 @@ The characteristics are listed below.
      - 40 max at tt
      - powerup
    * - Array current, ramp state started set (uA)
-     - 4.11
-     - 1.22
-     - 1.00
-     - 1.40
-     - 0.71
+     - 4.39
+     - 1.28
+     - 1.39
+     - 1.57
+     - 1.07
      - 5 max
      - powerup
    * - Peak reference loop gain (dB)
@@ -385,27 +403,27 @@ The characteristics are listed below.
      - -1 max
      - loop
    * - Array current, vdd absent (uA)
-     - 0.74
-     - 0.75
-     - 1.25
-     - 0.81
+     - 1.39
      - 1.26
+     - 2.48
+     - 1.29
+     - 2.50
      - 5 max
      - powerorder
    * - Second wake at 635 ns, ratio
-     - 0.306 / 0.287
-     - op failed / 0.492
-     - 0.390 / 0.429
-     - op failed / 0.301
-     - 0.384 / 0.347
+     - 0.292
+     - 0.514
+     - 0.398
+     - 0.327
+     - 0.345
      - 0.45 max
      - refire
    * - Second wake over first, peak current
-     - 0.983 / 0.985
-     - op failed / 0.932
-     - 0.992 / 1.004
-     - op failed / 0.958
-     - 0.980 / 0.984
+     - 0.984
+     - 0.939
+     - 1.003
+     - 0.961
+     - 0.983
      - 0.95 to 1.05
      - refire
 
@@ -413,20 +431,20 @@ The half-step rows scale the held current of the trimmed part to a part whose
 trim lands half a step off its target. The reference reaches 90% of its solved
 value before the supply ramp ends, so its start-up time counts as zero.
 
-The turn-off ramp and the current 5 ns after the edge over 12 fixed-seed
-mismatch samples are listed below (ramp and turnon benches, same run). Each
-turn-on sample is trimmed as on a tester.
+The turn-off ramp and the current 5 and 9 ns after the edge over 12
+fixed-seed mismatch samples are listed below (ramp and turnon benches, same
+run). Each turn-on sample is trimmed as on a tester.
 
-============== ==================== ======================
-Corner         Turn-off, 12 samples Current at 5 ns, 12
-               (ns)                 trimmed samples
-============== ==================== ======================
-tt             70.1 to 78.5         1.002 to 1.064
-ss_cold        67.9 to 78.1         0.914 to 0.978
-ff_hot         73.8 to 80.1         1.021 to 1.088
-ss_cold_rc_low 65.4 to 71.3         0.983 to 1.016
-ff_hot_rc_high 87.9 to 98.0         0.990 to 1.028
-============== ==================== ======================
+============== ==================== ====================== ======================
+Corner         Turn-off, 12 samples Current at 5 ns, 12    Current at 9 ns, 12
+               (ns)                 trimmed samples        trimmed samples
+============== ==================== ====================== ======================
+tt             73.7 to 79.0         1.011 to 1.055         1.039 to 1.071
+ss_cold        70.3 to 78.3         0.935 to 0.984         0.955 to 1.015
+ff_hot         75.4 to 79.8         1.026 to 1.078         1.064 to 1.102
+ss_cold_rc_low 64.8 to 77.0         0.985 to 1.020         0.985 to 1.034
+ff_hot_rc_high 90.2 to 97.5         0.985 to 1.022         1.017 to 1.051
+============== ==================== ====================== ======================
 
 The plots below are made from the records of the same whole run: the wake
 at tt by tools/plot_wake.py (`make wake` makes it from its own run), and
@@ -475,11 +493,11 @@ Bench                     Time of one run in the CI run
 wake                      9 to 15 min a corner (trim and one wake)
 turnon                    4.3 to 5.2 min a corner, 37 to 89 s a sample
 ramp                      1.7 to 3.1 min a corner, 50 to 101 s a sample
-ramp_codes                RAMP_CODES_TIME
+ramp_codes                2.3 to 6.6 min a corner (three codes)
 refire                    21 min a corner
 powerup                   2 min
-powerorder                4 to 8 s
-powerorder_vdd_first      under 10 s
+powerorder                9 to 10 min
+powerorder_vdd_first      1.5 to 4.6 min
 loop                      under 5 s
 model                     12.7 min at tt alone (trim, block run, both wakes)
 sequencer                 21 s, once, synthesis included
@@ -489,36 +507,45 @@ The sequencer bench runs the sequencer's RTL against the real-number
 canceller model in Icarus, with the model stepped at 50 ps. A reference model
 of the sequencer predicts pwr_en, inject and awake on every cycle, and
 monitors check each rule of section 3.1: one edge for pwr_en and inject, the
-on-time and ramp counts with 0 counted as 1, the blocks of 127 cycles after
-inject falls and 63 after reset, the deferred sleep, test_hold, requests
-during the ramp and reset during injection. Twelve rounds of random requests
-follow from a fixed seed. The model's out current must exceed half its held
+on-time and ramp counts with 0 counted as 1, inject low for 127 cycles
+after every fall, resets included, no fire before the 129th rising edge
+after reset, the deferred sleep, test_hold and requests during the ramp.
+Its directed cases assert reset from idle, under test_hold, during
+injection (held over clock edges and as a pulse between two samples), in
+the ramp and while awake. Twelve rounds of random requests follow from a
+fixed seed, with resets at random phases, half of them aimed at a ramp. The model's out current must exceed half its held
 value once the model's delay and rise have passed, and stay within 5% of
 zero from the model's delay and two turn-off times after inject falls. The
 same bench synthesises the sequencer with the flow's own configuration and
 runs the reset test on the RTL and on that kit-cell netlist, with the kit's
 cell models. Every output must be known at every sample after reset is
 first asserted, while the inputs are driven to 0, 1, x and z during reset.
-It gave 0 failures and 0 unknown outputs (sequencer bench, last whole
-signoff run).
+It gave 0 failures and 0 unknown outputs (sequencer bench, CI run of this
+section).
 
 The flow bench runs the kit's stock OpenROAD flow on sky130hd at 200 MHz,
 with a 5% early and late derate, and repairs at the slow (ss_100C_1v60) and
 fast (ff_n40C_1v95) Liberty corners with 0.1 ns of hold margin. The slack is
 read again from the final database with its extracted parasitics at both
-corners. The results are listed below (flow bench, same run).
+corners. In the CI run of this section the flow stopped at its floorplan,
+because the flags of the parent make that runs the configurations side by
+side reached the flow's makefile. The flow script now clears them. The
+results below are from the flow bench run after that change with the same
+flags set (`signoff sim signoff/droop_canceller.toml flow`, outside CI),
+which prints the worst slacks, and the slacks of each corner are from a
+flow run of the same RTL outside CI.
 
 ========================= ========================================
 Figure                    Value
 ========================= ========================================
 Die area                  80 um by 80 um (6400 um2), core 3416 um2
-Cells                     229 with 46 tap cells, fill not counted
-Cell area                 1834 um2, 54% of the core
+Cells                     228 with 46 tap cells, fill not counted
+Cell area                 1854 um2, 54% of the core
 Route violations          0
-Setup slack, slow         0.527 ns
-Setup slack, fast         2.981 ns
-Hold slack, slow          0.559 ns
-Hold slack, fast          0.099 ns
+Setup slack, slow         0.223 ns
+Setup slack, fast         2.826 ns
+Hold slack, slow          0.532 ns
+Hold slack, fast          0.106 ns
 ========================= ========================================
 
 Five planted faults are listed in the configurations, each a patch that
@@ -530,7 +557,7 @@ mirror MRM of the gate driver at half its width in the schematic and the
 layout, so the ramp runs about twice as long, which the model bench's
 model_turnoff row must catch. One ends the sequencer's on state one cycle
 early for on_cycles of 2 and above, which the sequencer bench must catch
-(755 failures on a copy, against 0 without it).
+(173 failures on a copy, against 0 without it).
 
 6. Crossings
 ------------
@@ -790,16 +817,16 @@ above.
 `make sweep_on_time` runs the model at on-times of 1 to 15 sequencer cycles
 (5 to 75 ns), with every other parameter from the model bench run of
 section 8.3, and writes build/sweeps/on_time.csv and its plot. It was run with
-MODEL_RUN set to a copy of that run's folder. The results are listed below.
+MODEL_RUN set to that run's model folder. The results are listed below.
 
 ============ ================ ================= =========== =============
 On-time (ns) First droop (mV) Second droop (mV) Charge (nC) Limits missed
 ============ ================ ================= =========== =============
-5            30.96            24.9              2.61        none
-10           29.27            19.7              2.87        none
-20           29.27            20.5              3.39        none
-40           29.27            18.6              4.42        none
-75           29.27            11.6              6.24        charge
+5            32.86            26.9              2.73        none
+10           30.73            20.5              2.99        none
+20           30.73            21.5              3.52        none
+40           30.73            20.2              4.58        none
+75           30.73            12.8              6.43        charge
 ============ ================ ================= =========== =============
 
 The first droop does not depend on the on-time once inject stays high past
@@ -821,24 +848,24 @@ parameters from the model bench).
 10 ns steps, which covers the four toff codes (80, 100, 120 and 140 ns
 nominal), with every other parameter from the same model bench run, and
 writes build/sweeps/turnoff.csv and its plot. It was run with MODEL_RUN set
-to a copy of that run's folder. The results are listed below.
+to that run's model folder. The results are listed below.
 
 ============= ================ ================= =========== =============
 Turn-off (ns) First droop (mV) Second droop (mV) Charge (nC) Limits missed
 ============= ================ ================= =========== =============
-10            29.27            25.9              0.81        none
-40            29.27            20.5              1.78        none
-80            29.27            19.5              3.08        none
-140           29.27            19.2              5.02        none
-180           29.27            19.2              6.32        charge
-200           29.27            19.2              6.97        charge
+10            30.73            25.2              0.82        none
+40            30.73            20.8              1.81        none
+80            30.73            20.4              3.13        none
+140           30.73            20.4              5.12        none
+170           30.73            20.4              6.11        charge
+200           30.73            20.4              7.10        charge
 ============= ================ ================= =========== =============
 
 The first droop peaks before inject falls, so the turn-off does not move it.
 The second droop grows as the ramp shortens, but stays below 40 mV even at
 10 ns, because the first droop's ringing sets most of it in this network.
-The charge per wake exceeds 6 nC from 180 ns, beyond the slowest code. Code
-11 gives 5.02 nC in the model.
+The charge per wake exceeds 6 nC from 170 ns, beyond the slowest code.
+Code 11, 140 ns nominal, gives 5.12 nC in the model.
 
 .. image:: plots/model_sweep_turnoff.png
 
