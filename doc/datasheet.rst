@@ -469,10 +469,20 @@ droop_canceller.toml (kind models, every row of the specification and the
 project's rows, the model, the sequencer and its flow) and the analog
 configurations of the three drawn cells of the control core (section 7).
 The four run side by side, the models configuration on every core and each
-analog one on two. The last whole run, on a clean clone of this design with
-an empty HOME (CI_RUN_NAME), took CI_TOTAL. The analog configurations ended
-in SIGNOFF PASS after 594 s (gate_driver), 748 s (level_shifter) and 897 s
-(bias_reference). CI_MODELS_SENTENCE
+analog one on two. The last whole run, `CI=true HOME=$(mktemp -d) bash
+.ci/run` on a clean clone of commit 1ec1ce9 with the locked files beside
+it, took 4017 s (67 minutes) on 8 cores, against 5781 s before, and over
+the 30 minutes that CI aims at. A second engineering run of the gate driver
+shared the machine for most of it. The 47 unit tests passed, and the
+analog configurations ended in SIGNOFF PASS after 594 s (gate_driver),
+748 s (level_shifter, its fault caught) and 897 s (bias_reference). The
+models configuration took 4005 s, of which 3471 s in its rows and 534 s in
+its three faults, all caught. It ended in SIGNOFF FAIL on three causes that
+were mended after the run without a change of design. The flow bench
+stopped at its floorplan (below). The second droop at ss_cold_rc_low
+(40.4 mV) and the current at 9 ns under mismatch at ff_hot (1.102) missed
+with no row in the pending list, which now holds both. Every other miss
+was listed.
 
 The benches were made shorter without moving a figure. The trim at test
 runs its operating points in one ngspice session, the wake bench clocks the

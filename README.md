@@ -122,6 +122,10 @@ make wake
 bash .ci/run
 ```
 
+On a fresh clone with an empty HOME, `make wake` took 378 s, with a whole CI
+run sharing the machine, and the CI run took 67 minutes on 8 cores
+(datasheet, section 5).
+
 The model sweeps run with `make sweep_on_time` and `make sweep_turnoff`. Each
 takes its parameters from a model bench run at tt, which it makes first
 unless MODEL_RUN names the folder of one, and writes a CSV and a plot under
