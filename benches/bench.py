@@ -52,8 +52,9 @@ def code_params(code):
 def deck(title, header, netlist, params, body, trim=False, extra=()):
     """A deck on the signoff header and cells, with the hand SPICE and the bench network."""
     # KLU ran the wake deck in 27% less time than the default solver and put
-    # its first-droop ratio within 0.0005 at tt. The power-up decks keep the
-    # default, which was many times faster on their long, quiet transients.
+    # its first-droop ratio within 0.0005 at tt. The plain decks keep the
+    # default: refire lost its operating point at ff_hot with KLU, and the
+    # power decks were not timed with it to the end.
     lines = [title, f".include {header}", f".include {netlist}", ".option klu"]
     lines += [f".include {ROOT / path}" for path in HAND_SPICE]
     lines += [f".include {path}" for path in extra]

@@ -391,8 +391,8 @@ which is not built yet, so they are open.
      - The trim runs its operating points in one ngspice session, the wake
        reaches its edge at 90 ns by clocking the sequencer's reset block at
        2 GHz, each transient ends at the last time its rows read, the ramp
-       decks step at 100 ps, every simulation uses KLU, and the four
-       configurations run side by side. Every row, corner and sample is
+       decks step at 100 ps, the wake, turn-on, model and trim decks use
+       KLU, and the four configurations run side by side. Every row, corner and sample is
        kept.
      - CI time of a clean clone and the bench times, datasheet section 5
    * - R29
