@@ -392,8 +392,10 @@ which is not built yet, so they are open.
        reaches its edge at 90 ns by clocking the sequencer's reset block at
        2 GHz, each transient ends at the last time its rows read, the ramp
        decks step at 100 ps, the wake, turn-on, model and trim decks use
-       KLU, and the four configurations run side by side. Every row, corner and sample is
-       kept.
+       KLU, and the four configurations run side by side. Every row, corner
+       and sample is kept. Open: a clean-clone run took 67 minutes, because
+       a run under the whole CI's load takes about three times its time
+       alone, and refire, the wakes and the power-order decks lead.
      - CI time of a clean clone and the bench times, datasheet section 5
    * - R29
      - make wake stopped on a fresh clone for want of the layouts.
