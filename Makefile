@@ -6,7 +6,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim layout sequencer flow wake curves sweep_on_time sweep_turnoff unit signoff signoff-% test clean
+.PHONY: all netlist sim layout sequencer flow wake curves sweep_on_time sweep_turnoff unit signoff signoff-analog signoff-% test clean
 
 all: netlist sim layout
 
@@ -102,27 +102,37 @@ sweep_on_time sweep_turnoff: sweep_%: $(VENV)/bin/python $(MODEL_RUN)/model_para
 # Tests
 # ------------------------------------------------------------------------------
 # signoff runs every configuration whole, and a SIGNOFF FAIL or ERROR fails
-# the target. The four configurations run side by side: the models
-# configuration, which holds nearly all the simulation time, on every core,
-# and each analog one on two. Each run's output is printed whole once it
-# ends, and the pending list after the verdicts.
+# the target. The models configuration, which holds nearly all the
+# simulation time, runs on all cores but two, and beside it the three analog
+# ones run one after another on those two, so that no more runs start than
+# there are cores. Each run's output is printed whole once it ends, and the
+# pending list after the verdicts.
 
-CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORES        := $(shell nproc)
-ANALOG_CORES := 2
+CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+ANALOG_CONFIGS := $(filter-out signoff/droop_canceller.toml,$(CONFIGS))
+CORES          := $(shell nproc)
+ANALOG_CORES   := 2
+MODELS_CORES   := $(shell echo $$(( $(CORES) > $(ANALOG_CORES) + 1 ? $(CORES) - $(ANALOG_CORES) : 1 )))
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py' -v
 
 signoff: netlist sim layout
 	@status=0; \
-	$(MAKE) --no-print-directory --output-sync=target --keep-going -j $(words $(CONFIGS)) \
-	    $(CONFIGS:signoff/%.toml=signoff-%) || status=1; \
+	$(MAKE) --no-print-directory --output-sync=target --keep-going -j 2 \
+	    signoff-droop_canceller signoff-analog || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-signoff-droop_canceller: CONFIG_CORES = $(CORES)
+signoff-droop_canceller: CONFIG_CORES = $(MODELS_CORES)
 signoff-%: CONFIG_CORES ?= $(ANALOG_CORES)
+
+signoff-analog:
+	@status=0; \
+	for config in $(ANALOG_CONFIGS:signoff/%.toml=%); do \
+	    $(MAKE) --no-print-directory signoff-$$config || status=1; \
+	done; \
+	exit $$status
 
 signoff-%:
 	@start=$$(date +%s); status=0; \

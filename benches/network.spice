@@ -32,10 +32,13 @@ vstrength0    strength0  vss  {s0 * supply_vdd}
 * ------------------------------------------------------------------------------
 * 60 mA rising linearly over 1.25 ns (1 ns from 10% to 90%) once load_enable
 * crosses half of vdd. The capacitor integrates a fixed current from that
-* crossing and the load follows its voltage up to 1 V. load_scale = 0 leaves
-* the load out of an operating point.
+* crossing and the load follows its voltage up to 1 V. The current grows
+* linearly as load_enable goes from 45% to 55% of vdd, so the ramp starts at
+* the 50% crossing wherever the time points fall. load_scale = 0 leaves the
+* load out of an operating point.
 
-bload_ramp    0 load_ramp  i = {0.8m * load_scale} * (v(load_enable, vss) > {0.5 * supply_vdd} ? 1 : 0)
+bload_ramp    0 load_ramp  i = {0.8m * load_scale}
++             * max(min((v(load_enable, vss) - {0.45 * supply_vdd}) / {0.1 * supply_vdd}, 1), 0)
 +             * (v(load_ramp) < 1.05 ? 1 : 0)
 cload_ramp    load_ramp  0  1p
 rload_ramp    load_ramp  0  1g

@@ -54,13 +54,16 @@ xinject      inject_pre vss vss vdd vdd inject  sky130_fd_sc_hd__buf_8
 * ------------------------------------------------------------------------------
 * 60 mA, 1 ns from 10% to 90%, from the 50% crossing of inject at each wake,
 * held through the first ramp and off at t_sleep, so that the ringing of the
-* load step has decayed before the second edge.
+* load step has decayed before the second edge. The integrator's current
+* goes from -0.8 mA to +0.8 mA as inject crosses from 45% to 55% of vdd, so
+* the ramp starts at the 50% crossing wherever the time points fall.
 
-bawake       awake 0  v = v(inject, vss) > {0.5 * vdd} ? 1 :
-+                         time > {t_second + 2n} ? 1 :
-+                         time > {t_sleep} ? 0 :
-+                         time > {t_edge + 2n} ? 1 : 0
-bload_ramp   0 load_ramp  i = 0.8m * (v(awake) > 0.5 ? (v(load_ramp) < 1.05 ? 1 : 0) : (v(load_ramp) > -0.05 ? -1 : 0))
+bawake       awake 0 v = max(max(min((v(inject, vss) - {0.45 * vdd}) / {0.1 * vdd}, 1), 0),
++                            time > {t_second + 2n} ? 1 :
++                            time > {t_sleep} ? 0 :
++                            time > {t_edge + 2n} ? 1 : 0)
+bload_ramp   0 load_ramp  i = 0.8m * (2 * v(awake) - 1)
++                         * (v(awake) > 0.5 ? (v(load_ramp) < 1.05 ? 1 : 0) : (v(load_ramp) > -0.05 ? 1 : 0))
 cload_ramp   load_ramp  0  1p
 rload_ramp   load_ramp  0  1g
 bload        vdd vss          i = 60m * min(max(v(load_ramp), 0), 1)
@@ -74,8 +77,11 @@ bload_ref    vdd_ref vss_ref  i = 60m * min(max(v(load_ramp), 0), 1)
 .control
 save i(vout_sense) v(inject) v(vdd) v(vss) v(vdd_ref) v(vss_ref)
 
-* The figures read up to 12 ns after the second edge.
-tran 20p $&run_end
+* The figures read up to 12 ns after the second edge. The step follows the
+* truncation error up to 100 ps: the second-wake ratio came within 0.0007
+* of a run at a fixed 10 ps step at tt and within 0.0004 of one at 20 ps at
+* ff_hot, in about half the time. Up to 1 ns read it 0.018 low at ff_hot.
+tran 20p $&run_end 0 100p
 
 * ------------------------------------------------------------------------------
 * Second wake edge and first droops

@@ -13,8 +13,12 @@ EDGE = 2e-9
 ON_TIME = 10e-9
 
 # The rows read the current up to 9 ns after the edge and its peak up to the
-# fall of inject, so the run ends 1 ns after the fall.
+# fall of inject, so the run ends 1 ns after the fall. The step follows the
+# truncation error up to 100 ps: at tt every figure came within 0.1% (the
+# ratios within 0.0004) of a run at a fixed 12 ps, and a mismatch sample
+# took 21 s against 29 s.
 STOP = EDGE + ON_TIME + 1e-9
+LARGEST_STEP = "100p"
 
 # hold = 1 keeps the fire source high for the held point, with no load
 STIMULUS = bench.inject_drive(f"pulse({{hold * supply_vdd}} {{supply_vdd}} {EDGE - 0.1 * NS} 0.2n 0.2n {ON_TIME} 1)")
@@ -27,7 +31,7 @@ alterparam hold = 0
 alterparam load_scale = 1
 reset
 save v(vdd) v(vss) v(inject) i(vout_sense)
-tran STEP {STOP}
+tran STEP {STOP} 0 {LARGEST_STEP}
 let rail = v(vdd) - v(vss)
 let inject_level = v(inject) - v(vss)
 let injection = -i(vout_sense)

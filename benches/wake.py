@@ -26,6 +26,12 @@ WAKE_REQUEST = FIRST_EDGE - 2.5e-9
 FIRE_EDGE = FIRST_EDGE + 2 * CLOCK
 STOP = FIRE_EDGE + 257.5e-9
 
+# The step follows the truncation error up to 100 ps. At tt this run took a
+# third of the time of one at a fixed 20 ps, and its first-droop ratio was
+# within 0.0004 of that run and 0.0002 of one at a fixed 10 ps. Up to 1 ns
+# moved the ratio by 0.006 and the second droop by 5%.
+LARGEST_STEP = "100p"
+
 # The on-time current is read after the kick has settled
 ON_CURRENT_FROM = 3e-9
 
@@ -101,7 +107,7 @@ def simulate(folder, header, netlist, name, code, stop=STOP, signals=SIGNALS, sa
         text = stimulus() + f"""
 .control
 save {saved}
-tran {step} {stop}
+tran {step} {stop} 0 {LARGEST_STEP}
 {lets}
 wrdata {name}.txt {' '.join(signals)}
 .endc
