@@ -103,15 +103,15 @@ sweep_on_time sweep_turnoff: sweep_%: $(VENV)/bin/python $(MODEL_RUN)/model_para
 # ------------------------------------------------------------------------------
 # signoff runs every configuration whole, and a SIGNOFF FAIL or ERROR fails
 # the target. The models configuration, which holds nearly all the
-# simulation time, runs on all cores but two, and beside it the three analog
-# ones run one after another on those two, so that no more runs start than
+# simulation time, runs on all cores but one, and beside it the three analog
+# ones run one after another on that one, so that no more runs start than
 # there are cores. Each run's output is printed whole once it ends, and the
 # pending list after the verdicts.
 
 CONFIGS        := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ANALOG_CONFIGS := $(filter-out signoff/droop_canceller.toml,$(CONFIGS))
 CORES          := $(shell nproc)
-ANALOG_CORES   := 2
+ANALOG_CORES   := 1
 MODELS_CORES   := $(shell echo $$(( $(CORES) > $(ANALOG_CORES) + 1 ? $(CORES) - $(ANALOG_CORES) : 1 )))
 
 unit:
