@@ -233,9 +233,9 @@ capacitors at the opposite end. Each corner repeats the trim at 27 C first.
 Where a second figure is given, the first is from the same bench on the
 schematics (`signoff sim signoff/droop_canceller.toml wake turnon ramp
 --schematic --samples 0` at each corner with its own supplies, no mismatch,
-outside CI, on the same design). On the schematic the ramp is shorter
-(55.9 to 71.3 ns) because the ramp mirror is set for the drawn sink gate's
-wiring.
+outside CI, on the same design and benches). On the schematic the ramp is
+shorter (55.9 to 71.3 ns) because the ramp mirror is set for the drawn sink
+gate's wiring.
 
 The characteristics are listed below.
 
@@ -251,7 +251,7 @@ The characteristics are listed below.
      - Limit
      - Bench
    * - First-droop ratio
-     - 0.277 / 0.312
+     - 0.277 / 0.311
      - 0.408 / 0.476
      - 0.400 / 0.409
      - 0.318 / 0.414
@@ -259,35 +259,35 @@ The characteristics are listed below.
      - 0.45 max
      - wake
    * - Second droop (mV)
-     - 25.1 / 22.8
-     - 33.7 / 26.9
-     - 22.5 / 17.6
-     - 24.3 / 40.4
+     - 25.2 / 22.7
+     - 33.7 / 26.8
+     - 22.7 / 17.7
+     - 24.3 / 40.6
      - 29.2 / 25.8
      - 40 max
      - wake
    * - Charge from vddh per wake (nC)
-     - 1.84 / 2.33
+     - 1.85 / 2.33
      - 1.60 / 1.93
      - 2.05 / 2.64
-     - 1.80 / 2.20
+     - 1.80 / 2.21
      - 2.25 / 3.06
      - 6 max at tt
      - wake
    * - On-time current (mA)
      - 48.9 / 50.4
-     - 40.0 / 40.2
+     - 40.0 / 40.3
      - 55.7 / 56.4
      - 43.2 / 44.6
      - 53.4 / 54.7
      - 42 to 54
      - wake
    * - Wake edge to 50% injection (ns)
-     - 0.659 / 0.756
-     - 0.813 / 0.958
-     - 0.596 / 0.646
-     - 0.764 / 0.893
-     - 0.709 / 0.738
+     - 0.659 / 0.755
+     - 0.810 / 0.952
+     - 0.595 / 0.646
+     - 0.763 / 0.892
+     - 0.708 / 0.738
      - 1.1 max
      - turnon
    * - Out current with inject held (mA)
@@ -315,10 +315,10 @@ The characteristics are listed below.
      - 54 max
      - turnon
    * - Current at 5 ns over held value
-     - 1.017 / 1.044
+     - 1.018 / 1.044
      - 0.928 / 0.926
      - 1.024 / 1.048
-     - 0.978 / 1.010
+     - 0.979 / 1.012
      - 0.980 / 1.010
      - 0.9 to 1.1
      - turnon
@@ -326,40 +326,40 @@ The characteristics are listed below.
      - 1.032 / 1.066
      - 0.950 / 0.952
      - 1.046 / 1.076
-     - 0.982 / 1.016
-     - 1.002 / 1.040
+     - 0.983 / 1.017
+     - 1.003 / 1.040
      - 0.9 to 1.1
      - turnon
    * - Code 0, current at 5 ns over held
-     - 1.089 / 1.110
-     - 0.990 / 1.045
-     - 1.101 / 1.108
-     - 0.978 / 1.012
-     - 1.086 / 1.095
+     - 1.090 / 1.110
+     - 0.991 / 1.046
+     - 1.102 / 1.109
+     - 0.979 / 1.013
+     - 1.087 / 1.095
      - 0.9 to 1.1
      - turnon
    * - Code 0, current at 9 ns over held
-     - 1.020 / 1.082
-     - 0.958 / 1.025
-     - 1.041 / 1.103
-     - 0.982 / 1.011
-     - 1.071 / 1.089
+     - 1.022 / 1.083
+     - 0.960 / 1.027
+     - 1.042 / 1.103
+     - 0.983 / 1.012
+     - 1.072 / 1.090
      - 0.9 to 1.1
      - turnon
    * - Top code, current at 5 ns over held
      - 0.970 / 0.995
      - 0.851 / 0.907
      - 0.998 / 1.027
-     - 0.940 / 0.963
+     - 0.941 / 0.964
      - 0.972 / 1.005
      - 0.9 to 1.1
      - turnon
    * - Top code, current at 9 ns over held
-     - 0.996 / 1.025
+     - 0.996 / 1.026
      - 0.884 / 0.948
      - 1.032 / 1.067
      - 0.869 / 0.923
-     - 0.995 / 1.036
+     - 0.995 / 1.037
      - 0.9 to 1.1
      - turnon
    * - Turn-off, code 00 (ns)
@@ -411,19 +411,19 @@ The characteristics are listed below.
      - 5 max
      - powerorder
    * - Second wake at 635 ns, ratio
-     - 0.292
-     - 0.514
-     - 0.398
-     - 0.327
+     - 0.294
+     - 0.520
+     - 0.394
+     - 0.341
      - 0.345
      - 0.45 max
      - refire
    * - Second wake over first, peak current
      - 0.984
-     - 0.939
-     - 1.003
-     - 0.961
-     - 0.983
+     - 0.938
+     - 1.004
+     - 0.963
+     - 0.984
      - 0.95 to 1.05
      - refire
 
@@ -439,10 +439,10 @@ run). Each turn-on sample is trimmed as on a tester.
 Corner         Turn-off, 12 samples Current at 5 ns, 12    Current at 9 ns, 12
                (ns)                 trimmed samples        trimmed samples
 ============== ==================== ====================== ======================
-tt             73.7 to 79.0         1.011 to 1.055         1.039 to 1.071
-ss_cold        70.3 to 78.3         0.935 to 0.984         0.955 to 1.015
-ff_hot         75.4 to 79.8         1.026 to 1.078         1.064 to 1.102
-ss_cold_rc_low 64.8 to 77.0         0.985 to 1.020         0.985 to 1.034
+tt             73.7 to 79.0         1.011 to 1.055         1.040 to 1.071
+ss_cold        70.3 to 78.3         0.936 to 0.984         0.956 to 1.015
+ff_hot         75.4 to 79.8         1.026 to 1.078         1.064 to 1.103
+ss_cold_rc_low 64.8 to 77.0         0.986 to 1.021         0.986 to 1.035
 ff_hot_rc_high 90.2 to 97.5         0.985 to 1.022         1.017 to 1.051
 ============== ==================== ====================== ======================
 
@@ -468,49 +468,76 @@ CI runs every configuration in signoff/ whole at the five corners:
 droop_canceller.toml (kind models, every row of the specification and the
 project's rows, the model, the sequencer and its flow) and the analog
 configurations of the three drawn cells of the control core (section 7).
-The four run side by side, the models configuration on every core and each
-analog one on two. The last whole run, `CI=true HOME=$(mktemp -d) bash
-.ci/run` on a clean clone of commit 1ec1ce9 with the locked files beside
-it, took 4017 s (67 minutes) on 8 cores, against 5781 s before, and over
-the 30 minutes that CI aims at. A second engineering run of the gate driver
-shared the machine for most of it. The 47 unit tests passed, and the
-analog configurations ended in SIGNOFF PASS after 594 s (gate_driver),
-748 s (level_shifter, its fault caught) and 897 s (bias_reference). The
-models configuration took 4005 s, of which 3471 s in its rows and 534 s in
-its three faults, all caught. It ended in SIGNOFF FAIL on three causes that
-were mended after the run without a change of design. The flow bench
-stopped at its floorplan (below). The second droop at ss_cold_rc_low
-(40.4 mV) and the current at 9 ns under mismatch at ff_hot (1.102) missed
-with no row in the pending list, which now holds both. Every other miss
-was listed.
+The models configuration runs on all cores but one, and beside it the
+three analog ones run one after another on that one. The last whole run,
+`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit
+0076c03 with the locked files beside it and the machine otherwise idle,
+took 1624 s (27 minutes) on 8 cores, against 2707 s for the CI that
+landed commit 69480f6.
+The 47 unit tests passed. The analog configurations ended in SIGNOFF PASS
+after 545 s (bias_reference), 190 s (gate_driver) and 275 s
+(level_shifter, its fault caught). The models configuration took 1614 s,
+of which about 1310 s in its rows and 304 s in its three faults, all
+caught, and ended in SIGNOFF OPEN: every row that missed is in the pending
+list (section 9).
 
-The benches were made shorter without moving a figure. The trim at test
-runs its operating points in one ngspice session, the wake bench clocks the
-sequencer's reset block at 2 GHz so that its edge comes at 90 ns with the
-same 257.5 ns after it, the turn-on, ramp and model runs end at the last
-time their rows read, the ramp decks step at 100 ps, and the wake, turn-on,
-model and trim decks use KLU. At tt every figure of the changed benches
-stayed within 0.1% of its value before (first-droop ratio 0.29132 against
-0.29135, second wake 0.28662 against 0.28661), except the model's droop
-error, a difference of two droops, which went from 1.78% to 1.79%. The time
-of each run in that CI run, with the machine shared by every run, is listed
-below. The same runs alone took about a third of these times (wake 4 min,
-turnon 57 s, ramp 21 s at tt).
+The runs were made shorter without dropping a row, corner, crossing row or
+sample:
+
+- The trim at test runs its operating points in one ngspice session.
+- The wake bench clocks the sequencer's reset block at 2 GHz, so that its
+  edge comes at 90 ns with the same 257.5 ns after it.
+- The turn-on, ramp and model runs end at the last time their rows read.
+- The wake, refire and turn-on transients let the step follow ngspice's
+  truncation error up to 100 ps, where they took a fixed step of 20, 20
+  and 12 ps for their whole span. Up to 1 ns read the wake's first-droop
+  ratio 0.006 low and the second wake at ff_hot 0.018 low, so 100 ps it
+  is (time step note). The model's block run and the ramp and power decks
+  keep their fixed steps: larger ones moved the model's rise time by 1.25%,
+  read the peak array current of the power-order deck a third low at
+  ff_hot, and took no less time in the ramp deck.
+- The load of every bench starts at the 50% crossing of its enable wherever
+  the time points fall (load start note), which the variable step needs.
+- The wake, turn-on, model, trim and ramp decks use KLU. It lost refire's
+  operating point at ff_hot and ran the power-order deck more slowly.
+- The rows whose runs take longest come first, so that short runs fill
+  the end.
+
+At tt every figure of the changed benches stayed within 0.2% of its value
+before and each ratio within 0.002, except the model's droop error, a
+difference of two droops, which went from 0.11% to 0.02%. The largest
+ratio change was the second wake's, from 0.2922 to 0.2937, most of it the
+load's start (0.2950 with the new load start at the old fixed 20 ps,
+0.2944 at 10 ps).
+At the other corners the second-wake ratio moved by up to 0.014: from
+0.3268 to 0.3410 at ss_cold_rc_low (0.3377 at a fixed 10 ps with the new
+load start), from 0.5141 to 0.5196 at ss_cold, and from 0.3976 to 0.3943
+at ff_hot (0.3939 at a fixed 20 ps with the new load start). Every other
+figure of the results table moved by less than 1%, the most the second
+droop at ss_cold_rc_low (40.40 to 40.64 mV) and the turn-on delay at
+ss_cold (0.958 to 0.952 ns). These are the CI runs of commits 1ec1ce9 and
+0076c03; the fixed-step runs are `signoff sim` of the refire bench at the
+corner, outside CI.
+
+The time of each run in that CI run, with the machine shared by every
+run, is listed below. Outside CI, beside one to four other runs, the wake
+at tt took 132 s, a turn-on sample 21 s and a ramp 24 s.
 
 ========================= ===============================================
 Bench                     Time of one run in the CI run
 ========================= ===============================================
-wake                      9 to 15 min a corner (trim and one wake)
-turnon                    4.3 to 5.2 min a corner, 37 to 89 s a sample
-ramp                      1.7 to 3.1 min a corner, 50 to 101 s a sample
-ramp_codes                2.3 to 6.6 min a corner (three codes)
-refire                    21 min a corner
-powerup                   2 min
-powerorder                9 to 10 min
-powerorder_vdd_first      1.5 to 4.6 min
-loop                      under 5 s
-model                     12.7 min at tt alone (trim, block run, both wakes)
-sequencer                 21 s, once, synthesis included
+wake                      144 to 293 s a corner (trim and one wake)
+turnon                    45 to 50 s a corner, 22 to 34 s a sample
+ramp                      22 to 30 s a corner, 24 to 36 s a sample
+ramp_codes                85 to 111 s a corner (three codes)
+refire                    211 to 229 s a corner
+powerup                   93 to 103 s
+powerorder                236 to 248 s
+powerorder_vdd_first      53 to 92 s
+loop                      2 to 3 s
+model                     272 s at tt alone (trim, block run, both wakes)
+sequencer                 18 s, once, synthesis included
+flow                      74 s, once
 ========================= ===============================================
 
 The sequencer bench runs the sequencer's RTL against the real-number
@@ -537,13 +564,10 @@ The flow bench runs the kit's stock OpenROAD flow on sky130hd at 200 MHz,
 with a 5% early and late derate, and repairs at the slow (ss_100C_1v60) and
 fast (ff_n40C_1v95) Liberty corners with 0.1 ns of hold margin. The slack is
 read again from the final database with its extracted parasitics at both
-corners. In the CI run of this section the flow stopped at its floorplan,
-because the flags of the parent make that runs the configurations side by
-side reached the flow's makefile. The flow script now clears them. The
-results below are from the flow bench run after that change with the same
-flags set (`signoff sim signoff/droop_canceller.toml flow`, outside CI),
-which prints the worst slacks, and the slacks of each corner are from a
-flow run of the same RTL outside CI.
+corners. The flow bench of the CI run of this section printed 0 route
+violations, a worst setup slack of 0.223 ns and a worst hold slack of
+0.106 ns. The die, the cells and the slacks of each corner below are from
+a flow run of the same RTL outside CI.
 
 ========================= ========================================
 Figure                    Value
@@ -558,7 +582,7 @@ Hold slack, slow          0.532 ns
 Hold slack, fast          0.106 ns
 ========================= ========================================
 
-Five planted faults are listed in the configurations, each a patch that
+Four planted faults are listed in the configurations, each a patch that
 signoff applies to a copy. One leaves the start-up device MS3 out of the
 reference schematic and layout, which the powerup row startup_time must
 catch. One leaves out the via from the shared drain of XMP2 and XMN2 to the
@@ -767,7 +791,7 @@ STOP_NS. These are figures of the bench, not of the canceller.
 Note that the delay is taken to half of the held current and not of the
 peak, unlike the turnon bench, because that is what the model means by it.
 The transistor ramp leaves 90% of its peak sooner than a linear ramp from the
-fall of inject would (4.6 ns sooner at tt). The model cannot ramp before
+fall of inject would (5.3 ns sooner at tt). The model cannot ramp before
 inject falls, so the ramp delay is then set to zero.
 
 8.3 Model bench
@@ -787,21 +811,21 @@ measure, a crash or a time-out.
 
 The figures of the model bench below come from the whole CI run of section 5
 (tt, models configuration, core and array units extracted). The parameters
-were trim code 11, delay 0.748 ns, rise 0.793 ns, held current 50.37 mA,
-turn-off 75.66 ns, on-time 10.00 ns, load lead 0.176 ns, decap 1.000 nF on
+were trim code 11, delay 0.748 ns, rise 0.794 ns, held current 50.37 mA,
+turn-off 75.69 ns, on-time 10.02 ns, load lead 0.176 ns, decap 1.000 nF on
 each rail, and idle currents of 1.4 uA on vdd and 20.6 uA on vddh.
 
 ============================== ======= =========== ======================
 Figure                         Model   Transistors Row
 ============================== ======= =========== ======================
-First droop (mV)               30.73   30.77
-Uncancelled first droop (mV)   98.70   98.69
-First-droop ratio              0.311   0.312
-Second droop (mV)              20.5    22.8
+First droop (mV)               30.74   30.73
+Uncancelled first droop (mV)   98.70   98.68
+First-droop ratio              0.311   0.311
+Second droop (mV)              20.5    22.7
 Charge from vddh per wake (nC) 2.99    2.33
-Droop error (%)                0.11                10 max, met
-Power overhead (%)             0.522               1 max, stretch, met
-Turn-off, model parameter (ns) 75.66               60 to 110 (project)
+Droop error (%)                0.02                10 max, met
+Power overhead (%)             0.523               1 max, stretch, met
+Turn-off, model parameter (ns) 75.69               60 to 110 (project)
 ============================== ======= =========== ======================
 
 The sequencer raises pwr_en and inject on one clock edge through equal kit
@@ -833,18 +857,19 @@ MODEL_RUN set to that run's model folder. The results are listed below.
 On-time (ns) First droop (mV) Second droop (mV) Charge (nC) Limits missed
 ============ ================ ================= =========== =============
 5            32.86            26.9              2.73        none
-10           30.73            20.5              2.99        none
-20           30.73            21.5              3.52        none
-40           30.73            20.2              4.58        none
-75           30.73            12.8              6.43        charge
+10           30.74            20.5              2.99        none
+20           30.74            21.5              3.52        none
+40           30.74            20.2              4.58        none
+70           30.74            11.7              6.16        charge
+75           30.74            12.8              6.43        charge
 ============ ================ ================= =========== =============
 
 The first droop does not depend on the on-time once inject stays high past
 the droop's peak, about 3 ns after the edge. The second droop falls with a
 longer on-time, with a ripple at the LC period of the vdd loop, because the
 ramp then starts later in the ringing of the first droop. The charge
-exceeds 6 nC at 75 ns, where the charge row, which holds at a 10 ns on-time,
-does not apply. No point misses the first or second droop limit.
+exceeds 6 nC from 70 ns, where the charge row, which holds at a 10 ns
+on-time, does not apply. No point misses the first or second droop limit.
 
 .. image:: plots/model_sweep_on_time.png
 
@@ -863,12 +888,12 @@ to that run's model folder. The results are listed below.
 ============= ================ ================= =========== =============
 Turn-off (ns) First droop (mV) Second droop (mV) Charge (nC) Limits missed
 ============= ================ ================= =========== =============
-10            30.73            25.2              0.82        none
-40            30.73            20.8              1.81        none
-80            30.73            20.4              3.13        none
-140           30.73            20.4              5.12        none
-170           30.73            20.4              6.11        charge
-200           30.73            20.4              7.10        charge
+10            30.74            25.1              0.82        none
+40            30.74            20.7              1.81        none
+80            30.74            20.3              3.13        none
+140           30.74            20.4              5.12        none
+170           30.74            20.4              6.11        charge
+200           30.74            20.4              7.10        charge
 ============= ================ ================= =========== =============
 
 The first droop peaks before inject falls, so the turn-off does not move it.
@@ -887,7 +912,7 @@ parameters from the model bench).
 
 With the injection unit drawn and extracted, every locked row holds at the
 five corners but the first-droop ratio at ss_cold (0.476) and the second
-droop at ss_cold_rc_low (40.4 mV). The unit's gate wiring, 0.53 pF over the
+droop at ss_cold_rc_low (40.6 mV). The unit's gate wiring, 0.53 pF over the
 array, slows the turn-on at ss_cold by 74 ps (drawn injection unit note),
 and the driver was not retuned for it. The project rows on the on-time
 current, a part half a step high, code 0 at 5 ns and the second wake at
@@ -896,9 +921,8 @@ R15, R17 and R18), and code 0 at 9 ns and the current at 9 ns under
 mismatch at ff_hot have missed since the unit was drawn. The revision of
 the injected current over temperature and supply, with the restore of the
 sink gate (design review, R21 to R23 and R30 to R34), is what takes these
-up. The wake bench's load starts at the first time point after pwr_en
-crosses half of vdd, so the first-droop ratio at ss_cold moves by about
-0.0003 per ps of that start between netlists (load start note). Four
-crossings and the stretch row on the rail after the window (R27) are
-listed too. The pending list of the signoff configurations holds each of
-these with its figure.
+up. Four crossings and the stretch row on the rail after the window (R27)
+are listed too. The pending list of the signoff configurations holds each
+of these with its figure. The benches' loads now start at the 50%
+crossing of their enable wherever the time points fall, and no longer at
+the first time point after it (load start note).

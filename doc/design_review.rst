@@ -390,13 +390,15 @@ which is not built yet, so they are open.
      - Critical
      - The trim runs its operating points in one ngspice session, the wake
        reaches its edge at 90 ns by clocking the sequencer's reset block at
-       2 GHz, each transient ends at the last time its rows read, the ramp
-       decks step at 100 ps, the wake, turn-on, model and trim decks use
-       KLU, and the four configurations run side by side. Every row, corner
-       and sample is kept. Open: a clean-clone run took 67 minutes, because
-       a run under the whole CI's load takes about three times its time
-       alone, and refire, the wakes and the power-order decks lead.
-     - CI time of a clean clone and the bench times, datasheet section 5
+       2 GHz, each transient ends at the last time its rows read, the wake,
+       refire and turn-on steps follow the truncation error up to 100 ps,
+       the loads start at their enable's crossing wherever the time points
+       fall, the wake, turn-on, model, trim and ramp decks use KLU, the
+       longest rows lead, and the configurations run beside each other with
+       no more runs than cores. Every row, corner and sample is kept. A
+       clean-clone run took 1624 s (27 minutes) on 8 cores.
+     - CI time of a clean clone, the bench times and the figures before
+       and after, datasheet section 5
    * - R29
      - make wake stopped on a fresh clone for want of the layouts.
      - Major
@@ -441,7 +443,8 @@ Its findings belong to that revision, which is not built yet, apart from R32.
      - The bench times of the drawn core gave 250 to 310 core-minutes
        against 240 in 30 minutes on eight cores.
      - Major
-     - As R28.
+     - As R28. The models configuration's runs took 147 core-minutes in
+       that clean-clone run, of 21.7 minutes on seven cores.
      - As R28
    * - R33
      - A temperature branch with a loop of its own can power up dead, and a

@@ -42,8 +42,25 @@ recorded in the note on the first droop at ss_cold with the drawn driver.
 2. Fix
 ------
 
-Not mended here, because the cause lies in the bench and not in the driver.
-A load that starts at a time set by the sequencer's clock, and not at the
-first time point after a comparison, would take this term out of the row.
-Until then a change of the first-droop ratio at ss_cold smaller than about
-0.004 cannot be read as a change of the design.
+The load's integrator in the bench network, and in the ramp, ramp_codes and
+refire decks, now takes a current that grows linearly as its enable goes
+from 45% to 55% of vdd, in place of a switch at half of vdd. The charge it
+has gathered by the end of that band is that of a switch at the 50%
+crossing, wherever the time points fall, so the load starts at the crossing
+and not up to a step after it. The benches also stopped using a fixed time
+step for their whole span (CI time, design review R28), which made the old
+form's error larger and different at every point.
+
+Measured with the new form, each at the corner's own supplies on the
+extracted core:
+
+- wake, tt, fixed 20 ps: every figure the same to five digits as with the
+  old form.
+- refire, tt: second-wake ratio 0.29216 with the old form at a fixed
+  20 ps, 0.29503 with the new one at 20 ps and 0.29439 at 10 ps.
+- refire, ss_cold_rc_low: 0.32682 with the old form at 20 ps, 0.33586 with
+  the new one at 20 ps and 0.33767 at 10 ps.
+
+The first-droop ratio at ss_cold in the whole CI run on a clean clone of
+commit 2105b52, with the new form and steps of up to 100 ps, was 0.47597,
+against 0.47647 in that of commit 1ec1ce9.
