@@ -80,7 +80,8 @@ save i(vout_sense) v(inject) v(vdd) v(vss) v(vdd_ref) v(vss_ref)
 * The figures read up to 12 ns after the second edge. The step follows the
 * truncation error up to 100 ps: the second-wake ratio came within 0.0007
 * of a run at a fixed 10 ps step at tt and within 0.0004 of one at 20 ps at
-* ff_hot, in about half the time. Up to 1 ns read it 0.018 low at ff_hot.
+* ff_hot, in less than half the time. Up to 1 ns read it 0.018 low at
+* ff_hot.
 tran 20p $&run_end 0 100p
 
 * ------------------------------------------------------------------------------

@@ -471,15 +471,17 @@ configurations of the three drawn cells of the control core (section 7).
 The models configuration runs on all cores but one, and beside it the
 three analog ones run one after another on that one. The last whole run,
 `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit
-0076c03 with the locked files beside it and the machine otherwise idle,
-took 1624 s (27 minutes) on 8 cores, against 2707 s for the CI that
-landed commit 69480f6.
-The 47 unit tests passed. The analog configurations ended in SIGNOFF PASS
-after 545 s (bias_reference), 190 s (gate_driver) and 275 s
-(level_shifter, its fault caught). The models configuration took 1614 s,
-of which about 1310 s in its rows and 304 s in its three faults, all
-caught, and ended in SIGNOFF OPEN: every row that missed is in the pending
-list (section 9).
+4075b5c with the locked files beside it and the machine otherwise idle,
+took 1370 s (23 minutes) on 8 cores, against 2707 s for the CI that
+landed commit 69480f6. The 47 unit tests passed. The analog configurations
+ended in SIGNOFF PASS after 436 s (bias_reference), 136 s (gate_driver)
+and 239 s (level_shifter, its fault caught). The models configuration took
+1360 s, of which about 1060 s in its rows and 298 s in its three faults,
+all caught, and ended in SIGNOFF OPEN: every row that missed is in the
+pending list (section 9). Its figures equal, to the last digit printed,
+those of the run of commit 0076c03 (1624 s, before the longest rows were
+moved to the front), from which sections 3, 4 and 8 and the plots are
+made.
 
 The runs were made shorter without dropping a row, corner, crossing row or
 sample:
@@ -516,28 +518,28 @@ at ff_hot (0.3939 at a fixed 20 ps with the new load start). Every other
 figure of the results table moved by less than 1%, the most the second
 droop at ss_cold_rc_low (40.40 to 40.64 mV) and the turn-on delay at
 ss_cold (0.958 to 0.952 ns). These are the CI runs of commits 1ec1ce9 and
-0076c03; the fixed-step runs are `signoff sim` of the refire bench at the
-corner, outside CI.
+0076c03, whose figures the run of 4075b5c repeats; the fixed-step runs
+are `signoff sim` of the refire bench at the corner, outside CI.
 
-The time of each run in that CI run, with the machine shared by every
-run, is listed below. Outside CI, beside one to four other runs, the wake
-at tt took 132 s, a turn-on sample 21 s and a ramp 24 s.
+The time of each run in the CI run of 4075b5c, with the machine shared by
+every run, is listed below. Outside CI, beside one to four other runs, the
+wake at tt took 132 s, a turn-on sample 21 s and a ramp 24 s.
 
 ========================= ===============================================
 Bench                     Time of one run in the CI run
 ========================= ===============================================
-wake                      144 to 293 s a corner (trim and one wake)
-turnon                    45 to 50 s a corner, 22 to 34 s a sample
-ramp                      22 to 30 s a corner, 24 to 36 s a sample
-ramp_codes                85 to 111 s a corner (three codes)
-refire                    211 to 229 s a corner
-powerup                   93 to 103 s
-powerorder                236 to 248 s
-powerorder_vdd_first      53 to 92 s
-loop                      2 to 3 s
-model                     272 s at tt alone (trim, block run, both wakes)
-sequencer                 18 s, once, synthesis included
-flow                      74 s, once
+wake                      121 to 266 s a corner (trim and one wake)
+turnon                    34 to 42 s a corner, 15 to 30 s a sample
+ramp                      21 to 25 s a corner, 18 to 30 s a sample
+ramp_codes                85 to 94 s a corner (three codes)
+refire                    156 to 180 s a corner
+powerup                   77 to 90 s
+powerorder                189 to 203 s
+powerorder_vdd_first      41 to 81 s
+loop                      2 s
+model                     250 s at tt alone (trim, block run, both wakes)
+sequencer                 16 s, once, synthesis included
+flow                      64 s, once
 ========================= ===============================================
 
 The sequencer bench runs the sequencer's RTL against the real-number

@@ -396,7 +396,7 @@ which is not built yet, so they are open.
        fall, the wake, turn-on, model, trim and ramp decks use KLU, the
        longest rows lead, and the configurations run beside each other with
        no more runs than cores. Every row, corner and sample is kept. A
-       clean-clone run took 1624 s (27 minutes) on 8 cores.
+       clean-clone run took 1370 s (23 minutes) on 8 cores.
      - CI time of a clean clone, the bench times and the figures before
        and after, datasheet section 5
    * - R29
@@ -443,8 +443,8 @@ Its findings belong to that revision, which is not built yet, apart from R32.
      - The bench times of the drawn core gave 250 to 310 core-minutes
        against 240 in 30 minutes on eight cores.
      - Major
-     - As R28. The models configuration's runs took 147 core-minutes in
-       that clean-clone run, of 21.7 minutes on seven cores.
+     - As R28. The models configuration's runs took 122 core-minutes in
+       that clean-clone run, in 17.6 minutes on seven cores.
      - As R28
    * - R33
      - A temperature branch with a loop of its own can power up dead, and a

@@ -123,8 +123,9 @@ bash .ci/run
 ```
 
 On a fresh clone of commit 0076c03 with an empty HOME, `make wake` took
-125 s on an otherwise idle machine, and the CI run of that commit took
-27 minutes (1624 s) on 8 cores (datasheet, section 5).
+125 s on an otherwise idle machine, and the CI run of a clean clone of
+commit 4075b5c, with the same benches, took 23 minutes (1370 s) on 8 cores
+(datasheet, section 5).
 
 The model sweeps run with `make sweep_on_time` and `make sweep_turnoff`. Each
 takes its parameters from a model bench run at tt, which it makes first
