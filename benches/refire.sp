@@ -57,13 +57,17 @@ xinject      inject_pre vss vss vdd vdd inject  sky130_fd_sc_hd__buf_8
 * load step has decayed before the second edge. The integrator's current
 * goes from -0.8 mA to +0.8 mA as inject crosses from 45% to 55% of vdd, so
 * the ramp starts at the 50% crossing wherever the time points fall.
+* The integrator stops at 0 V on its way down. A stop below 0 V left the
+* operating point without a solution, since its 1 Gohm then pulled the
+* node back across the stop, and ngspice found one only by its transient
+* fallback.
 
 bawake       awake 0 v = max(max(min((v(inject, vss) - {0.45 * vdd}) / {0.1 * vdd}, 1), 0),
 +                            time > {t_second + 2n} ? 1 :
 +                            time > {t_sleep} ? 0 :
 +                            time > {t_edge + 2n} ? 1 : 0)
 bload_ramp   0 load_ramp  i = 0.8m * (2 * v(awake) - 1)
-+                         * (v(awake) > 0.5 ? (v(load_ramp) < 1.05 ? 1 : 0) : (v(load_ramp) > -0.05 ? 1 : 0))
++                         * (v(awake) > 0.5 ? (v(load_ramp) < 1.05 ? 1 : 0) : (v(load_ramp) > 0 ? 1 : 0))
 cload_ramp   load_ramp  0  1p
 rload_ramp   load_ramp  0  1g
 bload        vdd vss          i = 60m * min(max(v(load_ramp), 0), 1)
