@@ -110,6 +110,7 @@ def crossing(time, values, level, rising=True, after=None):
 FIRST_DROOP_WINDOW = 12e-9
 PRE_WAKE_WINDOW = 40e-9
 STEADY_WINDOW = 50e-9
+RAMP_END_SHARE = 0.02
 
 
 def first_droop_point(time, rail, edge):
@@ -124,6 +125,21 @@ def first_droop(time, rail, edge):
     """Largest excursion of either sign from the pre-wake mean within 12 ns of the edge."""
     level, _, value = first_droop_point(time, rail, edge)
     return abs(value - level)
+
+
+def excursion(time, rail, edge, stop):
+    """Largest excursion of either sign from the pre-wake mean, from the edge to stop."""
+    level = mean(time, rail, edge - PRE_WAKE_WINDOW, edge)
+    return max(abs(value - level) for _, value in _points(time, rail, edge, stop))
+
+
+def ramp_end(time, current, fall, share=RAMP_END_SHARE):
+    """First time after the fall of inject at which the current is below the
+    given share of its peak before the fall."""
+    peak = largest(time, current, time[0], fall)
+    if peak <= 0:
+        raise MeasureError("no injection current before inject falls")
+    return crossing(time, current, share * peak, rising=False, after=fall)
 
 
 def second_droop(time, rail, fall):

@@ -138,6 +138,7 @@ def body():
     fall = measure.crossing(time, wave["inject_level"], vdd / 2, rising=False, after=edge)
     droop = measure.first_droop(time, wave["rail"], edge)
     droop_reference = measure.first_droop(time, wave["rail_reference"], edge)
+    ramp_end = measure.ramp_end(time, wave["injection"], fall)
     return {
         "trim_code": code,
         "trim_current_ma": trimmed * 1e3,
@@ -149,6 +150,8 @@ def body():
         "uncancelled_droop_mv": droop_reference * 1e3,
         "first_droop_ratio": droop / droop_reference,
         "second_droop_mv": measure.second_droop(time, wave["rail"], fall) * 1e3,
+        "ramp_end_ns": (ramp_end - edge) / NS,
+        "excursion_ratio": measure.excursion(time, wave["rail"], edge, ramp_end) / droop_reference,
         "vddh_charge_nc": measure.charge_above_idle(time, wave["supply"], edge, time[-1]) * 1e9,
     }
 

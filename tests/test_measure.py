@@ -74,6 +74,48 @@ class SecondDroop(unittest.TestCase):
         self.assertAlmostEqual(measure.second_droop(time, rail, 60 * NS), 0.015, places=6)
 
 
+class Excursion(unittest.TestCase):
+
+    def test_ring_after_first_window_counts(self):
+        time, rail = sampled(lambda t: 1.8 + dip(t, 52 * NS, -0.010, 2 * NS) + dip(t, 70 * NS, -0.050, 2 * NS))
+        self.assertAlmostEqual(measure.excursion(time, rail, 50 * NS, 100 * NS), 0.050, places=6)
+
+    def test_larger_rise_wins(self):
+        time, rail = sampled(lambda t: 1.8 + dip(t, 52 * NS, -0.020, 2 * NS) + dip(t, 70 * NS, 0.035, 2 * NS))
+        self.assertAlmostEqual(measure.excursion(time, rail, 50 * NS, 100 * NS), 0.035, places=6)
+
+    def test_larger_dip_wins(self):
+        time, rail = sampled(lambda t: 1.8 + dip(t, 52 * NS, 0.020, 2 * NS) + dip(t, 70 * NS, -0.035, 2 * NS))
+        self.assertAlmostEqual(measure.excursion(time, rail, 50 * NS, 100 * NS), 0.035, places=6)
+
+    def test_after_stop_is_ignored(self):
+        time, rail = sampled(lambda t: 1.8 + dip(t, 52 * NS, -0.010, 2 * NS) + dip(t, 120 * NS, -0.050, 2 * NS))
+        self.assertAlmostEqual(measure.excursion(time, rail, 50 * NS, 100 * NS), 0.010, places=6)
+
+    def test_edge_too_early_fails(self):
+        time, rail = sampled(lambda t: 1.8)
+        with self.assertRaises(measure.MeasureError):
+            measure.excursion(time, rail, 10 * NS, 100 * NS)
+
+
+class RampEnd(unittest.TestCase):
+
+    def test_linear_ramp(self):
+        # 50 mA held to 60 ns, then down to zero at 160 ns: 2% of peak at 158 ns
+        time, current = sampled(lambda t: 0.05 * min(1.0, max(0.0, (160 * NS - t) / (100 * NS))) if t > 10 * NS else 0.0)
+        self.assertAlmostEqual(measure.ramp_end(time, current, 60 * NS), 158 * NS, delta=0.01 * NS)
+
+    def test_no_current_fails(self):
+        time, current = sampled(lambda t: 0.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.ramp_end(time, current, 60 * NS)
+
+    def test_current_that_stays_fails(self):
+        time, current = sampled(lambda t: 0.05 if t > 10 * NS else 0.0)
+        with self.assertRaises(measure.MeasureError):
+            measure.ramp_end(time, current, 60 * NS)
+
+
 class EdgeToHalf(unittest.TestCase):
 
     def test_linear_rise(self):
