@@ -1,6 +1,6 @@
 droop canceller power-up
 * ==============================================================================
-* powerup.sp: reference start-up and idle current
+* powerup.sp: reference and sink bias start-up, idle current
 * ==============================================================================
 
 .include $ROOT/spice/injection_array.spice
@@ -48,7 +48,7 @@ xinject      inject_pre vss vss vdd vdd inject  sky130_fd_sc_hd__buf_8
 .option method=gear
 
 .control
-save v(xdut.xreference.vres) i(vboard_vdd) i(vboard_vddh) i(vout_sense)
+save v(xdut.xreference.vres) v(xdut.xreference.vctat) i(vboard_vdd) i(vboard_vddh) i(vout_sense)
 
 * ------------------------------------------------------------------------------
 * Conducting state by operating point
@@ -60,16 +60,28 @@ save v(xdut.xreference.vres) i(vboard_vdd) i(vboard_vddh) i(vout_sense)
 
 op
 let reference_op_mv = 1000 * v(xdut.xreference.vres)
-print reference_op_mv
+let sink_op_mv = 4000 * v(xdut.xreference.vres) + 500 * v(xdut.xreference.vctat)
+print reference_op_mv sink_op_mv
 if reference_op_mv > 50 & reference_op_mv < 150
 else
   echo reference not in its conducting state at the operating point
   quit 1
 end
 
-* Vectors live in their plot, so the value is carried as a variable.
+* The sink bias is isink times R1: four core units of vres/R1 and four
+* branch units of half vctat/R2, with R2 four times R1. A live core with a
+* dead branch leaves 4 vres, below 400 mV, and fails the window.
+if sink_op_mv > 450 & sink_op_mv < 900
+else
+  echo sink bias not in its conducting state at the operating point
+  quit 1
+end
+
+* Vectors live in their plot, so the values are carried as variables.
 let reference_op = v(xdut.xreference.vres)
 set reference_op = $&reference_op
+let sink_op = sink_op_mv / 1000
+set sink_op = $&sink_op
 
 * ------------------------------------------------------------------------------
 * Ramp of both rails
@@ -78,20 +90,26 @@ set reference_op = $&reference_op
 tran 10n 40u 0 10n
 
 let reference = v(xdut.xreference.vres)
+let sink = 4 * v(xdut.xreference.vres) + 0.5 * v(xdut.xreference.vctat)
 let supply_current = -i(vboard_vdd) - i(vboard_vddh)
 let start_level = 0.9 * $reference_op
+let sink_start_level = 0.9 * $sink_op
 
 let t_start = -1
+let t_sink = -1
 meas tran t_start when reference=$&start_level rise=last
+meas tran t_sink when sink=$&sink_start_level rise=last
 meas tran reference_settled avg reference from=30u to=40u
+meas tran sink_settled avg sink from=30u to=40u
 meas tran idle_current avg supply_current from=30u to=40u
 meas tran reference_end find reference at=40u
+meas tran sink_end find sink at=40u
 let array_current = abs(i(vout_sense))
 meas tran array_peak max array_current from=1u to=40u
 
 * ngspice keeps going after a failed measure, so the run stops here. A
 * missing vector makes length() fail, which only the else branch catches.
-foreach measured reference_settled idle_current reference_end array_peak
+foreach measured reference_settled sink_settled idle_current reference_end sink_end array_peak
   if length($measured) > 0
   else
     echo $measured not measured
@@ -99,13 +117,24 @@ foreach measured reference_settled idle_current reference_end array_peak
   end
 end
 
-* A reference that never crosses 90%, or falls below it again, has not
-* started within the run. Its start-up time is then given as the whole run
-* after the ramp, a lower bound that fails the row.
+* A bias that never crosses 90%, or falls below it again, has not started
+* within the run. Its start-up time is then given as the whole run after
+* the ramp, a lower bound that fails the row.
 if t_start > 0 & reference_end > start_level
 else
   echo reference below 90% at the end of the run, start-up time is at least the run after the ramp
   let t_start = 40u
+end
+if t_sink > 0 & sink_end > sink_start_level
+else
+  echo sink bias below 90% at the end of the run, start-up time is at least the run after the ramp
+  let t_sink = 40u
+end
+
+* The later of the two crossings
+let reference_start = t_start
+if t_sink > t_start
+  let t_start = t_sink
 end
 
 * ------------------------------------------------------------------------------
@@ -121,8 +150,15 @@ end
 let reached_us = t_start * 1e6
 let idle_current_ua = idle_current * 1e6
 let array_peak_ua = array_peak * 1e6
-let settled_error_pct = 100 * abs(reference_settled - $reference_op) / $reference_op
-print startup_us reached_us idle_current_ua settled_error_pct array_peak_ua
+let reference_error_pct = 100 * abs(reference_settled - $reference_op) / $reference_op
+let sink_error_pct = 100 * abs(sink_settled - $sink_op) / $sink_op
+let settled_error_pct = reference_error_pct
+if sink_error_pct > reference_error_pct
+  let settled_error_pct = sink_error_pct
+end
+let reference_reached_us = reference_start * 1e6
+let sink_reached_us = t_sink * 1e6
+print startup_us reached_us reference_reached_us sink_reached_us idle_current_ua reference_error_pct sink_error_pct settled_error_pct array_peak_ua
 .endc
 
 .end
