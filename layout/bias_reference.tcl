@@ -19,8 +19,12 @@ proc rect {layer x1 y1 x2 y2} {
 # drops down, the lower row has them at the bottom and drops up, so no drop
 # passes a contact of another net.
 
-set nets        {vddh ibias iramp loop_in loop_out ncas start sense ndrain ngate vres vss}
-set ports       {vddh vss ibias iramp loop_out loop_in}
+# Nets of the upper row lie above those of the lower row. Of the nets that
+# both rows reach, the two gate lines that most upper units drop to lie
+# highest, so those drops stop short of the other tracks.
+set nets        {vddh isink icascode irestore iramp loop_in ctat_gate loop_out ncas start lift
+                 sense ndrain ngate vgs vctat vres vss}
+set ports       {vddh vss isink icascode irestore iramp loop_out loop_in}
 set track_top   -3.9
 set track_pitch 0.6
 
@@ -113,45 +117,62 @@ proc row {device w l units x_left y_edge side tie} {
 # ------------------------------------------------------------------------------
 
 set dummy_p {vddh vddh vddh}
-set out_b   {vddh loop_out ibias}
-set out_r   {vddh loop_out iramp}
 set diode   {vddh loop_out loop_out}
 set mp2     {vddh loop_in ncas}
+set feed    {vddh loop_out lift}
+set branch  {vddh ctat_gate ctat_gate}
 
-# Common centroid of the eight ibias and four iramp units, with MP1 and MP2
-# on either side of the centre.
-set mirror [list $dummy_p $out_b $out_r $out_b $out_b $diode $out_r $out_b \
-    $out_b $out_r $mp2 $out_b $out_b $out_r $out_b $dummy_p]
+proc unit {gate drain} {return [list vddh $gate $drain]}
+
+# Each output takes as many core units as branch units, side by side. The
+# half row runs from the centre outwards and is mirrored, so every group of
+# like units has its centroid at MP1.
+set half [list $branch \
+    [unit loop_out isink] [unit ctat_gate isink] [unit loop_out iramp] \
+    [unit loop_out icascode] [unit ctat_gate icascode] \
+    [unit loop_out isink] [unit ctat_gate isink] [unit loop_out iramp] \
+    [unit loop_out icascode] [unit ctat_gate icascode]]
+for {set index 0} {$index < 8} {incr index} {
+    lappend half [unit loop_out irestore] [unit ctat_gate irestore]
+}
+
+set mirror [concat [list $dummy_p] [lreverse $half] [list $mp2 $diode $feed] $half [list $dummy_p]]
 
 set x [row pfet_g5v0d10v5 4 8 $mirror 0 0 1 left]
 set x [row pfet_g5v0d10v5 0.42 20 [list {vddh ncas start}] $x 0 1 left]
 
 # ------------------------------------------------------------------------------
-# Lower row: resistor
+# Lower row: resistors
 # ------------------------------------------------------------------------------
-# The 387 um resistor is drawn as an even number of segments in series at a
-# pitch of 0.8 um, joined in met1 at alternate ends, so that both free ends
-# face the bundle. netgen merges them back into one device.
+# Each resistor is drawn as an even number of 10.75 um segments in series at
+# a pitch of 0.8 um, joined in met1 at alternate ends, so that both free ends
+# face the bundle. R1 has 36 and R2 144, so their ratio is one of segments.
+# netgen merges each back into one device.
 
-set segments 36
-set length   [expr {387.0 / $segments}]
-set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_nd \
-    w 0.5 l $length nx $segments guard 1]
-lassign [place $cell 0 $lower_top -1] x y ring_left ring_right
+proc resistor {segments top bottom x_left} {
+    global lower_top cell_gap
+    set length 10.75
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_generic_nd \
+        w 0.5 l $length nx $segments guard 1]
+    lassign [place $cell $x_left $lower_top -1] x y ring_left ring_right
 
-set pad [expr {$length / 2.0 + 0.27}]
-for {set index 0} {$index < $segments - 1} {incr index} {
-    set xs [expr {$x + ($index - ($segments - 1) / 2.0) * 0.8}]
-    set end [expr {$index % 2 ? $y + $pad : $y - $pad}]
-    rect metal1 [expr {$xs - 0.25}] [expr {$end - 0.2}] [expr {$xs + 1.05}] [expr {$end + 0.2}]
+    set pad [expr {$length / 2.0 + 0.27}]
+    for {set index 0} {$index < $segments - 1} {incr index} {
+        set xs [expr {$x + ($index - ($segments - 1) / 2.0) * 0.8}]
+        set end [expr {$index % 2 ? $y + $pad : $y - $pad}]
+        rect metal1 [expr {$xs - 0.25}] [expr {$end - 0.2}] [expr {$xs + 1.05}] [expr {$end + 0.2}]
+    }
+    set first [expr {$x - ($segments - 1) * 0.4}]
+    set last  [expr {$x + ($segments - 1) * 0.4}]
+    drop $bottom $first [expr {$y + $pad}]
+    drop $top    $last  [expr {$y + $pad}]
+    set contact [expr {$y + $length / 2.0 + 0.37}]
+    rect locali $ring_left [expr {$contact - 0.085}] $first [expr {$contact + 0.085}]
+    return [expr {$ring_right + $cell_gap}]
 }
-set first [expr {$x - ($segments - 1) * 0.4}]
-set last  [expr {$x + ($segments - 1) * 0.4}]
-drop vss  $first [expr {$y + $pad}]
-drop vres $last  [expr {$y + $pad}]
-set contact [expr {$y + $length / 2.0 + 0.37}]
-rect locali $ring_left [expr {$contact - 0.085}] $first [expr {$contact + 0.085}]
-set x [expr {$ring_right + $cell_gap}]
+
+set x [resistor 36 vres vss 0]
+set x [resistor 144 vctat vss $x]
 
 # ------------------------------------------------------------------------------
 # Lower row: core, start-up sense and cascodes
@@ -165,7 +186,12 @@ set mn1     {vss ngate ngate}
 set core [list $dummy_n $mn2 $mn2 $mn2 $mn2 $mn1 $mn2 $mn2 $mn2 $mn2 $dummy_n]
 
 set x [row nfet_01v8 4 4 $core $x $lower_top -1 left]
-set x [row nfet_01v8 4 4 [list {vss ngate sense}] $x $lower_top -1 left]
+set x [row nfet_01v8 4 4 [list {vss ngate sense} {vss vgs vgs}] $x $lower_top -1 left]
+
+# Follower pair of the branch, MD2 between the two units of MF
+set follower {vctat lift ctat_gate}
+set x [row nfet_g5v0d10v5 2 2 [list $dummy_n $follower {vgs lift lift} $follower $dummy_n] \
+    $x $lower_top -1 left]
 set x [row nfet_g5v0d10v5 2 1 [list $dummy_n {ngate ncas ncas} {ndrain ncas loop_out} $dummy_n] \
     $x $lower_top -1 left]
 
@@ -200,12 +226,14 @@ foreach net $ports {
     incr index
 }
 
-# The benches probe vres, so it carries a label, though not a port, to stay
-# reachable in a copy whose layout a planted fault has changed.
-set xs [lsort -real [dict get $spans vres]]
-set yt [dict get $track_y vres]
-rect metal2 [lindex $xs 0] [expr {$yt - 0.15}] [expr {[lindex $xs 0] + 0.3}] [expr {$yt + 0.15}]
-label vres c metal2
+# The benches probe vres and vctat, so each carries a label, though not a
+# port, to stay reachable in a copy whose layout a planted fault has changed.
+foreach net {vres vctat} {
+    set xs [lsort -real [dict get $spans $net]]
+    set yt [dict get $track_y $net]
+    rect metal2 [lindex $xs 0] [expr {$yt - 0.15}] [expr {[lindex $xs 0] + 0.3}] [expr {$yt + 0.15}]
+    label $net c metal2
+}
 
 # ------------------------------------------------------------------------------
 # Output
