@@ -13,9 +13,11 @@ The reference is a self-biased constant-gm cell on vddh. The core is an
 nfet_01v8 pair (MN1 and eight units of MN2, each W = 4 um, L = 4 um) with an
 n+ diffusion resistor (res_generic_nd, W = 0.5 um, L = 387 um, about 93 kohm)
 in the source of MN2. The core runs at about 1 uA a branch. The pfet_g5v0d10v5
-mirror (W = 4 um, L = 8 um a unit) feeds the core and gives the outputs, eight
-units for ibias and four for iramp, so both outputs follow the core current
-with one ratio. The nfet_g5v0d10v5 cascodes MC1 and MC2 hold the nfet_01v8
+mirror (W = 4 um, L = 8 um a unit) feeds the core and gives the outputs.
+iramp takes four core units and follows the core current alone. The sink
+bias isink takes four core units and four units of a branch whose current
+falls with temperature (section 5), and icascode and irestore are one and
+four further copies of isink. The nfet_g5v0d10v5 cascodes MC1 and MC2 hold the nfet_01v8
 core below 1.8 V across the full vddh range.
 
 The loop is broken at the gate of MP2. The top level ties loop_out (the gate
@@ -34,15 +36,20 @@ Port     Direction Function
 ======== ========= ==================================================
 vddh     supply    3.0 to 3.6 V rail
 vss      supply    Ground
-ibias    output    About 8 uA sourced into the sink diode of the driver
-iramp    output    About 4 uA sourced into the ramp diode of the driver
+isink    output    About 7.2 uA sourced into the sink diode of the
+                   driver, flat over temperature
+icascode output    One copy of isink, for the sink cascode bias
+irestore output    Four copies of isink, for the restore of the sink
+                   gate
+iramp    output    About 3.6 uA sourced into the ramp diode of the
+                   driver
 loop_out output    Gate line of the mirror diode
 loop_in  input     Gate of MP2, tied to loop_out at the top level
 ======== ========= ==================================================
 
-The inter-block nets ibias and iramp carry DC only. Their wire load is not
-modelled, because a few femtofarads on a mirror gate or a diode node does not
-move a DC current.
+The inter-block nets carry DC only. Each has an estimated wire load of
+18 fF at the top level. icascode and irestore draw no current until the
+driver joins them, and their drains then rise towards vddh.
 
 2. Resistor and inversion level
 -------------------------------
@@ -131,12 +138,79 @@ most of the 68 to 95 ns budget before process and mismatch. A flatter ramp
 would need a resistor with a smaller temperature coefficient in the driver's
 integrator, or a ramp capacitor that compensates.
 
-5. Open items
+5. Temperature branch
+---------------------
+
+The trimmed out current is a fixed multiple of the sink bias only at 27 C.
+With ibias alone (eight core units, the former output) it fell to 0.90 of
+its trimmed value at -40 C and rose to 1.09 at 85 C, because the core
+current drifts by -8.5% and +6.9% and the driver adds its own drift. isink
+therefore sums four core units with four units of a branch whose current
+falls with temperature.
+
+MT1, a core unit, feeds a stack of two diodes, MD1 (nfet_01v8, 4/4) on vss
+and MD2 (nfet_g5v0d10v5, 2/2) above it. MF1 and MF2, two units of MD2,
+follow the top of the stack and put the gate-source voltage of MD1 (vgs,
+0.615 V at tt and 27 C) across R2, 144 segments of the n+ diffusion that
+R1 is drawn from (four times R1). Because MF carries about the current
+density of MD2 from the same source level, its gate-source voltage cancels
+that of MD2. The follower current enters MK1 and MK2, two PMOS units, and
+every branch unit of the outputs mirrors half of it. The branch has no loop
+of its own. With the core dead, MT1 is off and every branch unit carries
+below 0.1 nA (operating point of the canceller with loop forced to vddh, a
+patched copy, tt, schematic, outside CI).
+
+The share of the branch is set by unit counts alone, four of each kind in
+isink, and its current by R2 against R1. The currents below are from
+operating points of the canceller schematic at nominal supplies, inject low
+and code 01100, outside CI.
+
+======== ====== ============== ================ ========== =========== ==========
+Corner   T (C)  Core unit (uA) Branch unit (uA) isink (uA) iramp (uA)  vgs (V)
+======== ====== ============== ================ ========== =========== ==========
+tt       -40    0.834          1.005            7.35       3.33        0.652
+tt       27     0.912          0.876            7.15       3.64        0.615
+tt       85     0.975          0.787            7.05       3.90        0.586
+ss       -40    0.823          1.014            7.34       3.29        0.668
+ss       85     0.962          0.795            7.03       3.85        0.602
+ff       -40    0.848          0.998            7.38       3.39        0.636
+ff       85     0.990          0.781            7.09       3.96        0.571
+======== ====== ============== ================ ========== =========== ==========
+
+isink falls by 1.4% from 27 to 85 C and rises by 2.8% at -40 C, which
+cancels the driver's own drift. The branch draws about 2.6 uA of its own
+(MT1 and the followers), and the idle current at tt rose from 22.0 to
+24.3 uA (powerup, tt, schematic). iramp stays on the core alone.
+
+The held out current of a part trimmed at 27 C is listed below (turnon,
+supplies 1.8 and 3.3 V, schematic, `--at temp=-40,27,85`).
+
+======== ============== ============== ============== ==============
+Corner   Trim code      -40 C (mA)     27 C (mA)      85 C (mA)
+======== ============== ============== ============== ==============
+tt       12 (11 before) 48.08 (43.00)  47.80 (47.76)  48.10 (52.11)
+ss_cold  10 (9 before)  48.76 (43.15)  48.22 (47.65)  48.69 (52.90)
+ff_hot   14 (13 before) 47.33 (42.80)  47.51 (48.05)  48.04 (52.52)
+======== ============== ============== ============== ==============
+
+The figures in parentheses are those of ibias alone. The power-up rows
+read the sink bias as isink times R1 (four times vres plus half of vctat),
+so a branch that stays dead fails the start-up, settling and operating
+window checks just as a dead core does. In sections 2 to 4, ibias is the
+former output of eight core units.
+
+The new outputs add seventeen core units to the gate line loop_out, so the
+core starts later within the supply ramp (5.6 us against 4.8 us at ff_hot,
+powerup, extracted reference), still before the ramp ends. The sink gate
+level moves with isink, and the turn-off at toff 00 moved from 60.9, 61.9
+and 59.6 ns to 60.4, 64.5 and 57.7 ns at tt, ss_cold and ff_hot (ramp,
+schematic).
+
+6. Open items
 -------------
 
-- ibias is about 8 uA and iramp about 4 uA, because 10 and 5 uA alone would
-  use the whole 15 uA budget for idle current.
+- iramp is about 3.6 uA and isink about 7.2 uA, because 10 and 5 uA alone
+  would use the whole 15 uA budget for idle current.
 - The start-up pull-up draws up to 0.33 uA at 3.6 V and 85 C.
-- The drift of the 4/4 core adds to the on-time current spread of a trimmed
-  part. A core of four parallel 1/1 units for MN1 and thirty-two for MN2 with
-  a quarter of the resistor would keep the 1/1 drift. It is not built.
+- The branch sets the slope of isink at three points. The curvature left
+  between them is below 1.5% of the out current from -40 to 85 C.
