@@ -14,13 +14,15 @@ all: netlist sim layout
 # Leaf netlists from xschem
 # ------------------------------------------------------------------------------
 # xschem comments out the .subckt and .ends lines of its top cell, so they are
-# restored here to give a netlist that ngspice can include directly.
+# restored here to give a netlist that ngspice can include directly. A long
+# port list wraps onto commented continuation lines, which are restored too.
 netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
-	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' $@
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e '/^\.subckt /{:a' -e 'n;s/^\*+/+/;ta' -e '}' \
+	    -e 's/^\*\*\.ends/.ends/' $@
 	test -s $@
 
 # ------------------------------------------------------------------------------

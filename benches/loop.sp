@@ -8,15 +8,16 @@ bias_reference positive-feedback loop gain
 * ------------------------------------------------------------------------------
 vsupply_h  vddh  0  {vddh}
 vsupply    vdd   0  {vdd}
-xref       vddh  0  ibias iramp loop_out loop_in bias_reference
+xref       vddh  0  isink icascode irestore iramp loop_out loop_in bias_reference
 
 * ------------------------------------------------------------------------------
 * Next stage, the idle gate driver and its keeper release
 * ------------------------------------------------------------------------------
-* ibias and iramp load the driver's sink diode and ramp mirror, as at the
-* top level. inject is low, so the hold gate joins the sink gates to ibias.
+* isink, icascode, irestore and iramp load the driver's sink diode, cascode
+* bias, restore switch and ramp mirror, as at the top level. inject is low,
+* so the hold gate joins the sink gates to isink.
 xshifter   vddh vdd 0 sw_en kgate  level_shifter
-xdriver    vddh vdd 0 0 0 0 vdd 0 0 0 0 ibias iramp kgate pg sw_en  gate_driver
+xdriver    vddh vdd 0 0 0 0 vdd 0 0 0 0 isink icascode irestore iramp kgate pg sw_en  gate_driver
 
 * ------------------------------------------------------------------------------
 * Loop break

@@ -20,43 +20,43 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 0 0 0 {name=MB1 W=4 L=8 model=pfet_g5v0d
 C {lab_pin.sym} 380 0 0 0 {name=l9 sig_type=std_logic lab=loop_out}
 C {lab_pin.sym} 420 0 0 0 {name=l10 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 420 -30 0 0 {name=l11 sig_type=std_logic lab=vddh}
-C {lab_pin.sym} 420 30 0 0 {name=l12 sig_type=std_logic lab=ibias}
-T {ibias, 8 units} 340 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 30 0 0 {name=l12 sig_type=std_logic lab=isink}
+T {isink, 8 units} 340 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MB2 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l13 sig_type=std_logic lab=loop_out}
 C {lab_pin.sym} 620 0 0 0 {name=l14 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 620 -30 0 0 {name=l15 sig_type=std_logic lab=vddh}
-C {lab_pin.sym} 620 30 0 0 {name=l16 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 620 30 0 0 {name=l16 sig_type=std_logic lab=isink}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 0 0 0 {name=MB3 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l17 sig_type=std_logic lab=loop_out}
 C {lab_pin.sym} 820 0 0 0 {name=l18 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 820 -30 0 0 {name=l19 sig_type=std_logic lab=vddh}
-C {lab_pin.sym} 820 30 0 0 {name=l20 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 820 30 0 0 {name=l20 sig_type=std_logic lab=isink}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 0 0 0 {name=MB4 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 980 0 0 0 {name=l21 sig_type=std_logic lab=loop_out}
 C {lab_pin.sym} 1020 0 0 0 {name=l22 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1020 -30 0 0 {name=l23 sig_type=std_logic lab=vddh}
-C {lab_pin.sym} 1020 30 0 0 {name=l24 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1020 30 0 0 {name=l24 sig_type=std_logic lab=isink}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=MB5 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l25 sig_type=std_logic lab=loop_out}
 C {lab_pin.sym} 1220 0 0 0 {name=l26 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1220 -30 0 0 {name=l27 sig_type=std_logic lab=vddh}
-C {lab_pin.sym} 1220 30 0 0 {name=l28 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1220 30 0 0 {name=l28 sig_type=std_logic lab=isink}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 0 0 0 {name=MB6 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 1380 0 0 0 {name=l29 sig_type=std_logic lab=loop_out}
 C {lab_pin.sym} 1420 0 0 0 {name=l30 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1420 -30 0 0 {name=l31 sig_type=std_logic lab=vddh}
-C {lab_pin.sym} 1420 30 0 0 {name=l32 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1420 30 0 0 {name=l32 sig_type=std_logic lab=isink}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 0 0 0 {name=MB7 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l33 sig_type=std_logic lab=loop_out}
 C {lab_pin.sym} 1620 0 0 0 {name=l34 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1620 -30 0 0 {name=l35 sig_type=std_logic lab=vddh}
-C {lab_pin.sym} 1620 30 0 0 {name=l36 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1620 30 0 0 {name=l36 sig_type=std_logic lab=isink}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 0 0 0 {name=MB8 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} 1780 0 0 0 {name=l37 sig_type=std_logic lab=loop_out}
 C {lab_pin.sym} 1820 0 0 0 {name=l38 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1820 -30 0 0 {name=l39 sig_type=std_logic lab=vddh}
-C {lab_pin.sym} 1820 30 0 0 {name=l40 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1820 30 0 0 {name=l40 sig_type=std_logic lab=isink}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 300 0 0 {name=MR1 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l41 sig_type=std_logic lab=loop_out}
 C {lab_pin.sym} 20 300 0 0 {name=l42 sig_type=std_logic lab=vddh}
@@ -166,9 +166,213 @@ C {lab_pin.sym} 0 1170 0 0 {name=l117 sig_type=std_logic lab=vres}
 C {lab_pin.sym} 0 1230 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1200 0 0 {name=l119 sig_type=std_logic lab=vss}
 T {n+ diffusion, +1400 ppm/K, 93 kohm} -60 1250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1500 0 0 {name=MK1 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} -20 1500 0 0 {name=l600 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 20 1500 0 0 {name=l601 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 20 1470 0 0 {name=l602 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 20 1530 0 0 {name=l603 sig_type=std_logic lab=icascode}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1500 0 0 {name=MK2 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 180 1500 0 0 {name=l604 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 220 1500 0 0 {name=l605 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 220 1470 0 0 {name=l606 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 220 1530 0 0 {name=l607 sig_type=std_logic lab=icascode}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1500 0 0 {name=MK3 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 380 1500 0 0 {name=l608 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 420 1500 0 0 {name=l609 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 420 1470 0 0 {name=l610 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 420 1530 0 0 {name=l611 sig_type=std_logic lab=icascode}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1500 0 0 {name=MK4 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 580 1500 0 0 {name=l612 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 620 1500 0 0 {name=l613 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 620 1470 0 0 {name=l614 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 620 1530 0 0 {name=l615 sig_type=std_logic lab=icascode}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1500 0 0 {name=MK5 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 780 1500 0 0 {name=l616 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 820 1500 0 0 {name=l617 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 820 1470 0 0 {name=l618 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 820 1530 0 0 {name=l619 sig_type=std_logic lab=icascode}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 1500 0 0 {name=MK6 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 980 1500 0 0 {name=l620 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 1020 1500 0 0 {name=l621 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1020 1470 0 0 {name=l622 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1020 1530 0 0 {name=l623 sig_type=std_logic lab=icascode}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1500 0 0 {name=MK7 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1180 1500 0 0 {name=l624 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 1220 1500 0 0 {name=l625 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1220 1470 0 0 {name=l626 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1220 1530 0 0 {name=l627 sig_type=std_logic lab=icascode}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 1500 0 0 {name=MK8 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1380 1500 0 0 {name=l628 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 1420 1500 0 0 {name=l629 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1420 1470 0 0 {name=l630 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1420 1530 0 0 {name=l631 sig_type=std_logic lab=icascode}
+T {icascode, 8 units} -60 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1800 0 0 {name=MT1 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} -20 1800 0 0 {name=l632 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 20 1800 0 0 {name=l633 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 20 1770 0 0 {name=l634 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 20 1830 0 0 {name=l635 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 1800 0 0 {name=MT2 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 180 1800 0 0 {name=l636 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 220 1800 0 0 {name=l637 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 220 1770 0 0 {name=l638 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 220 1830 0 0 {name=l639 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1800 0 0 {name=MT3 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 380 1800 0 0 {name=l640 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 420 1800 0 0 {name=l641 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 420 1770 0 0 {name=l642 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 420 1830 0 0 {name=l643 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 1800 0 0 {name=MT4 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 580 1800 0 0 {name=l644 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 620 1800 0 0 {name=l645 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 620 1770 0 0 {name=l646 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 620 1830 0 0 {name=l647 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 1800 0 0 {name=MT5 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 780 1800 0 0 {name=l648 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 820 1800 0 0 {name=l649 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 820 1770 0 0 {name=l650 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 820 1830 0 0 {name=l651 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 1800 0 0 {name=MT6 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 980 1800 0 0 {name=l652 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 1020 1800 0 0 {name=l653 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1020 1770 0 0 {name=l654 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1020 1830 0 0 {name=l655 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 1800 0 0 {name=MT7 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1180 1800 0 0 {name=l656 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 1220 1800 0 0 {name=l657 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1220 1770 0 0 {name=l658 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1220 1830 0 0 {name=l659 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 1800 0 0 {name=MT8 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1380 1800 0 0 {name=l660 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 1420 1800 0 0 {name=l661 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1420 1770 0 0 {name=l662 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1420 1830 0 0 {name=l663 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 1800 0 0 {name=MT9 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1580 1800 0 0 {name=l664 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 1620 1800 0 0 {name=l665 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1620 1770 0 0 {name=l666 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1620 1830 0 0 {name=l667 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 1800 0 0 {name=MT10 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1780 1800 0 0 {name=l668 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 1820 1800 0 0 {name=l669 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1820 1770 0 0 {name=l670 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1820 1830 0 0 {name=l671 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 1800 0 0 {name=MT11 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1980 1800 0 0 {name=l672 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 2020 1800 0 0 {name=l673 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 2020 1770 0 0 {name=l674 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 2020 1830 0 0 {name=l675 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 1800 0 0 {name=MT12 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2180 1800 0 0 {name=l676 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 2220 1800 0 0 {name=l677 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 2220 1770 0 0 {name=l678 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 2220 1830 0 0 {name=l679 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 1800 0 0 {name=MT13 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2380 1800 0 0 {name=l680 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 2420 1800 0 0 {name=l681 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 2420 1770 0 0 {name=l682 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 2420 1830 0 0 {name=l683 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 1800 0 0 {name=MT14 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2580 1800 0 0 {name=l684 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 2620 1800 0 0 {name=l685 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 2620 1770 0 0 {name=l686 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 2620 1830 0 0 {name=l687 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 1800 0 0 {name=MT15 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2780 1800 0 0 {name=l688 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 2820 1800 0 0 {name=l689 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 2820 1770 0 0 {name=l690 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 2820 1830 0 0 {name=l691 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 1800 0 0 {name=MT16 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2980 1800 0 0 {name=l692 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 3020 1800 0 0 {name=l693 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 3020 1770 0 0 {name=l694 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 3020 1830 0 0 {name=l695 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2100 0 0 {name=MT17 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} -20 2100 0 0 {name=l696 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 20 2100 0 0 {name=l697 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 20 2070 0 0 {name=l698 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 20 2130 0 0 {name=l699 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 2100 0 0 {name=MT18 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 180 2100 0 0 {name=l700 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 220 2100 0 0 {name=l701 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 220 2070 0 0 {name=l702 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 220 2130 0 0 {name=l703 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2100 0 0 {name=MT19 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 380 2100 0 0 {name=l704 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 420 2100 0 0 {name=l705 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 420 2070 0 0 {name=l706 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 420 2130 0 0 {name=l707 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 2100 0 0 {name=MT20 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 580 2100 0 0 {name=l708 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 620 2100 0 0 {name=l709 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 620 2070 0 0 {name=l710 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 620 2130 0 0 {name=l711 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 2100 0 0 {name=MT21 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 780 2100 0 0 {name=l712 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 820 2100 0 0 {name=l713 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 820 2070 0 0 {name=l714 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 820 2130 0 0 {name=l715 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 2100 0 0 {name=MT22 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 980 2100 0 0 {name=l716 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 1020 2100 0 0 {name=l717 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1020 2070 0 0 {name=l718 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1020 2130 0 0 {name=l719 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2100 0 0 {name=MT23 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1180 2100 0 0 {name=l720 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 1220 2100 0 0 {name=l721 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1220 2070 0 0 {name=l722 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1220 2130 0 0 {name=l723 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 2100 0 0 {name=MT24 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1380 2100 0 0 {name=l724 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 1420 2100 0 0 {name=l725 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1420 2070 0 0 {name=l726 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1420 2130 0 0 {name=l727 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2100 0 0 {name=MT25 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1580 2100 0 0 {name=l728 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 1620 2100 0 0 {name=l729 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1620 2070 0 0 {name=l730 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1620 2130 0 0 {name=l731 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 2100 0 0 {name=MT26 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1780 2100 0 0 {name=l732 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 1820 2100 0 0 {name=l733 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1820 2070 0 0 {name=l734 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1820 2130 0 0 {name=l735 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 2100 0 0 {name=MT27 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1980 2100 0 0 {name=l736 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 2020 2100 0 0 {name=l737 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 2020 2070 0 0 {name=l738 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 2020 2130 0 0 {name=l739 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 2100 0 0 {name=MT28 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2180 2100 0 0 {name=l740 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 2220 2100 0 0 {name=l741 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 2220 2070 0 0 {name=l742 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 2220 2130 0 0 {name=l743 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 2100 0 0 {name=MT29 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2380 2100 0 0 {name=l744 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 2420 2100 0 0 {name=l745 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 2420 2070 0 0 {name=l746 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 2420 2130 0 0 {name=l747 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 2100 0 0 {name=MT30 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2580 2100 0 0 {name=l748 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 2620 2100 0 0 {name=l749 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 2620 2070 0 0 {name=l750 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 2620 2130 0 0 {name=l751 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 2100 0 0 {name=MT31 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2780 2100 0 0 {name=l752 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 2820 2100 0 0 {name=l753 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 2820 2070 0 0 {name=l754 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 2820 2130 0 0 {name=l755 sig_type=std_logic lab=irestore}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 2100 0 0 {name=MT32 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2980 2100 0 0 {name=l756 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 3020 2100 0 0 {name=l757 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 3020 2070 0 0 {name=l758 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 3020 2130 0 0 {name=l759 sig_type=std_logic lab=irestore}
+T {irestore, 32 units} -60 1850 0 0 0.2 0.2 {}
 C {iopin.sym} 400 1200 0 0 {name=p1 lab=vddh}
 C {iopin.sym} 550 1200 0 0 {name=p2 lab=vss}
-C {opin.sym} 700 1200 0 0 {name=p3 lab=ibias}
+C {opin.sym} 700 1200 0 0 {name=p3 lab=isink}
 C {opin.sym} 850 1200 0 0 {name=p4 lab=iramp}
 C {opin.sym} 1000 1200 0 0 {name=p5 lab=loop_out}
 C {ipin.sym} 1150 1200 0 0 {name=p6 lab=loop_in}
+C {opin.sym} 1300 1200 0 0 {name=p7 lab=icascode}
+C {opin.sym} 1450 1200 0 0 {name=p8 lab=irestore}

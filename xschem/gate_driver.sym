@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -180 80 -180 80 180 -80 180 -80 -180 {}
+P 4 5 -80 -180 80 -180 80 200 -80 200 -80 -180 {}
 B 5 -102.5 -162.5 -97.5 -157.5 {name=vddh dir=inout pinnumber=1}
 L 4 -100 -160 -80 -160 {}
 T {vddh} -75 -166 0 0 0.15 0.15 {}
@@ -41,20 +41,26 @@ T {strength1} 75 14 0 1 0.15 0.15 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=strength0 dir=in pinnumber=11}
 L 4 -100 40 -80 40 {}
 T {strength0} -75 34 0 0 0.15 0.15 {}
-B 5 97.5 57.5 102.5 62.5 {name=ibias dir=in pinnumber=12}
+B 5 97.5 57.5 102.5 62.5 {name=isink dir=in pinnumber=12}
 L 4 100 60 80 60 {}
-T {ibias} 75 54 0 1 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=iramp dir=in pinnumber=13}
+T {isink} 75 54 0 1 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=icascode dir=in pinnumber=13}
 L 4 -100 80 -80 80 {}
-T {iramp} -75 74 0 0 0.15 0.15 {}
-B 5 97.5 97.5 102.5 102.5 {name=kgate dir=in pinnumber=14}
+T {icascode} -75 74 0 0 0.15 0.15 {}
+B 5 97.5 97.5 102.5 102.5 {name=irestore dir=in pinnumber=14}
 L 4 100 100 80 100 {}
-T {kgate} 75 94 0 1 0.15 0.15 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=pg dir=out pinnumber=15}
+T {irestore} 75 94 0 1 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=iramp dir=in pinnumber=15}
 L 4 -100 120 -80 120 {}
-T {pg} -75 114 0 0 0.15 0.15 {}
-B 5 97.5 137.5 102.5 142.5 {name=sw_en dir=out pinnumber=16}
+T {iramp} -75 114 0 0 0.15 0.15 {}
+B 5 97.5 137.5 102.5 142.5 {name=kgate dir=in pinnumber=16}
 L 4 100 140 80 140 {}
-T {sw_en} 75 134 0 1 0.15 0.15 {}
+T {kgate} 75 134 0 1 0.15 0.15 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=pg dir=out pinnumber=17}
+L 4 -100 160 -80 160 {}
+T {pg} -75 154 0 0 0.15 0.15 {}
+B 5 97.5 177.5 102.5 182.5 {name=sw_en dir=out pinnumber=18}
+L 4 100 180 80 180 {}
+T {sw_en} 75 174 0 1 0.15 0.15 {}
 T {@symname} -40 -200 0 0 0.2 0.2 {}
-T {@name} -40 185 0 0 0.2 0.2 {}
+T {@name} -40 205 0 0 0.2 0.2 {}
