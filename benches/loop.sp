@@ -13,11 +13,11 @@ xref       vddh  0  isink icascode irestore iramp loop_out loop_in bias_referenc
 * ------------------------------------------------------------------------------
 * Next stage, the idle gate driver and its keeper release
 * ------------------------------------------------------------------------------
-* isink and iramp load the driver's sink diode and ramp mirror, as at the
-* top level. inject is low, so the hold gate joins the sink gates to isink.
-* icascode and irestore have no load yet, as at the top level.
+* isink, icascode, irestore and iramp load the driver's sink diode, cascode
+* bias, restore switch and ramp mirror, as at the top level. inject is low,
+* so the hold gate joins the sink gates to isink.
 xshifter   vddh vdd 0 sw_en kgate  level_shifter
-xdriver    vddh vdd 0 0 0 0 vdd 0 0 0 0 isink iramp kgate pg sw_en  gate_driver
+xdriver    vddh vdd 0 0 0 0 vdd 0 0 0 0 isink icascode irestore iramp kgate pg sw_en  gate_driver
 
 * ------------------------------------------------------------------------------
 * Loop break
