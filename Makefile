@@ -6,7 +6,7 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS  := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist sim layout sequencer flow wake curves sweep_on_time sweep_turnoff unit signoff signoff-analog signoff-% test clean
+.PHONY: all netlist sim layout sequencer flow wake curves temperature sweep_on_time sweep_turnoff unit signoff signoff-analog signoff-% test clean
 
 all: netlist sim layout
 
@@ -83,6 +83,20 @@ SPEC_RUN  := build/signoff/droop_canceller/spec
 curves: $(VENV)/bin/python
 	$(VENV)/bin/python tools/plot_curves.py turnon $(SPEC_RUN) build/turnon_corners.png
 	$(VENV)/bin/python tools/plot_curves.py ramp $(SPEC_RUN) build/ramp_corners.png
+
+# Sink bias and trimmed held current from -40 to 85 C at tt, ss_cold and
+# ff_hot, with nominal supplies so that temperature alone moves them
+
+TEMPERATURES := -40,-15,10,27,55,85
+TEMP_RUN     := build/signoff/droop_canceller.sim.temperature
+
+temperature: netlist sim layout $(VENV)/bin/python
+	mkdir -p build/signoff
+	signoff sim signoff/droop_canceller.toml sink_bias turnon --corner tt,ss_cold,ff_hot --samples 0 \
+	    --at vdd=1.8 --at vddh=3.3 --at temp=$(TEMPERATURES) -j $(MODELS_CORES) --out $(TEMP_RUN) \
+	    > $(TEMP_RUN).txt
+	cat $(TEMP_RUN).txt
+	$(VENV)/bin/python tools/plot_temperature.py $(TEMP_RUN).txt build/temperature.png
 
 # ------------------------------------------------------------------------------
 # Model sweeps
