@@ -60,14 +60,16 @@ xinject      inject_pre vss vss vdd vdd inject  sky130_fd_sc_hd__buf_8
 * The integrator stops at 0 V on its way down. A stop below 0 V left the
 * operating point without a solution, since its 1 Gohm then pulled the
 * node back across the stop, and ngspice found one only by its transient
-* fallback.
+* fallback. Both stops taper over the last 10 mV, because a hard stop at
+* 0 V ended some runs with a timestep too small as the node reached it.
 
 bawake       awake 0 v = max(max(min((v(inject, vss) - {0.45 * vdd}) / {0.1 * vdd}, 1), 0),
 +                            time > {t_second + 2n} ? 1 :
 +                            time > {t_sleep} ? 0 :
 +                            time > {t_edge + 2n} ? 1 : 0)
 bload_ramp   0 load_ramp  i = 0.8m * (2 * v(awake) - 1)
-+                         * (v(awake) > 0.5 ? (v(load_ramp) < 1.05 ? 1 : 0) : (v(load_ramp) > 0 ? 1 : 0))
++                         * (v(awake) > 0.5 ? min(max((1.05 - v(load_ramp)) / 10m, 0), 1)
++                                           : min(max(v(load_ramp) / 10m, 0), 1))
 cload_ramp   load_ramp  0  1p
 rload_ramp   load_ramp  0  1g
 bload        vdd vss          i = 60m * min(max(v(load_ramp), 0), 1)

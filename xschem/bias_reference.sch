@@ -254,168 +254,217 @@ C {lab_pin.sym} 620 2070 0 0 {name=l182 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 620 2130 0 0 {name=l183 sig_type=std_logic lab=icascode}
 T {icascode, 4 constant-gm units} -60 1850 0 0 0.2 0.2 {}
 T {icascode, 4 branch units} -60 2150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2400 0 0 {name=MW1 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} -20 2400 0 0 {name=l184 sig_type=std_logic lab=loop_out}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2400 0 0 {name=MW1 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} -20 2400 0 0 {name=l184 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 20 2400 0 0 {name=l185 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 20 2370 0 0 {name=l186 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 20 2430 0 0 {name=l187 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2700 0 0 {name=MWT1 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} -20 2700 0 0 {name=l188 sig_type=std_logic lab=ctat_gate}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2700 0 0 {name=MW17 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} -20 2700 0 0 {name=l188 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 20 2700 0 0 {name=l189 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 20 2670 0 0 {name=l190 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 20 2730 0 0 {name=l191 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 2400 0 0 {name=MW2 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 180 2400 0 0 {name=l192 sig_type=std_logic lab=loop_out}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 2400 0 0 {name=MW2 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 180 2400 0 0 {name=l192 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 220 2400 0 0 {name=l193 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 220 2370 0 0 {name=l194 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 220 2430 0 0 {name=l195 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 2700 0 0 {name=MWT2 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 180 2700 0 0 {name=l196 sig_type=std_logic lab=ctat_gate}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 2700 0 0 {name=MW18 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 180 2700 0 0 {name=l196 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 220 2700 0 0 {name=l197 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 220 2670 0 0 {name=l198 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 220 2730 0 0 {name=l199 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2400 0 0 {name=MW3 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 380 2400 0 0 {name=l200 sig_type=std_logic lab=loop_out}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2400 0 0 {name=MW3 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 380 2400 0 0 {name=l200 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 420 2400 0 0 {name=l201 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 420 2370 0 0 {name=l202 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 420 2430 0 0 {name=l203 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2700 0 0 {name=MWT3 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 380 2700 0 0 {name=l204 sig_type=std_logic lab=ctat_gate}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2700 0 0 {name=MW19 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 380 2700 0 0 {name=l204 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 420 2700 0 0 {name=l205 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 420 2670 0 0 {name=l206 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 420 2730 0 0 {name=l207 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 2400 0 0 {name=MW4 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 580 2400 0 0 {name=l208 sig_type=std_logic lab=loop_out}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 2400 0 0 {name=MW4 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 580 2400 0 0 {name=l208 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 620 2400 0 0 {name=l209 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 620 2370 0 0 {name=l210 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 620 2430 0 0 {name=l211 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 2700 0 0 {name=MWT4 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 580 2700 0 0 {name=l212 sig_type=std_logic lab=ctat_gate}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 2700 0 0 {name=MW20 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 580 2700 0 0 {name=l212 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 620 2700 0 0 {name=l213 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 620 2670 0 0 {name=l214 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 620 2730 0 0 {name=l215 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 2400 0 0 {name=MW5 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 780 2400 0 0 {name=l216 sig_type=std_logic lab=loop_out}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 2400 0 0 {name=MW5 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 780 2400 0 0 {name=l216 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 820 2400 0 0 {name=l217 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 820 2370 0 0 {name=l218 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 820 2430 0 0 {name=l219 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 2700 0 0 {name=MWT5 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 780 2700 0 0 {name=l220 sig_type=std_logic lab=ctat_gate}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 2700 0 0 {name=MW21 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 780 2700 0 0 {name=l220 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 820 2700 0 0 {name=l221 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 820 2670 0 0 {name=l222 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 820 2730 0 0 {name=l223 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 2400 0 0 {name=MW6 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 980 2400 0 0 {name=l224 sig_type=std_logic lab=loop_out}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 2400 0 0 {name=MW6 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 980 2400 0 0 {name=l224 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 1020 2400 0 0 {name=l225 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1020 2370 0 0 {name=l226 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1020 2430 0 0 {name=l227 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 2700 0 0 {name=MWT6 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 980 2700 0 0 {name=l228 sig_type=std_logic lab=ctat_gate}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 2700 0 0 {name=MW22 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 980 2700 0 0 {name=l228 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 1020 2700 0 0 {name=l229 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1020 2670 0 0 {name=l230 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1020 2730 0 0 {name=l231 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2400 0 0 {name=MW7 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 1180 2400 0 0 {name=l232 sig_type=std_logic lab=loop_out}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2400 0 0 {name=MW7 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1180 2400 0 0 {name=l232 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 1220 2400 0 0 {name=l233 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1220 2370 0 0 {name=l234 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1220 2430 0 0 {name=l235 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2700 0 0 {name=MWT7 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 1180 2700 0 0 {name=l236 sig_type=std_logic lab=ctat_gate}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 2700 0 0 {name=MW23 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1180 2700 0 0 {name=l236 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 1220 2700 0 0 {name=l237 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1220 2670 0 0 {name=l238 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1220 2730 0 0 {name=l239 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 2400 0 0 {name=MW8 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 1380 2400 0 0 {name=l240 sig_type=std_logic lab=loop_out}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 2400 0 0 {name=MW8 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1380 2400 0 0 {name=l240 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 1420 2400 0 0 {name=l241 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1420 2370 0 0 {name=l242 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1420 2430 0 0 {name=l243 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 2700 0 0 {name=MWT8 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 1380 2700 0 0 {name=l244 sig_type=std_logic lab=ctat_gate}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 2700 0 0 {name=MW24 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1380 2700 0 0 {name=l244 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 1420 2700 0 0 {name=l245 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1420 2670 0 0 {name=l246 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1420 2730 0 0 {name=l247 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2400 0 0 {name=MW9 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 1580 2400 0 0 {name=l248 sig_type=std_logic lab=loop_out}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2400 0 0 {name=MW9 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1580 2400 0 0 {name=l248 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 1620 2400 0 0 {name=l249 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1620 2370 0 0 {name=l250 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1620 2430 0 0 {name=l251 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2700 0 0 {name=MWT9 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 1580 2700 0 0 {name=l252 sig_type=std_logic lab=ctat_gate}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 2700 0 0 {name=MW25 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1580 2700 0 0 {name=l252 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 1620 2700 0 0 {name=l253 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1620 2670 0 0 {name=l254 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1620 2730 0 0 {name=l255 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 2400 0 0 {name=MW10 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 1780 2400 0 0 {name=l256 sig_type=std_logic lab=loop_out}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 2400 0 0 {name=MW10 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1780 2400 0 0 {name=l256 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 1820 2400 0 0 {name=l257 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1820 2370 0 0 {name=l258 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1820 2430 0 0 {name=l259 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 2700 0 0 {name=MWT10 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 1780 2700 0 0 {name=l260 sig_type=std_logic lab=ctat_gate}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 2700 0 0 {name=MW26 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1780 2700 0 0 {name=l260 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 1820 2700 0 0 {name=l261 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1820 2670 0 0 {name=l262 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 1820 2730 0 0 {name=l263 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 2400 0 0 {name=MW11 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 1980 2400 0 0 {name=l264 sig_type=std_logic lab=loop_out}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 2400 0 0 {name=MW11 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1980 2400 0 0 {name=l264 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 2020 2400 0 0 {name=l265 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 2020 2370 0 0 {name=l266 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 2020 2430 0 0 {name=l267 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 2700 0 0 {name=MWT11 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 1980 2700 0 0 {name=l268 sig_type=std_logic lab=ctat_gate}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 2700 0 0 {name=MW27 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1980 2700 0 0 {name=l268 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 2020 2700 0 0 {name=l269 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 2020 2670 0 0 {name=l270 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 2020 2730 0 0 {name=l271 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 2400 0 0 {name=MW12 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 2180 2400 0 0 {name=l272 sig_type=std_logic lab=loop_out}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 2400 0 0 {name=MW12 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2180 2400 0 0 {name=l272 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 2220 2400 0 0 {name=l273 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 2220 2370 0 0 {name=l274 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 2220 2430 0 0 {name=l275 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 2700 0 0 {name=MWT12 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 2180 2700 0 0 {name=l276 sig_type=std_logic lab=ctat_gate}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2200 2700 0 0 {name=MW28 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2180 2700 0 0 {name=l276 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 2220 2700 0 0 {name=l277 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 2220 2670 0 0 {name=l278 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 2220 2730 0 0 {name=l279 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 2400 0 0 {name=MW13 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 2380 2400 0 0 {name=l280 sig_type=std_logic lab=loop_out}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 2400 0 0 {name=MW13 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2380 2400 0 0 {name=l280 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 2420 2400 0 0 {name=l281 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 2420 2370 0 0 {name=l282 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 2420 2430 0 0 {name=l283 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 2700 0 0 {name=MWT13 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 2380 2700 0 0 {name=l284 sig_type=std_logic lab=ctat_gate}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 2700 0 0 {name=MW29 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2380 2700 0 0 {name=l284 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 2420 2700 0 0 {name=l285 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 2420 2670 0 0 {name=l286 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 2420 2730 0 0 {name=l287 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 2400 0 0 {name=MW14 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 2580 2400 0 0 {name=l288 sig_type=std_logic lab=loop_out}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 2400 0 0 {name=MW14 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2580 2400 0 0 {name=l288 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 2620 2400 0 0 {name=l289 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 2620 2370 0 0 {name=l290 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 2620 2430 0 0 {name=l291 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 2700 0 0 {name=MWT14 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 2580 2700 0 0 {name=l292 sig_type=std_logic lab=ctat_gate}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 2700 0 0 {name=MW30 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2580 2700 0 0 {name=l292 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 2620 2700 0 0 {name=l293 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 2620 2670 0 0 {name=l294 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 2620 2730 0 0 {name=l295 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 2400 0 0 {name=MW15 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 2780 2400 0 0 {name=l296 sig_type=std_logic lab=loop_out}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 2400 0 0 {name=MW15 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2780 2400 0 0 {name=l296 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 2820 2400 0 0 {name=l297 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 2820 2370 0 0 {name=l298 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 2820 2430 0 0 {name=l299 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 2700 0 0 {name=MWT15 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 2780 2700 0 0 {name=l300 sig_type=std_logic lab=ctat_gate}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 2700 0 0 {name=MW31 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2780 2700 0 0 {name=l300 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 2820 2700 0 0 {name=l301 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 2820 2670 0 0 {name=l302 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 2820 2730 0 0 {name=l303 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 2400 0 0 {name=MW16 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 2980 2400 0 0 {name=l304 sig_type=std_logic lab=loop_out}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 2400 0 0 {name=MW16 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2980 2400 0 0 {name=l304 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 3020 2400 0 0 {name=l305 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 3020 2370 0 0 {name=l306 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 3020 2430 0 0 {name=l307 sig_type=std_logic lab=irestore}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 2700 0 0 {name=MWT16 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
-C {lab_pin.sym} 2980 2700 0 0 {name=l308 sig_type=std_logic lab=ctat_gate}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3000 2700 0 0 {name=MW32 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 2980 2700 0 0 {name=l308 sig_type=std_logic lab=restore_bias}
 C {lab_pin.sym} 3020 2700 0 0 {name=l309 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 3020 2670 0 0 {name=l310 sig_type=std_logic lab=vddh}
 C {lab_pin.sym} 3020 2730 0 0 {name=l311 sig_type=std_logic lab=irestore}
-T {irestore, 16 constant-gm units} -60 2450 0 0 0.2 0.2 {}
-T {irestore, 16 branch units} -60 2750 0 0 0.2 0.2 {}
+T {irestore, 32 units on restore_bias} -60 2450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 3000 0 0 {name=MCF1 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} -20 3000 0 0 {name=l313 sig_type=std_logic lab=loop_out}
+C {lab_pin.sym} 20 3000 0 0 {name=l314 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 20 2970 0 0 {name=l315 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 20 3030 0 0 {name=l316 sig_type=std_logic lab=restore_feed}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 3000 0 0 {name=MCF2 W=4 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 180 3000 0 0 {name=l317 sig_type=std_logic lab=ctat_gate}
+C {lab_pin.sym} 220 3000 0 0 {name=l318 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 220 2970 0 0 {name=l319 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 220 3030 0 0 {name=l320 sig_type=std_logic lab=restore_feed}
+T {chain feed, one core and one branch unit} -60 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 3000 0 0 {name=MCN1 W=4 L=8 model=nfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 380 3000 0 0 {name=l321 sig_type=std_logic lab=restore_feed}
+C {lab_pin.sym} 420 3000 0 0 {name=l322 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 2970 0 0 {name=l323 sig_type=std_logic lab=restore_feed}
+C {lab_pin.sym} 420 3030 0 0 {name=l324 sig_type=std_logic lab=vss}
+T {chain diode} 340 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 3000 0 0 {name=MCN2 W=4 L=8 model=nfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 580 3000 0 0 {name=l325 sig_type=std_logic lab=restore_feed}
+C {lab_pin.sym} 620 3000 0 0 {name=l326 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 2970 0 0 {name=l327 sig_type=std_logic lab=restore_bias}
+C {lab_pin.sym} 620 3030 0 0 {name=l328 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 3000 0 0 {name=MCN3 W=4 L=8 model=nfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 780 3000 0 0 {name=l337 sig_type=std_logic lab=restore_feed}
+C {lab_pin.sym} 820 3000 0 0 {name=l338 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 2970 0 0 {name=l339 sig_type=std_logic lab=restore_bias}
+C {lab_pin.sym} 820 3030 0 0 {name=l340 sig_type=std_logic lab=vss}
+T {chain mirror, 2 units} 540 3050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 3000 0 0 {name=MCP1 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 980 3000 0 0 {name=l341 sig_type=std_logic lab=restore_bias}
+C {lab_pin.sym} 1020 3000 0 0 {name=l342 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1020 2970 0 0 {name=l343 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1020 3030 0 0 {name=l344 sig_type=std_logic lab=restore_bias}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 3000 0 0 {name=MCP2 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1180 3000 0 0 {name=l345 sig_type=std_logic lab=restore_bias}
+C {lab_pin.sym} 1220 3000 0 0 {name=l346 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1220 2970 0 0 {name=l347 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1220 3030 0 0 {name=l348 sig_type=std_logic lab=restore_bias}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 3000 0 0 {name=MCP3 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1380 3000 0 0 {name=l349 sig_type=std_logic lab=restore_bias}
+C {lab_pin.sym} 1420 3000 0 0 {name=l350 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1420 2970 0 0 {name=l351 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1420 3030 0 0 {name=l352 sig_type=std_logic lab=restore_bias}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 3000 0 0 {name=MCP4 W=1 L=8 model=pfet_g5v0d10v5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 spiceprefix=X}
+C {lab_pin.sym} 1580 3000 0 0 {name=l353 sig_type=std_logic lab=restore_bias}
+C {lab_pin.sym} 1620 3000 0 0 {name=l354 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1620 2970 0 0 {name=l355 sig_type=std_logic lab=vddh}
+C {lab_pin.sym} 1620 3030 0 0 {name=l356 sig_type=std_logic lab=restore_bias}
+T {restore_bias diode, 4 units} 940 3050 0 0 0.2 0.2 {}
+T {The irestore units have a gate of their own. The charge they move when the restore switch closes settles on MCP1 to MCP4 and never reaches loop_out or ctat_gate.} -60 3120 0 0 0.2 0.2 {}
 C {iopin.sym} 400 1200 0 0 {name=p1 lab=vddh}
 C {iopin.sym} 550 1200 0 0 {name=p2 lab=vss}
 C {opin.sym} 700 1200 0 0 {name=p3 lab=isink}
