@@ -23,7 +23,7 @@ proc rect {layer x1 y1 x2 y2} {
 # both rows reach, the two gate lines that most upper units drop to lie
 # highest, so those drops stop short of the other tracks.
 set nets        {vddh isink icascode irestore iramp loop_in ctat_gate loop_out ncas start lift
-                 sense ndrain ngate vgs vctat vres vss}
+                 restore_bias restore_feed sense ndrain ngate vgs vctat vres vss}
 set ports       {vddh vss isink icascode irestore iramp loop_out loop_in}
 set track_top   -3.9
 set track_pitch 0.6
@@ -126,20 +126,28 @@ proc unit {gate drain} {return [list vddh $gate $drain]}
 
 # Each output takes as many core units as branch units, side by side. The
 # half row runs from the centre outwards and is mirrored, so every group of
-# like units has its centroid at MP1.
+# like units has its centroid at MP1. The feed of the restore chain, one
+# unit of each kind, flanks the centre.
 set half [list $branch \
     [unit loop_out isink] [unit ctat_gate isink] [unit loop_out iramp] \
     [unit loop_out icascode] [unit ctat_gate icascode] \
     [unit loop_out isink] [unit ctat_gate isink] [unit loop_out iramp] \
     [unit loop_out icascode] [unit ctat_gate icascode]]
-for {set index 0} {$index < 8} {incr index} {
-    lappend half [unit loop_out irestore] [unit ctat_gate irestore]
-}
 
-set mirror [concat [list $dummy_p] [lreverse $half] [list $mp2 $diode $feed] $half [list $dummy_p]]
+set centre [list [unit loop_out restore_feed] $mp2 $diode $feed [unit ctat_gate restore_feed]]
+set mirror [concat [list $dummy_p] [lreverse $half] $centre $half [list $dummy_p]]
 
 set x [row pfet_g5v0d10v5 4 8 $mirror 0 0 1 left]
 set x [row pfet_g5v0d10v5 0.42 20 [list {vddh ncas start}] $x 0 1 left]
+
+# irestore row on restore_bias, its four diode units at the centre
+set restore [list $dummy_p]
+for {set index 0} {$index < 16} {incr index} {lappend restore [unit restore_bias irestore]}
+for {set index 0} {$index < 4} {incr index} {lappend restore [unit restore_bias restore_bias]}
+for {set index 0} {$index < 16} {incr index} {lappend restore [unit restore_bias irestore]}
+lappend restore $dummy_p
+
+set x [row pfet_g5v0d10v5 1 8 $restore $x 0 1 left]
 
 # ------------------------------------------------------------------------------
 # Lower row: resistors
@@ -201,6 +209,11 @@ set x [row nfet_g5v0d10v5 2 1 [list $dummy_n {ngate ncas ncas} {ndrain ncas loop
 set x [expr {$x + 0.5}]
 set x [row nfet_g5v0d10v5 0.42 1 [list {sense ncas start} {loop_out start vss}] \
     $x $lower_top -1 right]
+
+# Restore chain mirror, its diode between the two output units
+set x [row nfet_g5v0d10v5 4 8 [list $dummy_n {vss restore_feed restore_bias} \
+    {vss restore_feed restore_feed} {vss restore_feed restore_bias} $dummy_n] \
+    $x $lower_top -1 left]
 
 # ------------------------------------------------------------------------------
 # Tracks and ports
