@@ -16,8 +16,9 @@ in the source of MN2. The core runs at about 1 uA a branch. The pfet_g5v0d10v5
 mirror (W = 4 um, L = 8 um a unit) feeds the core and gives the outputs.
 iramp takes four core units and follows the core current alone. The sink
 bias isink takes four core units and four units of a branch whose current
-falls with temperature (section 5), and icascode and irestore are one and
-four further copies of isink. The nfet_g5v0d10v5 cascodes MC1 and MC2 hold the nfet_01v8
+falls with temperature (section 5), and icascode is one further copy of
+isink. irestore, four copies of isink, comes from a mirror gate of its own
+(section 6). The nfet_g5v0d10v5 cascodes MC1 and MC2 hold the nfet_01v8
 core below 1.8 V across the full vddh range.
 
 The loop is broken at the gate of MP2. The top level ties loop_out (the gate
@@ -39,8 +40,8 @@ vss      supply    Ground
 isink    output    About 7.2 uA sourced into the sink diode of the
                    driver, flat over temperature
 icascode output    One copy of isink, for the sink cascode bias
-irestore output    Four copies of isink, for the restore of the sink
-                   gate
+irestore output    Four copies of isink from restore_bias, for the
+                   restore of the sink gate
 iramp    output    About 3.6 uA sourced into the ramp diode of the
                    driver
 loop_out output    Gate line of the mirror diode
@@ -199,14 +200,80 @@ so a branch that stays dead fails the start-up, settling and operating
 window checks just as a dead core does. In sections 2 to 4, ibias is the
 former output of eight core units.
 
-The new outputs add seventeen core units to the gate line loop_out, so the
-core starts later within the supply ramp (5.6 us against 4.8 us at ff_hot,
-powerup, extracted reference), still before the ramp ends. The sink gate
+The new outputs added seventeen core units to the gate line loop_out, so
+the core started later within the supply ramp (5.6 us against 4.8 us at
+ff_hot, powerup, extracted reference), still before the ramp ends. The
+restore chain of section 6 has since taken fifteen of them off again. The sink gate
 level moves with isink, and the turn-off at toff 00 moved from 60.9, 61.9
 and 59.6 ns to 60.4, 64.5 and 57.7 ns at tt, ss_cold and ff_hot (ramp,
 schematic).
 
-6. Open items
+6. Restore chain
+----------------
+
+The 32 output units of irestore sit on restore_bias, a gate line of their
+own. While the driver's restore switch is open their drains stand at vddh,
+and when it closes they enter saturation and move their channel charge onto
+that gate. On loop_out and ctat_gate that charge upset the core for
+microseconds (failure note Restore switching kicks the bias reference).
+On restore_bias it settles on the line's own diode and never reaches the
+core.
+
+The chain copies the summed bias with one unit of each kind. MCF1 (on
+loop_out) and MCF2 (on ctat_gate) feed the diode MCN1. MCN2 and MCN3 mirror
+twice that current onto restore_bias, and the diode units MCP1 to MCP4 carry
+it. Each output unit then carries the mean of a core unit and a branch unit,
+so irestore keeps the weighting of isink. The devices are listed below.
+
+=============== ============== ============== =====================================
+Device          Type           W/L (um)       Function
+=============== ============== ============== =====================================
+MCF1, MCF2      pfet_g5v0d10v5 4/8            Feed, one core and one branch unit
+MCN1            nfet_g5v0d10v5 4/8            Chain diode on restore_feed
+MCN2, MCN3      nfet_g5v0d10v5 4/8            Mirror into restore_bias
+MCP1 to MCP4    pfet_g5v0d10v5 1/8            Diode units on restore_bias
+MW1 to MW32     pfet_g5v0d10v5 1/8            irestore output units
+=============== ============== ============== =====================================
+
+The units on restore_bias are 1 um wide to keep the line's capacitance low,
+because the line settles as its capacitance over the diode's
+transconductance. The length stays at 8 um, so the output units and their
+diode follow the channel-length modulation of the isink units. Four diode
+units in place of two double the transconductance for 1.8 uA more standing
+current. The chain has no loop and no zero-current state of its own. It
+conducts whenever the core and the branch do, which the power-up rows
+already judge through vres and vctat.
+
+In the layout the output units and their diode units form a row of their
+own, with MCP1 to MCP4 at its centre and a dummy at each end. MCF1 and
+MCF2 flank MP2, MP1 and MT1 at the centre of the mirror row, and MCN1 lies
+between MCN2 and MCN3 in the lower row.
+
+The figures below are from the refire deck of each corner with the chain's
+nodes saved (schematic, toff 11, strength 01100, outside CI). The kick is
+the largest change of vddh less restore_bias after the restore switch
+closes, and the settling time runs from that closure to the last point
+outside 1 mV. The ratio compares an output unit with the mean of a core and
+a branch unit of isink 380 ns after the closure, and the vres excursion is
+the largest change of the core voltage over the 400 ns after it.
+
+=============== ============ ============ ================ ================
+Corner          Kick (mV)    Settled (ns) Unit ratio error vres excursion
+=============== ============ ============ ================ ================
+tt              192          322          +0.92%           within 0.8 mV
+ss_cold         163          270          +0.17%           within 0.7 mV
+ff_hot          184          344          +1.54%           within 1.0 mV
+ss_cold_rc_low  185          251          -0.04%           within 0.7 mV
+ff_hot_rc_high  187          380          +1.95%           within 0.8 mV
+=============== ============ ============ ================ ================
+
+The standing current of the chain is 5.4 uA at tt. The idle current at tt
+rose from 30.75 to 36.10 uA (powerup, tt, schematic), against a limit of
+40 uA. The peak loop gain at tt stays at -8.15 dB (loop, schematic), and
+the turnon bench at tt keeps trim code 14 and a held current of 47.81 mA
+(schematic).
+
+7. Open items
 -------------
 
 - iramp is about 3.6 uA and isink about 7.2 uA, because 10 and 5 uA alone
