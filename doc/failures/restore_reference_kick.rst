@@ -41,5 +41,58 @@ restores the sink gate and that the rows are missed through the reference.
 
 The fix belongs to the output of irestore, which must be switched without
 reaching the core's mirror gate, for example from a mirror gate of its own.
-The driver keeps its restore as it is. The refire rows stay open until the
-summed sink bias provides such an output.
+The driver keeps its restore as it is.
+
+Fix
+---
+
+irestore now comes from restore_bias, a gate line of its own fed by one
+core and one branch unit through an NMOS mirror into four diode units
+(bias reference note, section 6). The kick lands on restore_bias, which
+settles within 1 mV some 250 to 380 ns after the switch closes, while vddh
+less loop moves by no more than 1.1 mV and vres by no more than 1.0 mV.
+
+The rows before and after are listed below (refire, schematic, toff 11,
+strength 01100, the supplies of each corner unless given). The runs before
+use the stand-in on loop_out and ctat_gate as merged, and the runs after
+the restore chain. Both use the refire deck whose integrator stops taper
+(failure note Refire deck stops at the load integrator's lower stop), which
+moved the figures before by less than 0.0003 at tt and ff_hot_rc_high.
+
+========================== ============ ============ ============ ============
+Corner                     Current      First-droop  Current      First-droop
+                           ratio before ratio before ratio after  ratio after
+========================== ============ ============ ============ ============
+tt                         1.102        0.297        0.992        0.317
+ss_cold                    1.062        0.278        0.959        0.346
+ff_hot                     1.038        0.314        1.022        0.291
+ss_cold_rc_low             0.997        0.498        0.964        0.452
+ff_hot_rc_high             1.185        0.346        1.032        0.431
+ss_cold, vddh 3.6 V        1.055        0.401        0.956        0.298
+ss_cold, 1.98 V and 3.0 V  1.049        0.329        0.959        0.386
+========================== ============ ============ ============ ============
+
+Every current row now lies within 0.95 to 1.05. The first-droop ratio at
+ss_cold_rc_low stays 0.002 above its limit of 0.45.
+
+Remaining error
+---------------
+
+The chain copies the summed bias within -0.04% to +1.95% over the five
+corners. What remains comes from the driver's restore fingers. MRF (W = 4 um
+in four fingers) and the sink diode MDIODE (W = 1 um in one finger) carry a
+ratio of 4.23 at ss and -40 C, 4.00 at tt and 27 C, and 3.87 at ff and 85 C
+at equal bias (operating point of the two devices alone, outside CI). The
+kit's models do not give four fingers exactly four times the current of one
+finger at the outer corners.
+The sink gate therefore settles 3.7 mV low at ss_cold_rc_low and 7.6 mV
+high at ff_hot_rc_high.
+
+With MRF redrawn as four single-finger devices in the netlists of those two
+runs (outside CI), the current ratios became 0.996 and 0.998, but the
+first-droop ratios rose to 0.486 and 0.450. A restore of the exact bias
+thus leaves the first-droop ratio at ss_cold_rc_low further above its
+limit, so that row is not a matter of the restore alone. Note that the
+columns without load above copied one unit 32 times, and a core or a branch
+unit alone differs from the mean of the two by about 10% at the cold and
+hot corners.
