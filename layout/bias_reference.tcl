@@ -21,7 +21,10 @@ proc rect {layer x1 y1 x2 y2} {
 
 # Nets of the upper row lie above those of the lower row. Of the nets that
 # both rows reach, the two gate lines that most upper units drop to lie
-# highest, so those drops stop short of the other tracks.
+# highest, so those drops stop short of the other tracks. The chain's nets
+# lie lowest of the shared ones, because the lower row ends under the first
+# units of the irestore row, whose long restore_bias drops then pass only
+# drops of vss and of the chain's own nets.
 set nets        {vddh isink icascode irestore iramp loop_in ctat_gate loop_out ncas start lift
                  restore_bias restore_feed sense ndrain ngate vgs vctat vres vss}
 set ports       {vddh vss isink icascode irestore iramp loop_out loop_in}
@@ -113,7 +116,7 @@ proc row {device w l units x_left y_edge side tie} {
 }
 
 # ------------------------------------------------------------------------------
-# Upper row: 5 V PMOS mirror and start-up pull-up
+# Upper row: 5 V PMOS mirror, start-up pull-up and irestore
 # ------------------------------------------------------------------------------
 
 set dummy_p {vddh vddh vddh}
@@ -183,7 +186,7 @@ set x [resistor 36 vres vss 0]
 set x [resistor 144 vctat vss $x]
 
 # ------------------------------------------------------------------------------
-# Lower row: core, start-up sense and cascodes
+# Lower row: core, start-up sense, cascodes and restore chain
 # ------------------------------------------------------------------------------
 
 set dummy_n {vss vss vss}
