@@ -21,9 +21,12 @@ proc rect {layer x1 y1 x2 y2} {
 
 # Nets of the upper row lie above those of the lower row. Of the nets that
 # both rows reach, the two gate lines that most upper units drop to lie
-# highest, so those drops stop short of the other tracks.
+# highest, so those drops stop short of the other tracks. The chain's nets
+# lie lowest of the shared ones, because the lower row ends under the first
+# units of the irestore row, whose long restore_bias drops then pass only
+# drops of vss and of the chain's own nets.
 set nets        {vddh isink icascode irestore iramp loop_in ctat_gate loop_out ncas start lift
-                 sense ndrain ngate vgs vctat vres vss}
+                 restore_bias restore_feed sense ndrain ngate vgs vctat vres vss}
 set ports       {vddh vss isink icascode irestore iramp loop_out loop_in}
 set track_top   -3.9
 set track_pitch 0.6
@@ -113,7 +116,7 @@ proc row {device w l units x_left y_edge side tie} {
 }
 
 # ------------------------------------------------------------------------------
-# Upper row: 5 V PMOS mirror and start-up pull-up
+# Upper row: 5 V PMOS mirror, start-up pull-up and irestore
 # ------------------------------------------------------------------------------
 
 set dummy_p {vddh vddh vddh}
@@ -126,20 +129,28 @@ proc unit {gate drain} {return [list vddh $gate $drain]}
 
 # Each output takes as many core units as branch units, side by side. The
 # half row runs from the centre outwards and is mirrored, so every group of
-# like units has its centroid at MP1.
+# like units has its centroid at MP1. The feed of the restore chain, one
+# unit of each kind, flanks the centre.
 set half [list $branch \
     [unit loop_out isink] [unit ctat_gate isink] [unit loop_out iramp] \
     [unit loop_out icascode] [unit ctat_gate icascode] \
     [unit loop_out isink] [unit ctat_gate isink] [unit loop_out iramp] \
     [unit loop_out icascode] [unit ctat_gate icascode]]
-for {set index 0} {$index < 8} {incr index} {
-    lappend half [unit loop_out irestore] [unit ctat_gate irestore]
-}
 
-set mirror [concat [list $dummy_p] [lreverse $half] [list $mp2 $diode $feed] $half [list $dummy_p]]
+set centre [list [unit loop_out restore_feed] $mp2 $diode $feed [unit ctat_gate restore_feed]]
+set mirror [concat [list $dummy_p] [lreverse $half] $centre $half [list $dummy_p]]
 
 set x [row pfet_g5v0d10v5 4 8 $mirror 0 0 1 left]
 set x [row pfet_g5v0d10v5 0.42 20 [list {vddh ncas start}] $x 0 1 left]
+
+# irestore row on restore_bias, its four diode units at the centre
+set restore [list $dummy_p]
+for {set index 0} {$index < 16} {incr index} {lappend restore [unit restore_bias irestore]}
+for {set index 0} {$index < 4} {incr index} {lappend restore [unit restore_bias restore_bias]}
+for {set index 0} {$index < 16} {incr index} {lappend restore [unit restore_bias irestore]}
+lappend restore $dummy_p
+
+set x [row pfet_g5v0d10v5 1 8 $restore $x 0 1 left]
 
 # ------------------------------------------------------------------------------
 # Lower row: resistors
@@ -175,7 +186,7 @@ set x [resistor 36 vres vss 0]
 set x [resistor 144 vctat vss $x]
 
 # ------------------------------------------------------------------------------
-# Lower row: core, start-up sense and cascodes
+# Lower row: core, start-up sense, cascodes and restore chain
 # ------------------------------------------------------------------------------
 
 set dummy_n {vss vss vss}
@@ -201,6 +212,11 @@ set x [row nfet_g5v0d10v5 2 1 [list $dummy_n {ngate ncas ncas} {ndrain ncas loop
 set x [expr {$x + 0.5}]
 set x [row nfet_g5v0d10v5 0.42 1 [list {sense ncas start} {loop_out start vss}] \
     $x $lower_top -1 right]
+
+# Restore chain mirror, its diode between the two output units
+set x [row nfet_g5v0d10v5 4 8 [list $dummy_n {vss restore_feed restore_bias} \
+    {vss restore_feed restore_feed} {vss restore_feed restore_bias} $dummy_n] \
+    $x $lower_top -1 left]
 
 # ------------------------------------------------------------------------------
 # Tracks and ports
