@@ -93,6 +93,20 @@ proc tap_bar {x1 y1 x2 y2} {
     }
 }
 
+# vss p+ ring round a row of wells, tied at its lower left corner
+proc substrate_ring {right} {
+    global slab
+    set left  -2.6
+    set right [expr {$right + 0.4}]
+    set top   [expr {[lindex [extent $slab] 1] + 1.5}]
+    tap_bar $left -2.4 $right -1.9
+    tap_bar $left $top $right [expr {$top + 0.5}]
+    tap_bar $left -2.4 [expr {$left + 0.5}] [expr {$top + 0.5}]
+    tap_bar [expr {$right - 0.5}] -2.4 $right [expr {$top + 0.5}]
+    square mcon [expr {$left + 0.25}] -2.15 0.17
+    terminal vss [expr {$left + 0.25}] -2.15
+}
+
 # ------------------------------------------------------------------------------
 # Transistors from the PDK generator
 # ------------------------------------------------------------------------------
@@ -161,14 +175,15 @@ proc devices {list x_left gap} {
 # 0.86 um, gate contacts on the bundle side. Sources drop to a met1 rail on
 # the far side of the ring, drains rise to their tracks, and each run of
 # fingers between dummies shares one met1 gate strap with a single riser at
-# its left end. A diode finger takes its gate from ibias, and the strap
-# crosses it in met3, because a second sg riser would carry the sg track
-# along the drain tracks to the middle of the row.
+# its left end. The sink diode and the restore fingers take their gates from
+# isink, each by its own riser, and the strap crosses them in met3, because
+# a second sg riser would carry the sg track along the drain tracks to the
+# middle of the row.
 
-proc finger_row {name w l gate tokens {x_left 0}} {
+proc finger_row {name w l gate tokens {x_left 0} {model nfet_01v8}} {
     set nf    [llength $tokens]
     set s     [side]
-    set cell  [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $w l $l nf $nf \
+    set cell  [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l nf $nf \
                    doverlap 0 guard 1 topc [expr {$s > 0}] botc [expr {$s < 0}]]
     lassign [ring_of $cell] half_x half_y
     set cx    [expr {$x_left + $half_x}]
@@ -193,14 +208,14 @@ proc finger_row {name w l gate tokens {x_left 0}} {
     foreach token [concat $tokens dummy] {
         set xg [expr {$cx + ($index - ($nf - 1) / 2.0) * $pitch}]
         incr index
-        if {$token in {dummy diode} && [llength $strap]} {
+        if {$token in {dummy diode restore} && [llength $strap]} {
             rect metal1 [expr {[lindex $strap 0] - $flank}] [expr {$cy + $s * ($edge + 0.16)}] \
                         [expr {[lindex $strap end] + $flank}] [expr {$cy + $s * ($edge + 0.39)}]
             if {!$riser} {
                 terminal $gate [expr {[lindex $strap 0] - 0.25}] $pad
                 set riser 1
             }
-            if {$token eq "diode"} {
+            if {$token in {diode restore}} {
                 set bridge [expr {[lindex $strap end] - 0.25}]
             }
             set strap {}
@@ -221,8 +236,12 @@ proc finger_row {name w l gate tokens {x_left 0}} {
                             [expr {$xg + 0.085}] [expr {$cy + $s * $half_y}]
             }
             diode {
-                terminal diode_drain $xd $yc
-                terminal ibias [expr {$xg - 0.25}] $pad
+                terminal isink $xd $yc
+                terminal isink [expr {$xg - 0.25}] $pad
+            }
+            restore {
+                terminal restore_drain $xd $yc
+                terminal isink [expr {$xg - 0.25}] $pad
             }
             default {
                 terminal $token $xd $yc
@@ -259,6 +278,7 @@ set pin_at {
     inv_2         {A {0.23 1.19}  Y {0.69 1.19}}
     inv_8         {A {1.15 1.19}  Y {3.91 1.19}}
     nand2_1       {A {1.145 1.19}  B {0.225 1.19}  Y {0.685 1.19}}
+    nand3_1       {A {1.615 1.19}  B {1.155 1.19}  C {0.235 1.19}  Y {0.68 2.0}}
     nor2_1        {A {1.15 1.19}  B {0.23 1.19}  Y {0.69 1.19}}
     or2_4         {A {1.155 1.19}  B {0.235 1.19}  X {2.07 0.82}}
 }
@@ -349,7 +369,7 @@ proc capacitors {list x_left} {
 }
 
 # ------------------------------------------------------------------------------
-# vddh domain: replica, keeper, kick follower, stop diodes and CKREF
+# vddh domain: replica, keeper, kick follower, stop diodes, CKREF, vdd detector
 # ------------------------------------------------------------------------------
 # The replica is three units of the array's 8 x 7/0.5 PMOS. n-wells stand
 # 3 um apart, clear of the 2 um that nwell.8 asks of 5 V wells. A vss p+
@@ -367,18 +387,36 @@ set right [devices [list \
     xmkf    pfet_g5v0d10v5  12.5  0.5  24  pg          kick_ref    kick_top    vddh \
     xmkd1   pfet_g5v0d10v5  2.8   0.5  1   vddh        kick_diode  kick_diode  vddh \
     xmkd2   pfet_g5v0d10v5  2.8   0.5  1   kick_diode  kick_ref    kick_ref    vddh \
+    xmabd   pfet_g5v0d10v5  0.42  1    1   vddh        absent_drop absent_drop vddh \
+    xmabg   pfet_g5v0d10v5  0.42  1    1   absent_drop vdd         vdd_absent  vddh \
 ] 0 2.6]
 set right [capacitors {xckref 31.62 kick_ref vddh} $right]
+substrate_ring $right
 
-set guard_left  -2.6
-set guard_right [expr {$right + 0.4}]
-set guard_top   [expr {[lindex [extent vddh] 1] + 1.5}]
-tap_bar $guard_left -2.4 $guard_right -1.9
-tap_bar $guard_left $guard_top $guard_right [expr {$guard_top + 0.5}]
-tap_bar $guard_left -2.4 [expr {$guard_left + 0.5}] [expr {$guard_top + 0.5}]
-tap_bar [expr {$guard_right - 0.5}] -2.4 $guard_right [expr {$guard_top + 0.5}]
-square mcon [expr {$guard_left + 0.25}] -2.15 0.17
-terminal vss [expr {$guard_left + 0.25}] -2.15
+# ------------------------------------------------------------------------------
+# Cascode bias domain: enable pull-ups, bit pass gates, restore gate drive
+# ------------------------------------------------------------------------------
+# Every PMOS here has its well on icascode, which sits below vddh, so the
+# row has its own vss p+ ring like the vddh row. The four hold units of
+# icascode stand at the end of the row, next to the pull-ups they feed.
+
+new_slab pullups -1 3.2
+
+set right [devices {
+    xmebp    pfet_g5v0d10v5  5     0.5  8  icascode  enable_fast_b  enable_base    icascode
+    xmebitp  pfet_g5v0d10v5  5     0.5  8  icascode  enable_fast_b  enable_bits    icascode
+    xmunsafe pfet_g5v0d10v5  2     0.5  1  icascode  vdd            enable_unsafe  icascode
+    xmrgp    pfet_g5v0d10v5  1     0.5  1  icascode  res_on         restore_gate   icascode
+    xmgp4    pfet_g5v0d10v5  5     0.5  4  enable_4  strength4_b    enable_bits    icascode
+    xmgp3    pfet_g5v0d10v5  5     0.5  2  enable_3  strength3_b    enable_bits    icascode
+    xmgp2    pfet_g5v0d10v5  5     0.5  1  enable_2  strength2_b    enable_bits    icascode
+    xmgp1    pfet_g5v0d10v5  2.5   0.5  1  enable_1  strength1_b    enable_bits    icascode
+    xmgp0    pfet_g5v0d10v5  1.5   0.5  1  enable_0  strength0_b    enable_bits    icascode
+} 0 2.6]
+set right [capacitors {
+    xccb1 30 icascode vss  xccb2 30 icascode vss  xccb3 30 icascode vss  xccb4 30 icascode vss
+} $right]
+substrate_ring $right
 
 # ------------------------------------------------------------------------------
 # Standard cells: kick delay, ramp state, enables
@@ -396,11 +434,8 @@ standard_cells {
     xramp   nor2_1         {A inject      B active_b  Y ramping}
     xhold   inv_1          {A ramping     Y hold}
     xdone   buf_1          {A done_sense  X done}
-    xresn   nand2_1        {A restore     B inject_b  Y res_on}
-    xresb   inv_1          {A res_on      Y res_on_b}
+    xresn   nand3_1        {A restore     B inject_b  C hold  Y res_on}
     xenf    nor2_4         {A inject      B active  Y enable_fast_b}
-    xenb    inv_16         {A enable_fast_b  Y enable_base}
-    xenbits inv_16         {A enable_fast_b  Y enable_bits}
     xenbn   inv_2          {A sw_en       Y enable_base_b}
     xsb0    inv_1          {A strength0   Y strength0_b}
     xsb1    inv_1          {A strength1   Y strength1_b}
@@ -414,8 +449,10 @@ standard_cells {
 }
 
 # ------------------------------------------------------------------------------
-# 5 V NMOS: native kick cascode, switch cascodes and diode cascode
+# 5 V NMOS: native kick cascode, switch cascodes, cascode replica, restore
 # ------------------------------------------------------------------------------
+# MCBR copies one sink finger's cascode, so it stands at the end of the
+# cascodes. The restore cascode and switch follow it.
 
 new_slab cascode -1
 
@@ -428,7 +465,9 @@ devices {
     xmc2   nfet_g5v0d10v5  6     0.5  1   drain_2      enable_2     pg        vss
     xmc1   nfet_g5v0d10v5  3     0.5  1   drain_1      enable_1     pg        vss
     xmc0   nfet_g5v0d10v5  1.6   0.5  1   drain_0      enable_0     pg        vss
-    xmcd   nfet_g5v0d10v5  0.42  1    1   diode_drain  vdd          ibias     vss
+    xmcbr  nfet_g5v0d10v5  0.42  1    1   cascode_foot icascode     icascode  vss
+    xmcr   nfet_g5v0d10v5  4     0.5  2   restore_drain restore_gate irestore vss
+    xmrsw  nfet_g5v0d10v5  2     0.5  1   isink        restore_gate irestore  vss
 } 0 1.6
 
 # ------------------------------------------------------------------------------
@@ -438,10 +477,14 @@ devices {
 # every bit spreads over the whole array with its centroid at the middle.
 # The sequence is folded into rows with a dummy at each end. The diode
 # finger stands in the middle of the second row, the nearest place to that
-# centroid, and splits the row's sg strap in two.
+# centroid, between the four restore fingers, two on each side.
+#
+# MCBF's four low-Vt fingers form their own row of the same fingers at the
+# right end of the diode's row, with a dummy at each end.
 
 set bits {drain_base 248 drain_4 120 drain_3 60 drain_2 30 drain_1 15 drain_0 8}
 set rows 4
+set centre {restore restore diode restore restore}
 
 set sequence {}
 foreach {net count} $bits {
@@ -450,14 +493,19 @@ foreach {net count} $bits {
     }
 }
 set sequence [lmap item [lsort -real -index 0 $sequence] {lindex $item 1}]
-set per_row  [expr {int(ceil(([llength $sequence] + 1.0) / $rows))}]
-set sequence [linsert $sequence [expr {$per_row + $per_row / 2}] diode]
+set per_row  [expr {int(ceil(([llength $sequence] + [llength $centre]) / double($rows)))}]
+set sequence [linsert $sequence [expr {$per_row + ($per_row - [llength $centre]) / 2}] {*}$centre]
 
 for {set row 0} {$row < $rows} {incr row} {
     set fingers [lrange $sequence [expr {$row * $per_row}] [expr {($row + 1) * $per_row - 1}]]
     while {[llength $fingers] < $per_row} {lappend fingers dummy}
     new_slab sink$row [expr {$row % 2 ? -1 : 1}]
-    finger_row xsink$row 1 0.5 sg [concat dummy $fingers dummy]
+    set right [finger_row xsink$row 1 0.5 sg [concat dummy $fingers dummy]]
+    if {$row == 1} {
+        finger_row xmcbf 1 0.5 cascode_foot {
+            dummy cascode_foot cascode_foot cascode_foot cascode_foot dummy
+        } [expr {$right + 1.6}] nfet_01v8_lvt
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -470,8 +518,8 @@ for {set row 0} {$row < $rows} {incr row} {
 new_slab ramp 1
 
 set x [devices {
-    xmholdn  nfet_01v8_lvt  4     0.15  4  sg           hold         ibias        vss
-    xmholdp  pfet_01v8      4     0.15  4  sg           ramping      ibias        vdd
+    xmholdn  nfet_01v8_lvt  4     0.15  4  sg           hold         isink        vss
+    xmholdp  pfet_01v8      4     0.15  4  sg           ramping      isink        vdd
     xmdn     nfet_01v8      4     0.5   1  vss          sg           done_sense   vss
 } 0 1.6]
 set x [capacitors {
@@ -516,7 +564,7 @@ foreach plate {dummy toff_cap_1 toff_cap_0 toff_cap_1 vss toff_cap_1 toff_cap_0 
 capacitors $units $x
 
 # ------------------------------------------------------------------------------
-# Kick switches, ramp state and reservoir switch
+# Kick switches, ramp state and restore timer
 # ------------------------------------------------------------------------------
 
 new_slab state 1
@@ -524,52 +572,55 @@ new_slab state 1
 set x [devices {
     xmks     nfet_01v8      12    0.15  8  kick_low     kick_stop_b  kick_mid     vss
     xmkt     nfet_01v8      12    0.15  8  vss          inject       kick_low     vss
-    xmkrm    nfet_01v8      1     0.5   1  vss          ibias        kick_sink    vss
+    xmkrm    nfet_01v8      1     0.5   1  vss          isink        kick_sink    vss
     xmreset  nfet_01v8      2     0.15  1  vss          done         active       vss
-    xmleak   nfet_01v8      0.42  4     1  vss          ibias        active       vss
+    xmleak   nfet_01v8      0.42  4     1  vss          isink        active       vss
     xmdp     pfet_01v8      0.42  8     1  vdd          vss          done_sense   vdd
     xmset    pfet_01v8      4     0.15  1  vdd          inject_b     active       vdd
-    xmresn   nfet_01v8_lvt  4     0.15  4  reservoir    res_on       ibias        vss
-    xmresp   pfet_01v8      4     0.15  4  reservoir    res_on_b     ibias        vdd
     xmrset   pfet_01v8      1     0.15  1  vdd          hold         restore      vdd
-    xmrbleed nfet_01v8      0.42  4     1  vss          ibias        restore      vss
+    xmrbleed nfet_01v8      0.42  4     1  vss          isink        restore      vss
 } 0 1.6]
-capacitors {xcactive 16 active vss  xcrestore 10 restore vss} $x
+capacitors {xcactive 16 active vss  xcrestore 15 restore vss} $x
 
 # ------------------------------------------------------------------------------
-# Bit gates
+# 5 V NMOS: enable pull-downs and clamps, vdd detector, bit gates
 # ------------------------------------------------------------------------------
 
 new_slab gates 1
 
 devices {
-    xmgn4    nfet_01v8      4     0.15  1  enable_4     strength4    enable_bits  vss
-    xmgp4    pfet_01v8      4     0.15  1  enable_4     strength4_b  enable_bits  vdd
-    xmgoff4  nfet_01v8      1     0.15  1  vss          strength4_b  enable_4     vss
-    xmgn3    nfet_01v8      2     0.15  1  enable_3     strength3    enable_bits  vss
-    xmgp3    pfet_01v8      2     0.15  1  enable_3     strength3_b  enable_bits  vdd
-    xmgoff3  nfet_01v8      1     0.15  1  vss          strength3_b  enable_3     vss
-    xmgn2    nfet_01v8      1     0.15  1  enable_2     strength2    enable_bits  vss
-    xmgp2    pfet_01v8      1     0.15  1  enable_2     strength2_b  enable_bits  vdd
-    xmgoff2  nfet_01v8      1     0.15  1  vss          strength2_b  enable_2     vss
-    xmgn1    nfet_01v8      1     0.15  1  enable_1     strength1    enable_bits  vss
-    xmgp1    pfet_01v8      1     0.15  1  enable_1     strength1_b  enable_bits  vdd
-    xmgoff1  nfet_01v8      1     0.15  1  vss          strength1_b  enable_1     vss
-    xmgn0    nfet_01v8      1     0.15  1  enable_0     strength0    enable_bits  vss
-    xmgp0    pfet_01v8      1     0.15  1  enable_0     strength0_b  enable_bits  vdd
-    xmgoff0  nfet_01v8      1     0.15  1  vss          strength0_b  enable_0     vss
+    xmebn       nfet_g5v0d10v5  4     0.5  2  vss       enable_fast_b  enable_base    vss
+    xmebitn     nfet_g5v0d10v5  4     0.5  2  vss       enable_fast_b  enable_bits    vss
+    xmebsafe    nfet_g5v0d10v5  2     0.5  1  vss       enable_unsafe  enable_base    vss
+    xmebitsafe  nfet_g5v0d10v5  2     0.5  1  vss       enable_unsafe  enable_bits    vss
+    xmebclamp   nfet_g5v0d10v5  0.42  0.5  1  vss       vdd_absent     enable_base    vss
+    xmebitclamp nfet_g5v0d10v5  0.42  0.5  1  vss       vdd_absent     enable_bits    vss
+    xmcbclamp   nfet_g5v0d10v5  1     0.5  1  vss       vdd_absent     icascode       vss
+    xmabn       nfet_g5v0d10v5  1     0.5  1  vss       vdd            vdd_absent     vss
+    xmunsafen   nfet_g5v0d10v5  0.42  20   1  vss       vdd            enable_unsafe  vss
+    xmrgn       nfet_g5v0d10v5  1     0.5  1  vss       res_on         restore_gate   vss
+    xmgn4       nfet_g5v0d10v5  4     0.5  1  enable_4  strength4      enable_bits    vss
+    xmgoff4     nfet_g5v0d10v5  1     0.5  1  vss       strength4_b    enable_4       vss
+    xmgn3       nfet_g5v0d10v5  2     0.5  1  enable_3  strength3      enable_bits    vss
+    xmgoff3     nfet_g5v0d10v5  1     0.5  1  vss       strength3_b    enable_3       vss
+    xmgn2       nfet_g5v0d10v5  1     0.5  1  enable_2  strength2      enable_bits    vss
+    xmgoff2     nfet_g5v0d10v5  1     0.5  1  vss       strength2_b    enable_2       vss
+    xmgn1       nfet_g5v0d10v5  1     0.5  1  enable_1  strength1      enable_bits    vss
+    xmgoff1     nfet_g5v0d10v5  1     0.5  1  vss       strength1_b    enable_1       vss
+    xmgn0       nfet_g5v0d10v5  1     0.5  1  enable_0  strength0      enable_bits    vss
+    xmgoff0     nfet_g5v0d10v5  1     0.5  1  vss       strength0_b    enable_0       vss
 } 0 1.6
 
 # ------------------------------------------------------------------------------
 # Sink gate reservoir
 # ------------------------------------------------------------------------------
-# Six 30 um MIM units in one row, the bottom plates on vss.
+# Six 30 um MIM units in one row on isink, the bottom plates on vss.
 
 new_slab reservoir 1
 
 capacitors {
-    xcres1 30 reservoir vss  xcres2 30 reservoir vss  xcres3 30 reservoir vss
-    xcres4 30 reservoir vss  xcres5 30 reservoir vss  xcres6 30 reservoir vss
+    xcres1 30 isink vss  xcres2 30 isink vss  xcres3 30 isink vss
+    xcres4 30 isink vss  xcres5 30 isink vss  xcres6 30 isink vss
 } 0
 
 # ------------------------------------------------------------------------------
@@ -623,7 +674,7 @@ foreach name $stack {
 # spine beside it to keep the drain spines off it.
 
 set ports {vddh vdd vss inject toff1 toff0 strength4 strength3 strength2 strength1 strength0
-           ibias iramp kgate pg sw_en}
+           isink icascode irestore iramp kgate pg sw_en}
 
 set slab top
 set spine_x $spine_start
