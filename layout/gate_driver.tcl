@@ -397,8 +397,7 @@ substrate_ring $right
 # Cascode bias domain: enable pull-ups, bit pass gates, restore gate drive
 # ------------------------------------------------------------------------------
 # Every PMOS here has its well on icascode, which sits below vddh, so the
-# row has its own vss p+ ring like the vddh row. The four hold units of
-# icascode stand at the end of the row, next to the pull-ups they feed.
+# row has its own vss p+ ring like the vddh row.
 
 new_slab pullups -1 3.2
 
@@ -413,10 +412,39 @@ set right [devices {
     xmgp1    pfet_g5v0d10v5  2.5   0.5  1  enable_1  strength1_b    enable_bits    icascode
     xmgp0    pfet_g5v0d10v5  1.5   0.5  1  enable_0  strength0_b    enable_bits    icascode
 } 0 2.6]
-set right [capacitors {
-    xccb1 30 icascode vss  xccb2 30 icascode vss  xccb3 30 icascode vss  xccb4 30 icascode vss
-} $right]
 substrate_ring $right
+
+# ------------------------------------------------------------------------------
+# 5 V NMOS: enable pull-downs and clamps, vdd detector, bit gates
+# ------------------------------------------------------------------------------
+# The enables swing in antiphase to enable_fast_b and charge from icascode,
+# so this row and the pull-ups stand between the vddh row and the cascodes,
+# which keeps all three nets short.
+
+new_slab gates 1
+
+devices {
+    xmebn       nfet_g5v0d10v5  4     0.5  2  vss       enable_fast_b  enable_base    vss
+    xmebitn     nfet_g5v0d10v5  4     0.5  2  vss       enable_fast_b  enable_bits    vss
+    xmebsafe    nfet_g5v0d10v5  2     0.5  1  vss       enable_unsafe  enable_base    vss
+    xmebitsafe  nfet_g5v0d10v5  2     0.5  1  vss       enable_unsafe  enable_bits    vss
+    xmebclamp   nfet_g5v0d10v5  0.42  0.5  1  vss       vdd_absent     enable_base    vss
+    xmebitclamp nfet_g5v0d10v5  0.42  0.5  1  vss       vdd_absent     enable_bits    vss
+    xmcbclamp   nfet_g5v0d10v5  1     0.5  1  vss       vdd_absent     icascode       vss
+    xmabn       nfet_g5v0d10v5  1     0.5  1  vss       vdd            vdd_absent     vss
+    xmunsafen   nfet_g5v0d10v5  0.42  20   1  vss       vdd            enable_unsafe  vss
+    xmrgn       nfet_g5v0d10v5  1     0.5  1  vss       res_on         restore_gate   vss
+    xmgn4       nfet_g5v0d10v5  4     0.5  1  enable_4  strength4      enable_bits    vss
+    xmgoff4     nfet_g5v0d10v5  1     0.5  1  vss       strength4_b    enable_4       vss
+    xmgn3       nfet_g5v0d10v5  2     0.5  1  enable_3  strength3      enable_bits    vss
+    xmgoff3     nfet_g5v0d10v5  1     0.5  1  vss       strength3_b    enable_3       vss
+    xmgn2       nfet_g5v0d10v5  1     0.5  1  enable_2  strength2      enable_bits    vss
+    xmgoff2     nfet_g5v0d10v5  1     0.5  1  vss       strength2_b    enable_2       vss
+    xmgn1       nfet_g5v0d10v5  1     0.5  1  enable_1  strength1      enable_bits    vss
+    xmgoff1     nfet_g5v0d10v5  1     0.5  1  vss       strength1_b    enable_1       vss
+    xmgn0       nfet_g5v0d10v5  1     0.5  1  enable_0  strength0      enable_bits    vss
+    xmgoff0     nfet_g5v0d10v5  1     0.5  1  vss       strength0_b    enable_0       vss
+} 0 1.6
 
 # ------------------------------------------------------------------------------
 # Standard cells: kick delay, ramp state, enables
@@ -449,14 +477,18 @@ standard_cells {
 }
 
 # ------------------------------------------------------------------------------
-# 5 V NMOS: native kick cascode, switch cascodes, cascode replica, restore
+# Kick switches and 5 V NMOS: kick cascode, switch cascodes, replica, restore
 # ------------------------------------------------------------------------------
-# MCBR copies one sink finger's cascode, so it stands at the end of the
-# cascodes. The restore cascode and switch follow it.
+# The kick switches lead the row, beside the native cascode above them, so
+# that inject and kick_mid stay short. Wiring on inject delays the turn-on
+# directly. MCBR copies one sink finger's cascode, so it stands at the end
+# of the cascodes, and the restore cascode and switch follow it.
 
 new_slab cascode -1
 
 devices {
+    xmkt   nfet_01v8       12    0.15 8   vss          inject       kick_low  vss
+    xmks   nfet_01v8       12    0.15 8   kick_low     kick_stop_b  kick_mid  vss
     xmkc   nfet_05v0_nvt   15    0.9  20  kick_mid     vdd          kick_top  vss
     xmkrc  nfet_g5v0d10v5  1     0.5  1   kick_sink    vdd          kick_ref  vss
     xmcb   nfet_g5v0d10v5  12.4  0.5  4   drain_base   enable_base  pg        vss
@@ -564,14 +596,12 @@ foreach plate {dummy toff_cap_1 toff_cap_0 toff_cap_1 vss toff_cap_1 toff_cap_0 
 capacitors $units $x
 
 # ------------------------------------------------------------------------------
-# Kick switches, ramp state and restore timer
+# Ramp state and restore timer
 # ------------------------------------------------------------------------------
 
 new_slab state 1
 
 set x [devices {
-    xmks     nfet_01v8      12    0.15  8  kick_low     kick_stop_b  kick_mid     vss
-    xmkt     nfet_01v8      12    0.15  8  vss          inject       kick_low     vss
     xmkrm    nfet_01v8      1     0.5   1  vss          isink        kick_sink    vss
     xmreset  nfet_01v8      2     0.15  1  vss          done         active       vss
     xmleak   nfet_01v8      0.42  4     1  vss          isink        active       vss
@@ -583,44 +613,23 @@ set x [devices {
 capacitors {xcactive 16 active vss  xcrestore 15 restore vss} $x
 
 # ------------------------------------------------------------------------------
-# 5 V NMOS: enable pull-downs and clamps, vdd detector, bit gates
+# Sink gate reservoir and cascode bias hold
 # ------------------------------------------------------------------------------
-
-new_slab gates 1
-
-devices {
-    xmebn       nfet_g5v0d10v5  4     0.5  2  vss       enable_fast_b  enable_base    vss
-    xmebitn     nfet_g5v0d10v5  4     0.5  2  vss       enable_fast_b  enable_bits    vss
-    xmebsafe    nfet_g5v0d10v5  2     0.5  1  vss       enable_unsafe  enable_base    vss
-    xmebitsafe  nfet_g5v0d10v5  2     0.5  1  vss       enable_unsafe  enable_bits    vss
-    xmebclamp   nfet_g5v0d10v5  0.42  0.5  1  vss       vdd_absent     enable_base    vss
-    xmebitclamp nfet_g5v0d10v5  0.42  0.5  1  vss       vdd_absent     enable_bits    vss
-    xmcbclamp   nfet_g5v0d10v5  1     0.5  1  vss       vdd_absent     icascode       vss
-    xmabn       nfet_g5v0d10v5  1     0.5  1  vss       vdd            vdd_absent     vss
-    xmunsafen   nfet_g5v0d10v5  0.42  20   1  vss       vdd            enable_unsafe  vss
-    xmrgn       nfet_g5v0d10v5  1     0.5  1  vss       res_on         restore_gate   vss
-    xmgn4       nfet_g5v0d10v5  4     0.5  1  enable_4  strength4      enable_bits    vss
-    xmgoff4     nfet_g5v0d10v5  1     0.5  1  vss       strength4_b    enable_4       vss
-    xmgn3       nfet_g5v0d10v5  2     0.5  1  enable_3  strength3      enable_bits    vss
-    xmgoff3     nfet_g5v0d10v5  1     0.5  1  vss       strength3_b    enable_3       vss
-    xmgn2       nfet_g5v0d10v5  1     0.5  1  enable_2  strength2      enable_bits    vss
-    xmgoff2     nfet_g5v0d10v5  1     0.5  1  vss       strength2_b    enable_2       vss
-    xmgn1       nfet_g5v0d10v5  1     0.5  1  enable_1  strength1      enable_bits    vss
-    xmgoff1     nfet_g5v0d10v5  1     0.5  1  vss       strength1_b    enable_1       vss
-    xmgn0       nfet_g5v0d10v5  1     0.5  1  enable_0  strength0      enable_bits    vss
-    xmgoff0     nfet_g5v0d10v5  1     0.5  1  vss       strength0_b    enable_0       vss
-} 0 1.6
-
-# ------------------------------------------------------------------------------
-# Sink gate reservoir
-# ------------------------------------------------------------------------------
-# Six 30 um MIM units in one row on isink, the bottom plates on vss.
+# Ten 30 um MIM units in two rows of five, six on isink and four on
+# icascode, the bottom plates on vss.
 
 new_slab reservoir 1
 
 capacitors {
     xcres1 30 isink vss  xcres2 30 isink vss  xcres3 30 isink vss
-    xcres4 30 isink vss  xcres5 30 isink vss  xcres6 30 isink vss
+    xcres4 30 isink vss  xcres5 30 isink vss
+} 0
+
+new_slab hold 1
+
+capacitors {
+    xcres6 30 isink vss  xccb1 30 icascode vss  xccb2 30 icascode vss
+    xccb3 30 icascode vss  xccb4 30 icascode vss
 } 0
 
 # ------------------------------------------------------------------------------
