@@ -402,8 +402,8 @@ substrate_ring $right
 new_slab pullups -1 3.2
 
 set right [devices {
-    xmebp    pfet_g5v0d10v5  5     0.5  8  icascode  enable_fast_b  enable_base    icascode
-    xmebitp  pfet_g5v0d10v5  5     0.5  8  icascode  enable_fast_b  enable_bits    icascode
+    xmebp    pfet_g5v0d10v5  6     0.5  4  icascode  enable_fast_b  enable_base    icascode
+    xmebitp  pfet_g5v0d10v5  6     0.5  4  icascode  enable_fast_b  enable_bits    icascode
     xmunsafe pfet_g5v0d10v5  2     0.5  1  icascode  vdd            enable_unsafe  icascode
     xmrgp    pfet_g5v0d10v5  1     0.5  1  icascode  res_on         restore_gate   icascode
     xmgp4    pfet_g5v0d10v5  5     0.5  4  enable_4  strength4_b    enable_bits    icascode
@@ -424,8 +424,8 @@ substrate_ring $right
 new_slab gates 1
 
 devices {
-    xmebn       nfet_g5v0d10v5  4     0.5  2  vss       enable_fast_b  enable_base    vss
-    xmebitn     nfet_g5v0d10v5  4     0.5  2  vss       enable_fast_b  enable_bits    vss
+    xmebn       nfet_g5v0d10v5  2     0.5  2  vss       enable_fast_b  enable_base    vss
+    xmebitn     nfet_g5v0d10v5  2     0.5  2  vss       enable_fast_b  enable_bits    vss
     xmebsafe    nfet_g5v0d10v5  2     0.5  1  vss       enable_unsafe  enable_base    vss
     xmebitsafe  nfet_g5v0d10v5  2     0.5  1  vss       enable_unsafe  enable_bits    vss
     xmebclamp   nfet_g5v0d10v5  0.42  0.5  1  vss       vdd_absent     enable_base    vss
@@ -457,9 +457,8 @@ standard_cells {
     xdly2   dlygate4sd3_1  {A delay_1     X delay_2}
     xstop   inv_8          {A delay_2     Y kick_stop_b}
     xinjb   inv_1          {A inject      Y inject_b}
-    xactb   inv_1          {A active      Y active_b}
     xswen   or2_4          {A inject      B active  X sw_en}
-    xramp   nor2_1         {A inject      B active_b  Y ramping}
+    xramp   nor2_1         {A inject      B enable_fast_b  Y ramping}
     xhold   inv_1          {A ramping     Y hold}
     xdone   buf_1          {A done_sense  X done}
     xresn   nand3_1        {A restore     B inject_b  C hold  Y res_on}
@@ -544,15 +543,17 @@ for {set row 0} {$row < $rows} {incr row} {
 # Ramp: hold gates, kickback trims and ramp mirror
 # ------------------------------------------------------------------------------
 # The devices on sg stand in this row beside the sink array. The ramp mirror
-# is seven 1/8 units, MRD's three between MRM's four in one row, so the
-# two share a centroid, with a dummy unit at each end.
+# is seven L = 8 fingers, MRD's three of 1 um between MRM's four of
+# 0.825 um, so the two share a centroid, with a dummy finger at each end.
+# The widths differ, so each finger is its own generator cell in its own
+# ring, and the rings stand 0.6 um apart.
 
 new_slab ramp 1
 
 set x [devices {
-    xmholdn  nfet_01v8_lvt  4     0.15  4  sg           hold         isink        vss
+    xmholdn  nfet_05v0_nvt  4     0.9   4  sg           hold         isink        vss
     xmholdp  pfet_01v8      4     0.15  4  sg           ramping      isink        vdd
-    xmdn     nfet_01v8      4     0.5   1  vss          sg           done_sense   vss
+    xmdn     nfet_01v8      6     0.5   1  vss          sg           done_sense   vss
 } 0 1.6]
 set x [capacitors {
     xcqb     4.31   enable_base_b  sg
@@ -560,9 +561,13 @@ set x [capacitors {
     xcq3     2.12   enable_3_b     sg
     xcq4     3.0    enable_4_b     sg
 } $x]
-set x [finger_row xmramp 1 8 iramp {
-    dummy ramp_source iramp ramp_source iramp ramp_source iramp ramp_source dummy
-} $x]
+set index 0
+foreach {token w} {
+    dummy 1  ramp_source 0.825  iramp 1  ramp_source 0.825  iramp 1
+    ramp_source 0.825  iramp 1  ramp_source 0.825  dummy 1
+} {
+    set x [expr {[finger_row xmramp[incr index] $w 8 iramp [list $token] $x] + 0.6}]
+}
 devices {
     xmrs     nfet_01v8      1     0.15  1  ramp_source  ramping      sg           vss
 } [expr {$x + 1.6}] 1.6
