@@ -20,14 +20,14 @@ held current is not. On the turnon deck at ss_cold, run alone in ngspice
 with the driver's netlist exchanged and every other cell extracted, the
 held operating point gives the figures below.
 
-============================================ ========== ===========
-Driver netlist                               Code 0     Code 14
-============================================ ========== ===========
-Schematic                                    35.98 mA   50.34 mA
-Drawn                                        33.43 mA   46.67 mA
-Drawn, MSB as the schematic's nf = 248 device 35.47 mA
-Drawn, replica as the schematic's nf = 24     33.65 mA
-============================================ ========== ===========
+============================================== ========== ===========
+Driver netlist                                 Code 0     Code 14
+============================================== ========== ===========
+Schematic                                      35.98 mA   50.34 mA
+Drawn                                          33.43 mA   46.67 mA
+Drawn, MSB as the schematic's nf = 248 device  35.47 mA
+Drawn, replica as the schematic's nf = 24      33.65 mA
+============================================== ========== ===========
 
 sg and icascode stand within 1 mV and 3 mV of each other in both
 netlists. The kit model gives one device of nf = 248 some 6% more current
