@@ -69,7 +69,8 @@ save i(vout_sense) v(inject) v(vss)
 * The run ends once the out current is below 1 mA after inject falls,
 * well past the 10% point of any ramp, which is the last that the
 * figures read, and ngspice reports that stop as 'Too many iterations
-* without convergence'. A ramp that never gets there runs on to 250 ns.
+* without convergence'. A ramp that never gets there runs on to 350 ns,
+* which leaves room for the toff 11 ramp at ff_hot_rc_high and its tail.
 * A step of 100 ps gave the 80 ns ramp within 0.01 ns of a 20 ps step at tt.
 stop when time > $&ramp_from when i(vout_sense) > -1m
 
@@ -82,7 +83,7 @@ stop when time > $&ramp_from when i(vout_sense) > -1m
 foreach code 1 2 3
   alterparam toff_code = $code
   reset
-  tran 100p 250n
+  tran 100p 350n
 
   let iout = -i(vout_sense)
   let inject_level = v(inject) - v(vss)

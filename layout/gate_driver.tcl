@@ -544,7 +544,7 @@ for {set row 0} {$row < $rows} {incr row} {
 # ------------------------------------------------------------------------------
 # The devices on sg stand in this row beside the sink array. The ramp mirror
 # is seven L = 8 fingers, MRD's three of 1 um between MRM's four of
-# 0.825 um, so the two share a centroid, with a dummy finger at each end.
+# 0.9 um, so the two share a centroid, with a dummy finger at each end.
 # The widths differ, so each finger is its own generator cell in its own
 # ring, and the rings stand 0.6 um apart.
 
@@ -563,8 +563,8 @@ set x [capacitors {
 } $x]
 set index 0
 foreach {token w} {
-    dummy 1  ramp_source 0.825  iramp 1  ramp_source 0.825  iramp 1
-    ramp_source 0.825  iramp 1  ramp_source 0.825  dummy 1
+    dummy 1  ramp_source 0.9  iramp 1  ramp_source 0.9  iramp 1
+    ramp_source 0.9  iramp 1  ramp_source 0.9  dummy 1
 } {
     set x [expr {[finger_row xmramp[incr index] $w 8 iramp [list $token] $x] + 0.6}]
 }
