@@ -42,9 +42,12 @@ endmodule
 // ------------------------------------------------------------------------------
 // Canceller current
 // ------------------------------------------------------------------------------
-// Linear rise centred on the delay, held current while inject is high, then a
-// linear ramp to zero. Rise and turn-off are 10% to 90% figures, so each full
-// ramp is 1.25 times its figure.
+// The array gate settles on the replica with one time constant once the kick
+// has carried it past the threshold, so the current rises as a first-order
+// step after a dead time: delay is its 50% point and rise its 10% to 90% time,
+// which is the time constant times ln 9. The current is held while inject is
+// high and then ramps linearly to zero. Turn-off is a 10% to 90% figure, so the
+// full ramp is 1.25 times it.
 
 module canceller_current_model #(
     parameter real DELAY_NS      = 0.73,
@@ -61,9 +64,9 @@ module canceller_current_model #(
     output real  vddh_a
 );
 
-    localparam real RISE_FULL_NS = RISE_NS / 0.8;
+    localparam real TAU_NS       = RISE_NS / $ln(9.0);
+    localparam real DEAD_NS      = DELAY_NS - TAU_NS * $ln(2.0);
     localparam real RAMP_FULL_NS = TURNOFF_NS / 0.8;
-    localparam real RISE_START_NS = DELAY_NS - RISE_FULL_NS / 2;
 
     real fired_at, released_at;
     bit  fired = 0, released = 0;
@@ -87,7 +90,7 @@ module canceller_current_model #(
         end
 
     always #(STEP_NS) begin
-        rise = fired ? share(($realtime - fired_at - RISE_START_NS) / RISE_FULL_NS) : 0.0;
+        rise = fired ? settled(($realtime - fired_at - DEAD_NS) / TAU_NS) : 0.0;
         ramp = released ? 1.0 - share(($realtime - released_at - RAMP_DELAY_NS) / RAMP_FULL_NS) : 1.0;
         out_a  = 1e-3 * HELD_MA * rise * ramp;
 
@@ -97,6 +100,10 @@ module canceller_current_model #(
 
     function automatic real share(input real x);
         return x < 0.0 ? 0.0 : (x > 1.0 ? 1.0 : x);
+    endfunction
+
+    function automatic real settled(input real x);
+        return x < 0.0 ? 0.0 : 1.0 - $exp(-x);
     endfunction
 
 endmodule
