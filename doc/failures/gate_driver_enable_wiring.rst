@@ -56,3 +56,60 @@ With the enable inverters of the retuned schematic (MEBP and MEBITP at
 and 0.839 ns at tt, against 0.824 and 0.697 ns on the schematic (turnon at
 the same supplies, extracted and with `--schematic`). The rest of the gap
 is the nor2_4's own extracted wiring and the 5 V gate load that it drives.
+
+3. Remaining gap on the cascode bias
+------------------------------------
+
+With the bias reference of constant-gm and falling-with-temperature units,
+the drawn driver gives 0.840 ns from the wake edge to half the out current
+at tt against 0.697 ns with every cell from its schematic, and 1.125 ns at
+ss, 85 C, vdd 1.62 V and vddh 3.0 V, where the 1.1 ns bound is missed
+(turnon, extracted and with `--schematic`, no extra supply points).
+
+The gap was split on the extracted turnon deck at tt and code 14, run alone
+in ngspice. The table below gives the 50% points in the deck in ns, with
+the injection taken at half of the 47.8 mA mirror current. Only the
+driver's netlist or its wiring changes from row to row unless the row says
+otherwise.
+
+=================================== ====== ============= =========== ===========
+Driver netlist                      inject enable_fast_b enable_base injection
+=================================== ====== ============= =========== ===========
+Drawn, extracted                    2.379  2.593         2.870       3.193
+Drawn, no wiring                    2.353  2.497         2.668       3.103
+Schematic                           2.335  2.484         2.649       3.110
+Schematic, every cell               2.303  2.456         2.596       3.012
+No wiring on inject                 2.337  2.554         2.792       3.172
+No wiring on enable_fast_b          2.379  2.527         2.733       3.171
+No wiring on enable_base, _bits     2.379  2.559         2.727       3.174
+No wiring on enable_0 to enable_4   2.379  2.594         2.843       3.133
+No wiring on pg                     2.379  2.588         2.821       3.156
+No wiring on the drains             2.379  2.593         2.837       3.267
+=================================== ====== ============= =========== ===========
+
+The driver's devices match its schematic, so its 83 ps are all wiring. The
+largest single part is on the five pass gate outputs enable_0 to enable_4
+(60 ps). Each carries 71 to 80 fF, mostly coupling to the static strength,
+strength_b and res_on tracks that run beside it in the bundle, and all of
+it is charged from enable_bits through the bit pass gates. The wiring on
+the drains speeds the edge, because it draws charge from pg. The other
+100 ps between the two schematic rows lie in the bias reference and the
+level shifter, outside the driver.
+
+Larger devices give back little. The table below gives the injection time
+with devices added in parallel to the extracted driver.
+
+================================================ =========
+Devices added                                    injection
+================================================ =========
+None                                             3.193
+Second nor2_4 on enable_fast_b                   3.174
+1.8 V pull-down of 2.6 um on enable_fast_b only  3.154
+Bit pass gates doubled                           3.184
+MEBP and MEBITP doubled                          3.179
+Pass gates, pull-ups and pull-down together      3.129
+================================================ =========
+
+No change was made to the driver. The gap is expected to close only when
+the pass gates stand beside their cascodes in the cascode row, so that
+enable_0 to enable_4 leave the bundle and enable_bits alone runs its length.
