@@ -110,6 +110,7 @@ MEBP and MEBITP doubled                          3.179
 Pass gates, pull-ups and pull-down together      3.129
 ================================================ =========
 
-No change was made to the driver. The gap is expected to close only when
-the pass gates stand beside their cascodes in the cascode row, so that
-enable_0 to enable_4 leave the bundle and enable_bits alone runs its length.
+None of these was carried into the driver. Placing each pass gate beside
+its cascode in the cascode row would take enable_0 to enable_4 out of the
+bundle and leave enable_bits alone on its length. That layout has not been
+drawn.
