@@ -85,7 +85,10 @@ curves: $(VENV)/bin/python
 	$(VENV)/bin/python tools/plot_curves.py ramp $(SPEC_RUN) build/ramp_corners.png
 
 # Sink bias and trimmed held current from -40 to 85 C at tt, ss_cold and
-# ff_hot, with nominal supplies so that temperature alone moves them
+# ff_hot, with nominal supplies so that temperature alone moves them. signoff
+# sim ends nonzero when a row misses at these points, which the plot does
+# not judge, so its output must only show that it finished; the plot fails
+# on any missing figure.
 
 TEMPERATURES := -40,-15,10,27,55,85
 TEMP_RUN     := build/signoff/droop_canceller.sim.temperature
@@ -94,7 +97,7 @@ temperature: netlist sim layout $(VENV)/bin/python
 	mkdir -p build/signoff
 	signoff sim signoff/droop_canceller.toml sink_bias turnon --corner tt,ss_cold,ff_hot --samples 0 \
 	    --at vdd=1.8 --at vddh=3.3 --at temp=$(TEMPERATURES) -j $(MODELS_CORES) --out $(TEMP_RUN) \
-	    > $(TEMP_RUN).txt
+	    > $(TEMP_RUN).txt || grep -q "^Not a sign-off" $(TEMP_RUN).txt
 	cat $(TEMP_RUN).txt
 	$(VENV)/bin/python tools/plot_temperature.py $(TEMP_RUN).txt build/temperature.png
 

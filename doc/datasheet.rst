@@ -18,9 +18,12 @@ vdd package (60 ns). No comparator senses the rail. The wake sequencer fires
 the canceller and the baseband power switch on the same clock edge.
 
 The design has four analog blocks. A constant-gm reference on vddh sets the
-sink and ramp currents. A level shifter releases the array-gate keeper. The
-gate driver holds the replica, a kick through the PMOS dead zone, the switched
-and trimmed sink and the ramp integrator. The array has 60 units of
+ramp current, and the sum of its current and a branch that falls with
+temperature sets the sink current, so a part trimmed at 27 C holds its
+injected current from -40 to 85 C. A level shifter releases the array-gate
+keeper. The gate driver holds the replica, a kick through the PMOS dead
+zone, the switched and trimmed sink under cascodes biased from vddh, the
+ramp integrator and the restore of the sink gate after the ramp. The array has 60 units of
 g5v0d10v5 PMOS, 3.36 mm in all at L = 0.5 um, with its drains on their own
 pin. The reference, the level shifter, the gate driver and the injection
 unit are drawn in Magic (section 7) and signed off from their extracted
@@ -93,16 +96,31 @@ enabled through the ramp. It is set while inject is high, cleared by the
 detector and bled by a copy of the sink diode, so its only DC state is clear
 and the driver cannot power up in the ramp state.
 
-The strength bits' cascodes take their gate from enable_bits, a twin of the
-base enable, through static pass gates set by the code, so every bit turns
-on with the base. A 10.9 pF MIM reservoir sits on the diode node and joins
-the sink gate through the hold gate outside the ramp. The sinks give up part
-of their channel charge to the gate when they saturate at the edge, and the
-reservoir holds the gate within a fifth of the swing that the gate alone
-would take. A second switch keeps the reservoir apart from the diode node
-from the start of the ramp until about 0.5 us after it ends, or until the
-next inject, so that the diode first restores the discharged sink gate and
-the two then rejoin with no charge to share.
+The sink bias isink is the sum of four units of the constant-gm current and
+four units of a branch that carries the gate-source voltage of a diode onto
+an n+ diffusion resistor through a matched follower. The branch has no loop
+of its own, so it conducts exactly when the constant-gm core does, and its
+weight is set by the count of like PMOS units. The ramp current iramp stays
+on the constant-gm units alone, so the turn-off still tracks a kit resistor
+times a MIM capacitor.
+
+The sink cascodes take their gates from a bias made on vddh from icascode,
+a copy of isink, in a replica of one cascode on a diode at the sinks'
+density, held by 7.3 pF of MIM. 5 V inverters on that bias drive the base
+and bit enables, and static 5 V pass gates set by the code join each bit, so
+every bit turns on with the base and the sinks stay saturated from vdd
+1.62 to 1.98 V. A detector on vddh clamps the bias and the enables to vss
+while vdd is absent or still rising, so the array cannot fire into an
+unpowered vdd. A 10.9 pF MIM reservoir sits on the sink diode node and
+joins the sink gate through the hold gate outside the ramp, so a kick of
+the sinks' channel charge at the edge moves the gate a fifth as far as it
+would alone.
+
+When the ramp ends, the restore joins four more diode fingers at the sink
+diode's density to the diode node for about 1 us, fed by irestore, four
+copies of isink taken from a gate line of their own (restore_bias), so the
+sink gate settles on the diode's own bias within the sequencer's block and
+the switching never reaches the reference core.
 
 The sequencer raises pwr_en and inject on the third rising clock edge after
 wake_req rises, once its block has cleared, and their pins follow that edge
@@ -125,17 +143,17 @@ The turn-off time is counted from 90% to 10% of the peak injection current.
 The codes are listed below with the least ramp_cycles that covers the whole
 ramp, counted from the fall of inject to the point where the out current
 falls below 1 mA. That is the slowest ramp end over the five corners, over
-the 60 mismatch samples too for code 00 (155.6 ns), and 5% more for
-mismatch for the other codes (178.3, 208.6 and 236.7 ns at ff_hot_rc_high),
+the 60 mismatch samples too for code 00 (172.6 ns), and 5% more for
+mismatch for the other codes (209.0, 245.8 and 280.0 ns at ff_hot_rc_high),
 in cycles of 5 ns.
 
 ============ ========== =========== ============= ============= =================
 toff1, toff0 Nominal    At tt (ns)  Fastest (ns)  Slowest (ns)  Least ramp_cycles
 ============ ========== =========== ============= ============= =================
-00           80 ns      76.5        64.8          97.5          32
-01           100 ns     93.2        84.2          117.7         38
-10           120 ns     110.7       98.3          142.3         44
-11           140 ns     127.4       110.6         165.3         50
+00           80 ns      82.2        64.8          105.1         35
+01           100 ns     101.3       84.4          124.9         42
+10           120 ns     120.9       99.1          150.4         50
+11           140 ns     139.5       112.6         175.4         57
 ============ ========== =========== ============= ============= =================
 
 The turn-off figures are from the ramp and ramp_codes benches of the CI run
@@ -154,16 +172,17 @@ nominal supplies. The tester holds test_hold high, so that inject and pwr_en
 stay high, and sets the code for a vddh supply current of 50.4 mA above idle,
 which is 48 mA at out plus the replica's share (1 + 1/20). The vdd supply or
 its load must absorb the injected current while test_hold is high. The code
-has five bits, and one step is about 1.0 mA of vddh current at tt (0.79 to
-1.44 mA over the five corners, turnon bench).
+has five bits, and one step is about 0.93 mA of vddh current at tt (0.86 to
+1.32 mA over the five corners, turnon bench).
 
 3.4 Supply sequencing
 ~~~~~~~~~~~~~~~~~~~~~
 
 vddh must stay at or above vdd minus 0.3 V through power-up, power-down and
 brown-out, because the array drains sit on vdd and its n-well on vddh. With
-vddh up and vdd absent the sink cannot be enabled and the keeper holds the
-gate at vddh, so the array stays off. The order with vdd first is outside
+vddh up and vdd absent or still rising, a detector on vddh holds the
+cascode bias and the sink enables at vss and the keeper holds the gate at
+vddh, so the array stays off. The order with vdd first is outside
 this rule. Section 4 gives its currents.
 
 3.5 Test conditions
@@ -203,9 +222,9 @@ and 1.0 of the load step, delayed 0.3 ns behind it, gives first-droop ratios
 of 0.45, 0.36, 0.28, 0.35 and 0.47, because the injected current returns
 through the vss package that the load shares. For another load, trim the
 vddh current above idle to about 0.8 of the load step times 1.05, within the
-range of the strength code. The held out current runs from 31.9 to 42.4 mA
-at code 0 and from 59.5 to 78.1 mA at code 31 over the five corners, 36.5
-to 67.4 mA at tt (turnon bench, CI run of section 5). The charge from vddh
+range of the strength code. The held out current runs from 29.4 to 41.3 mA
+at code 0 and from 53.9 to 76.7 mA at code 31 over the five corners, 34.4
+to 63.6 mA at tt (turnon bench, CI run of section 5). The charge from vddh
 per wake scales with the current.
 
 The turn-off code is chosen for the package. Its 90% to 10% turn-off at the
@@ -222,8 +241,8 @@ sequencer is idle or awake.
 4. Characteristics
 ------------------
 
-The figures below are from the whole CI run on a clean clone of this design
-(section 5), which simulates the drawn reference, level shifter, gate driver
+The figures below are from the whole CI run on a clean clone of commit
+0aa4919, which holds the circuits of this design (section 5), and which simulates the drawn reference, level shifter, gate driver
 and the 60 injection units from their extracted layouts (capacitance only),
 and the kit buffers of the benches from the kit's layout. tt is 1.8 V and
 3.3 V at 27 C, ss_cold 1.62 V and 3.0 V at -40 C with high resistance and
@@ -234,7 +253,7 @@ Where a second figure is given, the first is from the same bench on the
 schematics (`signoff sim signoff/droop_canceller.toml wake turnon ramp
 --schematic --samples 0` at each corner with its own supplies, no mismatch,
 outside CI, on the same design and benches). On the schematic the ramp is
-shorter (55.9 to 71.3 ns) because the ramp mirror is set for the drawn sink
+shorter (58.6 to 75.3 ns) because the ramp mirror is set for the drawn sink
 gate's wiring.
 
 The characteristics are listed below.
@@ -251,123 +270,131 @@ The characteristics are listed below.
      - Limit
      - Bench
    * - First-droop ratio
-     - 0.277 / 0.311
-     - 0.408 / 0.476
-     - 0.400 / 0.409
-     - 0.318 / 0.414
-     - 0.321 / 0.347
+     - 0.273 / 0.343
+     - 0.341 / 0.417
+     - 0.330 / 0.338
+     - 0.344 / 0.384
+     - 0.330 / 0.380
      - 0.45 max
      - wake
    * - Second droop (mV)
-     - 25.2 / 22.7
-     - 33.7 / 26.8
-     - 22.7 / 17.7
-     - 24.3 / 40.6
-     - 29.2 / 25.8
+     - 30.3 / 24.4
+     - 29.4 / 25.5
+     - 29.5 / 21.8
+     - 19.6 / 28.2
+     - 34.0 / 30.5
      - 40 max
      - wake
+   * - Largest excursion to ramp end over uncancelled droop
+     - 0.368 / 0.350
+     - 0.382 / 0.417
+     - 0.339 / 0.354
+     - 0.344 / 0.489
+     - 0.429 / 0.428
+     - 0.40 max, stretch
+     - wake
    * - Charge from vddh per wake (nC)
-     - 1.85 / 2.33
-     - 1.60 / 1.93
-     - 2.05 / 2.64
-     - 1.80 / 2.21
-     - 2.25 / 3.06
+     - 1.93 / 2.38
+     - 2.04 / 2.43
+     - 1.94 / 2.39
+     - 1.87 / 2.23
+     - 2.04 / 2.71
      - 6 max at tt
      - wake
    * - On-time current (mA)
-     - 48.9 / 50.4
-     - 40.0 / 40.3
-     - 55.7 / 56.4
-     - 43.2 / 44.6
-     - 53.4 / 54.7
+     - 48.8 / 49.6
+     - 47.3 / 47.4
+     - 51.7 / 51.3
+     - 49.3 / 49.8
+     - 48.0 / 49.2
      - 42 to 54
      - wake
    * - Wake edge to 50% injection (ns)
-     - 0.659 / 0.755
-     - 0.810 / 0.952
-     - 0.595 / 0.646
-     - 0.763 / 0.892
-     - 0.708 / 0.738
+     - 0.697 / 0.840
+     - 0.824 / 0.967
+     - 0.652 / 0.778
+     - 0.757 / 0.886
+     - 0.803 / 0.989
      - 1.1 max
      - turnon
    * - Out current with inject held (mA)
      - 47.8 / 47.8
-     - 42.6 / 42.8
-     - 53.9 / 53.2
-     - 43.8 / 43.6
-     - 54.0 / 53.6
+     - 47.8 / 46.7
+     - 49.9 / 48.9
+     - 47.6 / 47.2
+     - 49.4 / 49.3
      - 
      - turnon
    * - Half step low, held (mA)
-     - 47.37 / 47.38
-     - 42.31 / 42.09
-     - 53.18 / 52.89
-     - 42.55 / 42.94
-     - 53.51 / 53.10
+     - 47.47 / 47.47
+     - 47.13 / 46.73
+     - 49.00 / 48.73
+     - 46.83 / 46.45
+     - 49.11 / 48.80
      - 42 min
      - turnon
    * - Half step high, held (mA)
-     - 48.45 / 48.45
-     - 43.31 / 42.93
-     - 54.34 / 53.96
-     - 43.84 / 44.20
-     - 54.44 / 54.08
+     - 48.35 / 48.35
+     - 48.08 / 47.59
+     - 50.00 / 49.78
+     - 48.13 / 47.69
+     - 49.90 / 49.63
      - 54 max
      - turnon
    * - Current at 5 ns over held value
-     - 1.018 / 1.044
-     - 0.928 / 0.926
-     - 1.024 / 1.048
-     - 0.979 / 1.012
-     - 0.980 / 1.010
+     - 1.012 / 1.027
+     - 0.981 / 1.006
+     - 1.025 / 1.038
+     - 1.027 / 1.045
+     - 0.963 / 0.990
      - 0.9 to 1.1
      - turnon
    * - Current at 9 ns over held value
-     - 1.032 / 1.066
-     - 0.950 / 0.952
-     - 1.046 / 1.076
-     - 0.983 / 1.017
-     - 1.003 / 1.040
+     - 1.030 / 1.048
+     - 0.999 / 1.022
+     - 1.049 / 1.063
+     - 1.041 / 1.058
+     - 0.986 / 1.013
      - 0.9 to 1.1
      - turnon
    * - Code 0, current at 5 ns over held
-     - 1.090 / 1.110
-     - 0.991 / 1.046
-     - 1.102 / 1.109
-     - 0.979 / 1.013
-     - 1.087 / 1.095
+     - 1.100 / 1.127
+     - 1.040 / 1.084
+     - 1.123 / 1.133
+     - 1.037 / 1.075
+     - 1.103 / 1.114
      - 0.9 to 1.1
      - turnon
    * - Code 0, current at 9 ns over held
-     - 1.022 / 1.083
-     - 0.960 / 1.027
-     - 1.042 / 1.103
-     - 0.983 / 1.012
-     - 1.072 / 1.090
+     - 1.064 / 1.108
+     - 1.029 / 1.065
+     - 1.055 / 1.119
+     - 1.041 / 1.073
+     - 1.080 / 1.099
      - 0.9 to 1.1
      - turnon
    * - Top code, current at 5 ns over held
-     - 0.970 / 0.995
-     - 0.851 / 0.907
-     - 0.998 / 1.027
-     - 0.941 / 0.964
-     - 0.972 / 1.005
+     - 0.985 / 0.998
+     - 0.969 / 0.994
+     - 1.000 / 0.996
+     - 0.994 / 1.011
+     - 0.964 / 0.975
      - 0.9 to 1.1
      - turnon
    * - Top code, current at 9 ns over held
-     - 0.996 / 1.026
-     - 0.884 / 0.948
-     - 1.032 / 1.067
-     - 0.869 / 0.923
-     - 0.995 / 1.037
+     - 1.016 / 1.028
+     - 1.001 / 1.018
+     - 1.034 / 1.039
+     - 1.046 / 1.059
+     - 0.988 / 0.999
      - 0.9 to 1.1
      - turnon
    * - Turn-off, code 00 (ns)
-     - 60.9 / 76.5
-     - 61.9 / 73.1
-     - 59.6 / 77.1
-     - 55.9 / 69.9
-     - 71.3 / 92.9
+     - 65.3 / 82.2
+     - 69.7 / 84.1
+     - 62.1 / 80.8
+     - 58.6 / 71.6
+     - 75.3 / 98.6
      - 60 to 110
      - ramp
    * - Reference start-up after the ramp (us)
@@ -379,19 +406,19 @@ The characteristics are listed below.
      - 2 max
      - powerup
    * - Idle current, both rails (uA)
-     - 22.0
-     - 18.6
-     - 25.3
-     - 23.1
-     - 20.8
+     - 36.1
+     - 34.5
+     - 38.1
+     - 42.4
+     - 31.1
      - 40 max at tt
      - powerup
    * - Array current, ramp state started set (uA)
-     - 4.39
-     - 1.28
-     - 1.39
-     - 1.57
-     - 1.07
+     - 1.16
+     - 0.68
+     - 1.43
+     - 1.13
+     - 0.82
      - 5 max
      - powerup
    * - Peak reference loop gain (dB)
@@ -403,27 +430,27 @@ The characteristics are listed below.
      - -1 max
      - loop
    * - Array current, vdd absent (uA)
-     - 1.39
+     - 1.40
      - 1.26
-     - 2.48
-     - 1.29
-     - 2.50
+     - 2.53
+     - 1.35
+     - 2.54
      - 5 max
      - powerorder
    * - Second wake at 635 ns, ratio
-     - 0.294
-     - 0.520
-     - 0.394
-     - 0.341
-     - 0.345
+     - 0.331
+     - 0.380
+     - 0.278
+     - 0.419
+     - 0.421
      - 0.45 max
      - refire
    * - Second wake over first, peak current
-     - 0.984
-     - 0.938
-     - 1.004
-     - 0.963
-     - 0.984
+     - 0.968
+     - 0.974
+     - 0.983
+     - 0.962
+     - 1.002
      - 0.95 to 1.05
      - refire
 
@@ -439,11 +466,11 @@ run). Each turn-on sample is trimmed as on a tester.
 Corner         Turn-off, 12 samples Current at 5 ns, 12    Current at 9 ns, 12
                (ns)                 trimmed samples        trimmed samples
 ============== ==================== ====================== ======================
-tt             73.7 to 79.0         1.011 to 1.055         1.040 to 1.071
-ss_cold        70.3 to 78.3         0.936 to 0.984         0.956 to 1.015
-ff_hot         75.4 to 79.8         1.026 to 1.078         1.064 to 1.103
-ss_cold_rc_low 64.8 to 77.0         0.986 to 1.021         0.986 to 1.035
-ff_hot_rc_high 90.2 to 97.5         0.985 to 1.022         1.017 to 1.051
+tt             79.1 to 86.7         1.011 to 1.041         1.040 to 1.059
+ss_cold        79.0 to 89.5         0.997 to 1.021         1.019 to 1.034
+ff_hot         78.0 to 86.7         1.017 to 1.050         1.053 to 1.072
+ss_cold_rc_low 64.8 to 75.0         1.035 to 1.053         1.055 to 1.070
+ff_hot_rc_high 92.5 to 105.1        0.978 to 0.999         1.002 to 1.021
 ============== ==================== ====================== ======================
 
 The plots below are made from the records of the same whole run: the wake
@@ -457,6 +484,18 @@ corners by tools/plot_curves.py (`make curves`).
 
 .. image:: plots/ramp_corners.png
 
+The sink bias and the held out current of a part trimmed at 27 C are
+plotted below from -40 to 85 C at tt, ss_cold and ff_hot with vdd 1.8 V
+and vddh 3.3 V, so that temperature alone moves them (`make temperature`,
+sink_bias and turnon benches, core and array units extracted, on the
+design of the CI run of section 5, outside CI). isink falls by 4.0 to 4.3%
+from -40 to 85 C, which offsets the rise with temperature of the chain from
+the sink diode to the array, and the held current stays within 47.2 to
+48.4 mA, where the constant-gm current alone gave 42.8 to 52.9 mA on the
+schematic (turnon at the same points, before the summed sink bias).
+
+.. image:: plots/temperature.png
+
 With vdd first and vddh held at 0 V, outside the sequencing rule, the array
 drain junctions carry about 0.46 A from vdd into vddh at tt
 (powerorder_vdd_first bench). The reference recovers once vddh is applied.
@@ -469,19 +508,17 @@ droop_canceller.toml (kind models, every row of the specification and the
 project's rows, the model, the sequencer and its flow) and the analog
 configurations of the three drawn cells of the control core (section 7).
 The models configuration runs on all cores but one, and beside it the
-three analog ones run one after another on that one. The last whole run,
-`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of commit
-4075b5c with the locked files beside it and the machine otherwise idle,
-took 1370 s (23 minutes) on 8 cores, against 2707 s for the CI that
-landed commit 69480f6. The 47 unit tests passed. The analog configurations
-ended in SIGNOFF PASS after 436 s (bias_reference), 136 s (gate_driver)
-and 239 s (level_shifter, its fault caught). The models configuration took
-1360 s, of which about 1060 s in its rows and 298 s in its three faults,
-all caught, and ended in SIGNOFF OPEN: every row that missed is in the
-pending list (section 9). Its figures equal, to the last digit printed,
-those of the run of commit 0076c03 (1624 s, before the longest rows were
-moved to the front), from which sections 3, 4 and 8 and the plots are
-made.
+three analog ones run one after another on that one. The crossing rows of
+section 6 run in it too. The figures of sections 3, 4, 6 and 7 and the plots
+are from the whole run `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean
+clone of commit 0aa4919 with the locked files beside it, which took 2026 s
+on 8 cores with two schematic runs of section 4 beside it. The analog
+configurations ended in SIGNOFF PASS and the level shifter's fault was caught. The
+models configuration ended in SIGNOFF FAIL there, on the model's agreement
+(12.2%, then mended as section 8.1 gives) and on rows that the pending
+list did not yet name, and its three faults were caught. The figures of
+section 8 are from a `signoff sim` of the model bench at tt on the mended
+model, outside CI.
 
 The runs were made shorter without dropping a row, corner, crossing row or
 sample:
@@ -598,64 +635,40 @@ early for on_cycles of 2 and above, which the sequencer bench must catch
 6. Crossings
 ------------
 
-Each block's benches were run once outside CI at the crossings of the supply
-and temperature ranges, with `signoff sim` on the signed configuration, a base
-corner with changed supplies or temperature, and no mismatch. The resistor and
-capacitor corners against the opposite transistor corner are locked corners
-and run in CI. The wake, ramp and refire benches were run at the crossings on
-the final design, with the control core extracted (`signoff sim
-signoff/droop_canceller.toml wake ramp refire --corner C --at ... --samples
-0`), before the injection unit was drawn and the driver's matching was
-added. They were not repeated on this design. A fourth crossing, ff at 85 C
-with vdd 1.62 V and vddh 3.6 V on the ff_hot corner's resistors and
-capacitors, where the replica's drain term is estimated to give about
-56 mA held, is not run yet and stands in the pending list. The results are
-listed below.
+The crossings of the supply and temperature ranges where a bench missed on
+an earlier design are rows of that bench in the models configuration, with
+`at` giving the supplies and temperature at the locked corner whose
+transistors and passives they need, so they run in every CI. The wake bench
+runs at ss at 85 C and at ff at 85 C with vdd 1.62 V and vddh 3.6 V, the
+turnon bench at those two and at ss at -40 C with vdd 1.98 V and vddh
+3.0 V, and the refire bench at ss at -40 C with vddh 3.6 V and with vdd
+1.98 V. The wake bench's cold-headroom row runs at ss at -40 C with vdd
+1.98 V and vddh 3.0 V as before. Their figures in the CI run of section 5
+(extracted core) are listed below. Ratio is the first-droop ratio, held the
+trimmed part's out current with inject held, and edge the wake edge to half
+the out current.
 
-============================== ====== ====== ======== ======= ====== =============
-Crossing                       Ratio  Second Turn-off On-time Charge Second wake,
-                                      (mV)   (ns)     (mA)    (nC)   current/ratio
-============================== ====== ====== ======== ======= ====== =============
-ss at 85 C, 1.62 V and 3.0 V   0.528  58.2   110.5    58.4    6.20   0.860 / 0.568
-ss at 85 C, 1.98 V and 3.0 V   0.360  26.3            45.8    2.42
-ff at 85 C, 1.62 V and 3.0 V   0.376  26.3   79.9     53.5    2.81   0.986 / 0.289
-ss at -40 C, 1.62 V and 3.6 V  0.352  25.7   73.2     47.0    2.22   0.873 / 0.397
-ss at -40 C, 1.98 V and 3.6 V  0.287  18.6            45.4    1.94
-============================== ====== ====== ======== ======= ====== =============
+============================== ============== ====== ======= ====== =========== ====== =============
+Crossing                       Passives of    Ratio  On-time Held   Half step   Edge   Second wake,
+                                                     (mA)    (mA)   low / high  (ns)   current/ratio
+============================== ============== ====== ======= ====== =========== ====== =============
+ss at 85 C, 1.62 V and 3.0 V   ss_cold        0.481  46.5    45.9   46.0 / 46.8 1.125
+ss at -40 C, 1.98 V and 3.0 V  ss_cold        0.382  43.1    43.5   43.6 / 44.4 0.787  0.962 / 0.402
+ss at -40 C, 1.62 V and 3.6 V  ss_cold                                                 0.941 / 0.315
+ff at 85 C, 1.62 V and 3.6 V   ff_hot         0.426  54.9    51.6   51.4 / 52.5 0.871
+============================== ============== ====== ======= ====== =========== ====== =============
 
-The rows with vdd 1.98 V come from the wake bench's cold-headroom row,
-which runs at vdd 1.98 V beside each crossing; the same case at -40 C with
-vddh 3.0 V is a row of the configuration and runs in CI. ss at 85 C and
-resistors and capacitors high misses most rows at vdd 1.62 V: the trimmed
-part holds 58.4 mA during the on-time there against 45.8 mA at 1.98 V. The
-rail then sags most 9.6 ns after the edge, in the later sag that the vddh
-current sets through the shared vss inductance (model agreement note), and
-the longer ramp from that current carries the charge past 6 nC. ff at 85 C with low supplies meets every row of those benches,
-with the on-time current at 53.5 mA inside the project's window. ss at -40 C
-with vddh 3.6 V meets every row but the second wake's current, 0.873 of the
-first, the restore tail of the sink gate that sets the second-wake rows at
-ss_cold (second wake note). The two misses stand in the pending list.
-
-The turnon, ramp_codes, powerup, powerorder, powerorder_vdd_first and loop
-benches were then run at three of the crossings on the same design (`signoff
-sim` as above). ff at 85 C with 1.62 V and 3.0 V and ss at -40 C with vddh
-3.6 V meet every row of those benches but code 0's current at 5 ns at the
-latter (1.117, the out-of-reach row of R18): edge to half 0.760 and
-0.833 ns, held current 51.8 and 47.5 mA, toff 11 ramps 128.6 and 127.2 ns,
-idle current 23.9 and 20.0 uA, array current at power-up 0.79 and 0.74 uA,
-loop gain -8.23 and -8.07 dB. At ss at 85 C the power-up, power-order and
-loop rows are met (idle 28.7 uA, array at power-up 2.68 uA) and the edge to
-half is 0.864 ns, but the held current is 59.8 mA (half step high 60.5 mA),
-and the ramp_codes deck finds no 10% crossing of the toff 11 ramp in its
-window, so its rows give no value there. These belong to the listed ss at
-85 C item. At ss -40 C with 1.98 V and 3.0 V, run with ramp and refire
-too, the edge to half is 0.640 ns, the ramp 69.4 ns, the toff 11 ramp
-120.9 ns and the power-up, power-order and loop rows are met (idle 20.4 uA,
-array at power-up 1.70 uA, loop gain -8.01 dB), but the held current is
-38.5 mA, so a part half a step low holds 38.2 mA against the 42 mA of
-half_step_low_current (the cause of R15), and the refire deck stops at its
-first time point ("timestep too small", node vss), so the second-wake rows
-give no value there. Both stand in the pending list.
+A part trimmed at 27 C holds 43.5 to 51.6 mA with inject held over the
+crossings, against 38.5 to 59.8 mA before the summed sink bias and the
+cascode bias (design review, R15 and R21; turnon, extracted, outside CI),
+and every half-step row is met there. Three rows
+miss and stand in the pending list. At ss at 85 C and vdd 1.62 V the
+first-droop ratio is 0.481, because the drawn driver's turn-on is slowest
+there (1.125 ns to half current, against 0.921 ns on the schematic). At ff
+at 85 C with vdd 1.62 V and vddh 3.6 V the on-time current is 54.9 mA,
+the replica's drain term that three attempts at a servo did not remove
+(R31). At ss at -40 C with vddh 3.6 V the second wake injects 0.941 of the
+first.
 
 7. Layout
 ---------
@@ -673,24 +686,38 @@ configuration in the CI run of section 5.
 ============== ========== ===== ===== ================================================
 Cell           Area (um2) DRC   LVS   Row on the extracted cells, five corners
 ============== ========== ===== ===== ================================================
-bias_reference 4726       clean match startup_time 0 us, SIGNOFF PASS
-level_shifter  286        clean match edge_to_half 0.646 to 0.958 ns, SIGNOFF PASS
-gate_driver    65415      clean match turnoff_ramp 69.9 to 92.9 ns, SIGNOFF PASS
+bias_reference 20509      clean match startup_time 0 us, SIGNOFF PASS
+level_shifter  286        clean match edge_to_half 0.778 to 0.989 ns, SIGNOFF PASS
+gate_driver    76233      clean match turnoff_ramp 71.6 to 98.6 ns, SIGNOFF PASS
 injection_unit 115        clean match held through the array current rows
 ============== ========== ===== ===== ================================================
 
-The reference has a common-centroid mirror row and its K = 8 core with MN1
-at the centre and dummies at both ends. In the driver the sink base and the
-strength bits are unit fingers on common sg straps, each bit spread along
-the rows, and the sink diode stands in the middle of the sink array, with
-the sg strap crossing it in met3. The ramp mirror is seven 1/8 units, three
-of MRD and four of MRM, interdigitated between two dummies. CRAMP, CT0 and
-CT1 are one, two and four 11.07 um MIM units in one common-centroid row
-with a dummy at each end. The replica is three array units, and the six
-reservoir units stand in one row below the driver, with their bottom plates
-on vss. The drawn driver's sink gate carries about 0.40 pF of wiring, so
-its ramp mirror is set for the extracted gate (section 3.2), and the
-reservoir takes the charge coupled from the sink drains.
+The reference has its K = 8 core with MN1 at the centre and dummies at both
+ends. Its output units stand in one mirrored PMOS row of 57 units and two
+dummies, in which the constant-gm and branch units of every output
+alternate, so each group's centroid is at the core's mirror device. The
+branch's follower pair has its diode between the two followers, and its
+resistor R2, 144 segments and four times R1, lies beside R1. irestore has a
+row of its own, 32 units with the chain's four diode units at its centre,
+and the chain's NMOS mirror a short row with dummies.
+
+In the driver the sink base and the strength bits are unit fingers on
+common sg straps, each bit spread along the rows, and the sink diode stands
+in the middle of the sink array with the four restore fingers around it,
+two on each side, the sg strap crossing them in met3. The cascode bias's
+replica stands at the end of the cascode row and its low-Vt diode in a row
+of its own beside the sink units. The PMOS on the cascode bias (the 5 V
+enable inverters' pull-ups, the clamp replica and the bit pass gates) share
+one row in its own ring, and the 5 V pull-downs and clamps the next row,
+both between the vddh row and the standard cells. The ramp mirror is seven
+single L = 8 fingers, three of 1 um in MRD and four of 0.9 um in MRM,
+interdigitated between two dummies. CRAMP, CT0 and CT1 are one, two and
+four 11.07 um MIM units in one common-centroid row with a dummy at each
+end. The replica is three array units, and ten 30 um MIM units stand in two
+rows below the driver, six for the reservoir on the sink diode node and
+four for the cascode bias. The drawn driver's sink gate carries about
+0.41 pF of wiring, so its ramp mirror is set for the extracted gate
+(section 3.2).
 
 The injection unit is one pfet_g5v0d10v5 of eight 7/0.5 um fingers in its
 own n+ ring tied to vddh, on a 12 x 9.62 um tile with the met1 gate bus,
@@ -719,10 +746,16 @@ equations stepped at a fixed 1 ps in Icarus (`iverilog -g2012`).
 8.1 Equations
 ~~~~~~~~~~~~~
 
-The out current rises linearly over 1.25 times the rise time, centred on the
-delay after the inject edge, and holds the held current while inject is high.
-When inject falls it starts, after the ramp delay, a linear ramp to zero
-over 1.25 times the turn-off time. Both times are 10% to 90% figures. The vddh
+The out current rises as a first-order step after a dead time, because the
+array gate settles on the replica with one time constant once the kick has
+carried it past the threshold. The delay is the step's 50% point after the
+inject edge and the rise its 10% to 90% time, which is the time constant
+times ln 9. The current holds while inject is high. When inject falls it
+starts, after the ramp delay, a linear ramp to zero over 1.25 times the
+turn-off time, a 10% to 90% figure. A linear rise centred on the delay,
+the model's earlier form, read 12.2% less first droop than the drawn core
+at tt once the drawn driver's turn-on started later and ended in a
+settling tail (CI run of commit 0aa4919). The vddh
 current is the out current times 1 + 1/20, because the replica's share returns
 through vss, plus the idle current. The load rises linearly from zero to
 60 mA over 1.25 ns once pwr_en rises, and stays on.
@@ -813,27 +846,27 @@ measure, a crash or a time-out.
 
 The figures of the model bench below come from the whole CI run of section 5
 (tt, models configuration, core and array units extracted). The parameters
-were trim code 11, delay 0.748 ns, rise 0.794 ns, held current 50.37 mA,
-turn-off 75.69 ns, on-time 10.02 ns, load lead 0.176 ns, decap 1.000 nF on
-each rail, and idle currents of 1.4 uA on vdd and 20.6 uA on vddh.
+were trim code 14, delay 0.829 ns, rise 0.976 ns, held current 49.66 mA,
+turn-off 81.29 ns, on-time 10.03 ns, load lead 0.160 ns, decap 1.000 nF on
+each rail, and idle currents of 1.4 uA on vdd and 34.7 uA on vddh.
 
 ============================== ======= =========== ======================
 Figure                         Model   Transistors Row
 ============================== ======= =========== ======================
-First droop (mV)               30.74   30.73
-Uncancelled first droop (mV)   98.70   98.68
-First-droop ratio              0.311   0.311
-Second droop (mV)              20.5    22.7
-Charge from vddh per wake (nC) 2.99    2.33
-Droop error (%)                0.02                10 max, met
-Power overhead (%)             0.523               1 max, stretch, met
-Turn-off, model parameter (ns) 75.69               60 to 110 (project)
+First droop (mV)               32.38   33.83
+Uncancelled first droop (mV)   98.70   98.65
+First-droop ratio              0.328   0.343
+Second droop (mV)              26.8    24.4
+Charge from vddh per wake (nC) 3.12    2.38
+Droop error (%)                4.28                10 max, met
+Power overhead (%)             0.585               1 max, stretch, met
+Turn-off, model parameter (ns) 81.29               60 to 110 (project)
 ============================== ======= =========== ======================
 
 The sequencer raises pwr_en and inject on one clock edge through equal kit
 buffer chains, but inject's buffer drives the canceller's input and
 pwr_en's drives only the load's enable, so in the transistor wake the load
-starts 0.176 ns before the inject pin's edge. The model's testbench takes
+starts 0.160 ns before the inject pin's edge. The model's testbench takes
 that lead (LOAD_LEAD_NS, a figure of the bench and not of the canceller)
 from the transistor wake of the same run. Without it the bench gave 23.96%
 on an earlier design (model 35.64 mV), because the first droop is set by the later sag
@@ -842,7 +875,7 @@ depends on how much the early dip has already driven into the vdd package
 (model agreement note). The uncancelled droops agree within 0.01 mV, so
 the network equations hold for the load alone. The power overhead is the
 charge from vddh per wake times vddh at 50k wake-ups per second, plus the
-idle power of both rails, over 60 mA times vdd. The model's charge is 28%
+idle power of both rails, over 60 mA times vdd. The model's charge is 31%
 above the transistors', because its linear ramp holds more current early
 in the ramp than the transistor ramp does, so the overhead is a bound from
 above.
@@ -853,17 +886,19 @@ above.
 `make sweep_on_time` runs the model at on-times of 1 to 15 sequencer cycles
 (5 to 75 ns), with every other parameter from the model bench run of
 section 8.3, and writes build/sweeps/on_time.csv and its plot. It was run with
-MODEL_RUN set to that run's model folder. The results are listed below.
+MODEL_RUN set to the model folder of a `signoff sim` of the model bench at
+tt on the design of that CI run, outside CI, whose parameters and figures
+equal those of section 8.3. The results are listed below.
 
 ============ ================ ================= =========== =============
 On-time (ns) First droop (mV) Second droop (mV) Charge (nC) Limits missed
 ============ ================ ================= =========== =============
-5            32.86            26.9              2.73        none
-10           30.74            20.5              2.99        none
-20           30.74            21.5              3.52        none
-40           30.74            20.2              4.58        none
-70           30.74            11.7              6.16        charge
-75           30.74            12.8              6.43        charge
+5            34.66            29.2              2.86        none
+10           32.38            26.8              3.12        none
+20           32.38            28.0              3.64        none
+40           32.38            25.2              4.68        none
+70           32.38            14.3              6.25        charge
+75           32.38            14.8              6.51        charge
 ============ ================ ================= =========== =============
 
 The first droop does not depend on the on-time once inject stays high past
@@ -885,24 +920,24 @@ parameters from the model bench).
 10 ns steps, which covers the four toff codes (80, 100, 120 and 140 ns
 nominal), with every other parameter from the same model bench run, and
 writes build/sweeps/turnoff.csv and its plot. It was run with MODEL_RUN set
-to that run's model folder. The results are listed below.
+to the same model folder. The results are listed below.
 
 ============= ================ ================= =========== =============
 Turn-off (ns) First droop (mV) Second droop (mV) Charge (nC) Limits missed
 ============= ================ ================= =========== =============
-10            30.74            25.1              0.82        none
-40            30.74            20.7              1.81        none
-80            30.74            20.3              3.13        none
-140           30.74            20.4              5.12        none
-170           30.74            20.4              6.11        charge
-200           30.74            20.4              7.10        charge
+10            32.38            29.0              0.80        none
+40            32.38            26.8              1.78        none
+80            32.38            26.8              3.08        none
+140           32.38            26.9              5.03        none
+170           32.38            27.0              6.01        charge
+200           32.38            27.0              6.99        charge
 ============= ================ ================= =========== =============
 
 The first droop peaks before inject falls, so the turn-off does not move it.
 The second droop grows as the ramp shortens, but stays below 40 mV even at
 10 ns, because the first droop's ringing sets most of it in this network.
 The charge per wake exceeds 6 nC from 170 ns, beyond the slowest code.
-Code 11, 140 ns nominal, gives 5.12 nC in the model.
+Code 11, 140 ns nominal, gives 5.03 nC in the model.
 
 .. image:: plots/model_sweep_turnoff.png
 
@@ -912,19 +947,16 @@ parameters from the model bench).
 9. Open items
 -------------
 
-With the injection unit drawn and extracted, every locked row holds at the
-five corners but the first-droop ratio at ss_cold (0.476) and the second
-droop at ss_cold_rc_low (40.6 mV). The unit's gate wiring, 0.53 pF over the
-array, slows the turn-on at ss_cold by 74 ps (drawn injection unit note),
-and the driver was not retuned for it. The project rows on the on-time
-current, a part half a step high, code 0 at 5 ns and the second wake at
-ss_cold stay out of reach after their recorded attempts (design review,
-R15, R17 and R18), and code 0 at 9 ns and the current at 9 ns under
-mismatch at ff_hot have missed since the unit was drawn. The revision of
-the injected current over temperature and supply, with the restore of the
-sink gate (design review, R21 to R23 and R30 to R34), is what takes these
-up. Four crossings and the stretch row on the rail after the window (R27)
-are listed too. The pending list of the signoff configurations holds each
-of these with its figure. The benches' loads now start at the 50%
-crossing of their enable wherever the time points fall, and no longer at
-the first time point after it (load start note).
+Every locked row holds at the five corners on the extracted core. The
+first-droop ratio is 0.343 at tt and 0.417 at ss_cold, above the design's
+budget of 0.40 there, because the drawn driver's enable path turns the
+array on 0.14 ns later than its schematic (gate driver enable wiring note).
+Code 0's current at 5 and 9 ns stays above 1.1 of its held value at tt and
+ff_hot after four recorded attempts (design review, R18). Three crossing
+rows miss: the first-droop ratio at ss at 85 C with vdd 1.62 V, the
+on-time current at ff at 85 C with vdd 1.62 V and vddh 3.6 V, where the
+replica's drain term stands after three attempts at a servo (R31), and the
+second wake's current at ss at -40 C with vddh 3.6 V. The stretch row on
+the rail's excursion to the end of the ramp is unmet at three corners, and
+its cause lies in the vddh package tank (R27). The pending list of the
+signoff configurations holds each of these with its figure.

@@ -261,12 +261,13 @@ extracted, and the failure notes give the attempts.
        code 0 to 0.82 at code 15.
      - Major
      - Fixed in part by the third attempt. A 10.9 pF MIM reservoir joins
-       the sink gate through a 16 um hold gate during the on-time, so a kick
-       moves the gate a fifth as far, and the strength bits switch with the
-       base through static pass gates. The top code now holds at every
-       corner (0.912 at ss_cold, extracted). Code 0 at 5 ns gives 1.112 at
-       tt and ff_hot after the deeper kick that ss_cold needed (first droop
-       at ss_cold note), so its row stays listed.
+       the sink gate through a native 5 V hold gate during the on-time, so
+       a kick moves the gate a fifth as far, and the strength bits switch
+       with the base through static pass gates. The top code holds at every
+       corner (0.975 to 1.011 at 5 ns, extracted). Code 0 at 5 ns gives
+       1.127 at tt and 1.133 at ff_hot after the deeper kick that ss_cold
+       needed and with the drawn sink's single fingers (kick stop diodes at
+       code 0 and drawn sink held current notes), so its row stays listed.
      - turnon rows at code 0 and the top code, every corner; code 0 pending
    * - R19
      - The wake bench at ss -40 C, vdd 1.98 V and vddh 3.0 V stops at its
@@ -296,7 +297,8 @@ crossings, beside a newcomer's run of the README's commands and a whole CI
 run on a clean clone. The table below keeps each finding with its failing
 case, the fix and the row or run that covers it. R21 to R23 and R27 belong
 to the revision of the injected current in the architecture's section 7,
-which is not built yet, so they are open.
+now built. Figures are from the clean-clone CI run of commit 0aa4919
+(extracted core) unless a schematic run is named.
 
 .. list-table::
    :header-rows: 1
@@ -313,28 +315,45 @@ which is not built yet, so they are open.
        their gate from vdd and the sinks fall into triode. The wake there
        gives a ratio of 0.528.
      - Critical
-     - Open. The cascode gates are to be biased from a level made on vddh
-       from ibias, switched with the enable and pulled to vss without vdd
-       (R30).
-     - Crossing item crossing_ss_85c and row on_time_current, pending
+     - Fixed. The cascode gates take a bias made on vddh from icascode, a
+       copy of the sink bias, in a replica of one cascode on a diode at the
+       sinks' density (2.00 to 2.24 V), through 5 V enable inverters and
+       pass gates, and the sink diode lost its own cascode. At that
+       crossing the trimmed part holds 45.9 mA against 43.5 mA at ss -40 C
+       with vdd 1.98 V (turnon), and 46.5 mA during the on-time (wake).
+       Its first-droop ratio is 0.481, because the drawn driver's turn-on
+       there takes 1.125 ns to half current (listed, gate driver enable
+       wiring note).
+     - Crossing rows first_droop_ratio_ss_85c (listed), on_time_current_ss_85c
+       and the half-step rows there and at ss -40 C with vdd 1.98 V
    * - R22
      - ibias drifts -8.5% and +6.9% from 27 C to -40 and 85 C, so a trimmed
        part holds 0.888 of its trim at ss_cold and 1.115 at ff_hot, and no
        kit resistor cancels it. The array-over-replica drain term adds
        17.0 to 19.4 over the vddh range.
      - Critical
-     - Open. A branch that falls with temperature is to be summed with the
-       constant-gm current for the sink alone, and the drain term removed by
-       a servo or another route (R31, R33).
-     - Rows on_time_current and half_step_high_current, pending
+     - Fixed for temperature. isink is four constant-gm units and four
+       units of a branch that carries a diode's gate-source voltage onto an
+       n+ diffusion resistor four times R1 through a matched follower, and
+       iramp stays on the constant-gm units. A trimmed part holds 47.3 to
+       48.8 mA from -40 to 85 C at tt, ss and ff (turnon, schematic, nominal
+       supplies), and 46.7 to 49.3 mA at the five corners (turnon). The
+       drain term stands (R31).
+     - Rows on_time_current (47.4 to 51.3 mA) and half_step_high_current,
+       met; make temperature for the plot
    * - R23
      - A second wake 635 ns after inject falls injects 0.932 of the first at
        ss_cold (ratio 0.492), and the precharge that met both rows was
        turned down for want of first-droop margin.
      - Major
-     - Open, with the restore from copies of the summed sink bias (R34),
-       once R21 and R22 give the margin.
-     - Rows second_wake_ratio and second_wake_current, pending
+     - Fixed at the five corners. Four diode fingers at the sink diode's
+       density join the diode node for about 1 us after the ramp, fed by
+       irestore, four copies of the summed bias on a gate line of its own.
+       The second wake injects 0.962 to 1.002 of the first with a ratio of
+       0.278 to 0.421. At ss -40 C, vdd 1.62 V and vddh 3.6 V it injects
+       0.941 (listed).
+     - Rows second_wake_ratio and second_wake_current, met; crossing rows
+       at ss -40 C with vddh 3.6 V (current listed) and with vdd 1.98 V
    * - R24
      - Each analog configuration listed the injection unit with no layout,
        so signoff judged every row on the schematic, and three 'tool:' rows
@@ -355,12 +374,12 @@ which is not built yet, so they are open.
        ramp capacitors single squares, and the sink diode one finger at a
        row end.
      - Major
-     - The ramp mirror is seven 1/8 units, three in MRD and four in MRM,
-       interdigitated between dummies. CRAMP, CT0 and CT1 are one, two and
-       four 11.07 um MIM units in one common-centroid row with end dummies.
-       The sink diode stands in the middle of the sink array, and the sg
-       strap crosses it in met3. The turn-off stays within 1.7% of its
-       earlier figures at the five corners (ramp mirror units note).
+     - The ramp mirror is seven single L = 8 fingers, three of 1 um in MRD
+       and four of 0.9 um in MRM, interdigitated between dummies. CRAMP,
+       CT0 and CT1 are one, two and four 11.07 um MIM units in one
+       common-centroid row with end dummies. The sink diode stands in the
+       middle of the sink array with the four restore fingers around it,
+       and the sg strap crosses them in met3 (ramp mirror units note).
      - ramp rows turnoff_ramp and turnoff_ramp_mismatch_corners, and turnon
        rows mirror_current_5ns_mismatch and mirror_current_9ns_mismatch, on
        the extracted core at five corners
@@ -382,9 +401,13 @@ which is not built yet, so they are open.
        droop, and the held current drifts up about 3 mA through the
        on-time.
      - Minor
-     - Open. The cause among the vdd loop, the vddh tank and the current's
-       drift is to be found with the revision of the injected current.
-     - Stretch row on the whole-wake excursion, not built, pending
+     - Cause found, no fix in the IP. The ring is the vddh package tank's
+       (about 20 ns), whose current returns through the vss package that
+       the rail shares. A series 2.7 ohm and 4 nF damper across vddh, run
+       as an experiment, took the excursion at tt from 0.349 to 0.297, the
+       first droop itself, but is far larger than the canceller (wake
+       excursion note).
+     - Stretch row wake_excursion_stretch, 0.350 to 0.489, listed
    * - R28
      - CI took 74 to 96 minutes against a 30-minute aim.
      - Critical
@@ -411,7 +434,8 @@ which is not built yet, so they are open.
 
 The revision in the architecture's section 7 was reviewed by reading, with
 operating points of single kit devices and of the gate driver's schematic.
-Its findings belong to that revision, which is not built yet, apart from R32.
+Its findings belong to that revision, now built, and each row below gives
+its outcome.
 
 .. list-table::
    :header-rows: 1
@@ -426,19 +450,25 @@ Its findings belong to that revision, which is not built yet, apart from R32.
      - A cascode bias made on vddh and held at 1.9 V with vdd at 0 V lets
        19.0 mA at tt flow into the unpowered rail.
      - Critical
-     - Open: the bias node is to be pulled to vss by a device driven from
-       the vddh side whenever vdd is absent.
+     - Fixed. A vdd detector on vddh clamps the cascode bias and both
+       enables to vss while vdd is absent, and a replica of the 5 V
+       pull-ups holds the enables low while vdd rises. The array carries
+       1.26 to 2.54 uA with vdd absent and 0.68 to 1.43 uA at power-up.
      - Rows injection_off_without_vdd and injection_off_at_powerup, every
-       corner, once the bias is built
+       corner
    * - R31
      - The replica's drain never sits below the array gate, which is above
        vdd at ff_hot and at vddh 3.6 V, so a passive change leaves the drain
        term (about 56 mA at ff, 85 C, vdd 1.62 V and vddh 3.6 V).
      - Critical
-     - Open: a servo enabled with inject that holds the replica's drain at
-       out, with its loop shown at every corner, or another route.
-     - Crossing row at ff, 85 C, vdd 1.62 V and vddh 3.6 V, not built,
-       pending
+     - Out of reach after three attempts. A servo on pg removed the drain
+       term (54.6 mA held there on the schematic, against 59.2 mA) but
+       slowed the turn-on by 0.22 to 0.29 ns and raised code 0 at 5 ns to
+       1.22 (replica servo note). The diode-connected replica stays, and
+       the trimmed part holds 51.6 mA there (turnon) and 54.9 mA during the
+       on-time (wake).
+     - Crossing rows on_time_current_ff_85c_vddh_3v6 (listed) and the
+       half-step rows there, met
    * - R32
      - The bench times of the drawn core gave 250 to 310 core-minutes
        against 240 in 30 minutes on eight cores.
@@ -450,12 +480,18 @@ Its findings belong to that revision, which is not built yet, apart from R32.
      - A temperature branch with a loop of its own can power up dead, and a
        part trimmed with it running would then inject 27 to 36 mA.
      - Major
-     - Open: the branch is to be derived from the started constant-gm core,
-       or given its own start-up, power-up and loop rows.
-     - Power-up rows on the summed sink bias, once built
+     - Fixed. The branch is fed by a unit of the started core and has no
+       loop of its own: with the core forced off, a branch unit carries
+       58 pA. The power-up bench judges the sink bias as well as the core
+       (start-up, settling and its operating window).
+     - Rows startup_time, startup_settles_to_op and injection_off_at_powerup,
+       every corner
    * - R34
      - A restore fed by copies of ibias alone settles the sink gate 15 to
        38 mV low.
      - Minor
-     - Open: the restore is to be fed from copies of the summed bias.
-     - Refire rows, pending
+     - Fixed. irestore is drawn from restore_bias, fed by one core and one
+       branch unit through an NMOS mirror, within 2% of four copies of
+       isink, and its switching moves the core by less than 1.1 mV
+       (restore chain settling and restore kick notes).
+     - Refire rows, every corner

@@ -54,7 +54,7 @@ def main(source, target):
         axis.set_xlabel("temperature (C)")
         axis.grid(alpha=0.3)
         axis.legend(fontsize=8)
-    figure.suptitle("sink_bias and turnon benches, vdd 1.8 V, vddh 3.3 V, trim at 27 C", fontsize=9)
+    figure.suptitle("sink_bias and turnon benches, core and array units extracted, vdd 1.8 V, vddh 3.3 V, trim at 27 C", fontsize=9)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 

@@ -13,7 +13,10 @@ The wake bench's stretch row on the largest rail excursion from the wake
 edge to the end of the ramp (until the out current is below 2% of its peak)
 asks for 0.40 of the uncancelled first droop at most. The extracted core
 gave 0.349 at tt and 0.500 at ss_cold_rc_low (wake, `signoff sim` at tt and
-ss_cold_rc_low, extracted core of the design before the summed sink bias).
+ss_cold_rc_low, extracted core of the design before the summed sink bias),
+and with the summed sink bias, the cascode bias and the restore it gives
+0.350 at tt, 0.417 at ss_cold, 0.354 at ff_hot, 0.489 at ss_cold_rc_low and
+0.428 at ff_hot_rc_high (whole CI run of commit 0aa4919).
 The largest excursion is a rise of 33.7 mV at tt and 51.2 mV at
 ss_cold_rc_low, 15 ns after the edge, against first droops of 30.7 and
 43.3 mV inside the 12 ns window.
@@ -31,7 +34,8 @@ vddh decap, so the vddh package current rises to 112 to 120 mA at 9 to
 with the rise at 15 ns. The out current itself stays within 50.0 to
 51.9 mA through the on-time at tt.
 
-The cause was shown by one run of the tt wake deck with a series 2.7 ohm
+The cause was shown, on the design before the summed sink bias, by one run
+of the tt wake deck with a series 2.7 ohm
 and 4 nF damper across vddh and vss (outside CI, an element of the
 experiment and not of the design). The vddh current then settled near
 55 mA without a swing, the largest excursion fell to 29.3 mV, which is the

@@ -23,8 +23,11 @@ a trimmed current and a slew-controlled ramp.
                  |
    +-------------+------------------------------------+
    |             |                                    |
-   |   bias_reference --ibias,iramp--+                |
-   |   (constant gm, start-up)       |                |
+   |   bias_reference                                 |
+   |   (constant gm plus a branch that falls with     |
+   |    temperature, start-up)                        |
+   |        |  isink, icascode, irestore, iramp       |
+   |        +------------------------+                |
    |                                 v                |
    |   level_shifter --kgate--> gate_driver ---pg---> injection_array --out--> vdd
    |   (releases keeper) <--sw_en--   ^  ^  ^         |  (60 units,          (synthesizer
@@ -39,7 +42,7 @@ a trimmed current and a slew-controlled ramp.
 
 The table below gives the main figures at the five signed-off corners. The
 extracted figure (right of the slash, or alone) is from the whole CI run on a
-clean clone of commit 0076c03, which simulates the drawn reference, level
+clean clone of commit 0aa4919, which simulates the drawn reference, level
 shifter, gate driver and the 60 injection units from their extracted layouts
 (capacitance), and the kit buffers of the benches from the kit's layout. The
 schematic figure (left of the slash) is from `signoff sim
@@ -49,58 +52,63 @@ at 27 C first.
 
 | Figure | tt | ss_cold | ff_hot | ss_cold_rc_low | ff_hot_rc_high | Limit | Bench |
 |---|---|---|---|---|---|---|---|
-| First-droop ratio | 0.277 / 0.311 | 0.408 / 0.476 | 0.400 / 0.409 | 0.318 / 0.414 | 0.321 / 0.347 | 0.45 max | wake |
-| Second droop (mV) | 25.2 / 22.7 | 33.7 / 26.8 | 22.7 / 17.7 | 24.3 / 40.6 | 29.2 / 25.8 | 40 max | wake |
-| Charge from vddh per wake (nC) | 1.85 / 2.33 | 1.60 / 1.93 | 2.05 / 2.64 | 1.80 / 2.21 | 2.25 / 3.06 | 6 max at tt | wake |
-| On-time current (mA) | 48.9 / 50.4 | 40.0 / 40.3 | 55.7 / 56.4 | 43.2 / 44.6 | 53.4 / 54.7 | 42 to 54 | wake |
-| Wake edge to 50% injection (ns) | 0.659 / 0.755 | 0.810 / 0.952 | 0.595 / 0.646 | 0.763 / 0.892 | 0.708 / 0.738 | 1.1 max | turnon |
-| Out current with inject held (mA) | 47.8 / 47.8 | 42.6 / 42.8 | 53.9 / 53.2 | 43.8 / 43.6 | 54.0 / 53.6 |  | turnon |
-| Half step low, held (mA) | 47.37 / 47.38 | 42.31 / 42.09 | 53.18 / 52.89 | 42.55 / 42.94 | 53.51 / 53.10 | 42 min | turnon |
-| Half step high, held (mA) | 48.45 / 48.45 | 43.31 / 42.93 | 54.34 / 53.96 | 43.84 / 44.20 | 54.44 / 54.08 | 54 max | turnon |
-| Current at 5 ns over held value | 1.018 / 1.044 | 0.928 / 0.926 | 1.024 / 1.048 | 0.979 / 1.012 | 0.980 / 1.010 | 0.9 to 1.1 | turnon |
-| Current at 9 ns over held value | 1.032 / 1.066 | 0.950 / 0.952 | 1.046 / 1.076 | 0.983 / 1.017 | 1.003 / 1.040 | 0.9 to 1.1 | turnon |
-| Code 0, current at 5 ns over held | 1.090 / 1.110 | 0.991 / 1.046 | 1.102 / 1.109 | 0.979 / 1.013 | 1.087 / 1.095 | 0.9 to 1.1 | turnon |
-| Code 0, current at 9 ns over held | 1.022 / 1.083 | 0.960 / 1.027 | 1.042 / 1.103 | 0.983 / 1.012 | 1.072 / 1.090 | 0.9 to 1.1 | turnon |
-| Top code, current at 5 ns over held | 0.970 / 0.995 | 0.851 / 0.907 | 0.998 / 1.027 | 0.941 / 0.964 | 0.972 / 1.005 | 0.9 to 1.1 | turnon |
-| Top code, current at 9 ns over held | 0.996 / 1.026 | 0.884 / 0.948 | 1.032 / 1.067 | 0.869 / 0.923 | 0.995 / 1.037 | 0.9 to 1.1 | turnon |
-| Turn-off, code 00 (ns) | 60.9 / 76.5 | 61.9 / 73.1 | 59.6 / 77.1 | 55.9 / 69.9 | 71.3 / 92.9 | 60 to 110 | ramp |
+| First-droop ratio | 0.273 / 0.343 | 0.341 / 0.417 | 0.330 / 0.338 | 0.344 / 0.384 | 0.330 / 0.380 | 0.45 max | wake |
+| Second droop (mV) | 30.3 / 24.4 | 29.4 / 25.5 | 29.5 / 21.8 | 19.6 / 28.2 | 34.0 / 30.5 | 40 max | wake |
+| Largest excursion to ramp end over uncancelled droop | 0.368 / 0.350 | 0.382 / 0.417 | 0.339 / 0.354 | 0.344 / 0.489 | 0.429 / 0.428 | 0.40 max, stretch | wake |
+| Charge from vddh per wake (nC) | 1.93 / 2.38 | 2.04 / 2.43 | 1.94 / 2.39 | 1.87 / 2.23 | 2.04 / 2.71 | 6 max at tt | wake |
+| On-time current (mA) | 48.8 / 49.6 | 47.3 / 47.4 | 51.7 / 51.3 | 49.3 / 49.8 | 48.0 / 49.2 | 42 to 54 | wake |
+| Wake edge to 50% injection (ns) | 0.697 / 0.840 | 0.824 / 0.967 | 0.652 / 0.778 | 0.757 / 0.886 | 0.803 / 0.989 | 1.1 max | turnon |
+| Out current with inject held (mA) | 47.8 / 47.8 | 47.8 / 46.7 | 49.9 / 48.9 | 47.6 / 47.2 | 49.4 / 49.3 |  | turnon |
+| Half step low, held (mA) | 47.47 / 47.47 | 47.13 / 46.73 | 49.00 / 48.73 | 46.83 / 46.45 | 49.11 / 48.80 | 42 min | turnon |
+| Half step high, held (mA) | 48.35 / 48.35 | 48.08 / 47.59 | 50.00 / 49.78 | 48.13 / 47.69 | 49.90 / 49.63 | 54 max | turnon |
+| Current at 5 ns over held value | 1.012 / 1.027 | 0.981 / 1.006 | 1.025 / 1.038 | 1.027 / 1.045 | 0.963 / 0.990 | 0.9 to 1.1 | turnon |
+| Current at 9 ns over held value | 1.030 / 1.048 | 0.999 / 1.022 | 1.049 / 1.063 | 1.041 / 1.058 | 0.986 / 1.013 | 0.9 to 1.1 | turnon |
+| Code 0, current at 5 ns over held | 1.100 / 1.127 | 1.040 / 1.084 | 1.123 / 1.133 | 1.037 / 1.075 | 1.103 / 1.114 | 0.9 to 1.1 | turnon |
+| Code 0, current at 9 ns over held | 1.064 / 1.108 | 1.029 / 1.065 | 1.055 / 1.119 | 1.041 / 1.073 | 1.080 / 1.099 | 0.9 to 1.1 | turnon |
+| Top code, current at 5 ns over held | 0.985 / 0.998 | 0.969 / 0.994 | 1.000 / 0.996 | 0.994 / 1.011 | 0.964 / 0.975 | 0.9 to 1.1 | turnon |
+| Top code, current at 9 ns over held | 1.016 / 1.028 | 1.001 / 1.018 | 1.034 / 1.039 | 1.046 / 1.059 | 0.988 / 0.999 | 0.9 to 1.1 | turnon |
+| Turn-off, code 00 (ns) | 65.3 / 82.2 | 69.7 / 84.1 | 62.1 / 80.8 | 58.6 / 71.6 | 75.3 / 98.6 | 60 to 110 | ramp |
 | Reference start-up after the ramp (us) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 2 max | powerup |
-| Idle current, both rails (uA) | 22.0 | 18.6 | 25.3 | 23.1 | 20.8 | 40 max at tt | powerup |
-| Array current, ramp state started set (uA) | 4.39 | 1.28 | 1.39 | 1.57 | 1.07 | 5 max | powerup |
+| Idle current, both rails (uA) | 36.1 | 34.5 | 38.1 | 42.4 | 31.1 | 40 max at tt | powerup |
+| Array current, ramp state started set (uA) | 1.16 | 0.68 | 1.43 | 1.13 | 0.82 | 5 max | powerup |
 | Peak reference loop gain (dB) | -8.15 | -8.01 | -8.27 | -7.76 | -8.52 | -1 max | loop |
-| Array current, vdd absent (uA) | 1.39 | 1.26 | 2.48 | 1.29 | 2.50 | 5 max | powerorder |
-| Second wake at 635 ns, ratio | 0.294 | 0.520 | 0.394 | 0.341 | 0.345 | 0.45 max | refire |
-| Second wake over first, peak current | 0.984 | 0.938 | 1.004 | 0.963 | 0.984 | 0.95 to 1.05 | refire |
-| Turn-off, 12 mismatch samples (ns) | 73.7 to 79.0 | 70.3 to 78.3 | 75.4 to 79.8 | 64.8 to 77.0 | 90.2 to 97.5 | 60 to 110 | ramp |
+| Array current, vdd absent (uA) | 1.40 | 1.26 | 2.53 | 1.35 | 2.54 | 5 max | powerorder |
+| Second wake at 635 ns, ratio | 0.331 | 0.380 | 0.278 | 0.419 | 0.421 | 0.45 max | refire |
+| Second wake over first, peak current | 0.968 | 0.974 | 0.983 | 0.962 | 1.002 | 0.95 to 1.05 | refire |
+| Turn-off, 12 mismatch samples (ns) | 79.1 to 86.7 | 79.0 to 89.5 | 78.0 to 86.7 | 64.8 to 75.0 | 92.5 to 105.1 | 60 to 110 | ramp |
 
-On the schematic the ramp runs shorter (55.9 to 71.3 ns) because the ramp
+On the schematic the ramp runs shorter (58.6 to 75.3 ns) because the ramp
 mirror is set for the drawn sink gate's wiring, and the schematic figures of
 the second wake, the power-up, the loop and the power order were not run on
 this design.
 
-With the injection unit drawn and the gate driver's matching in place, every
-locked row holds at the five corners but two: the first-droop ratio at
-ss_cold (0.476 against 0.45) and the second droop at ss_cold_rc_low (40.6 mV
-against 40 mV). Each drawn unit puts 8.9 fF of wiring on the array gate,
-0.53 pF over the array, which slows the turn-on at ss_cold by 74 ps (drawn
-injection unit note). The same run misses the project's rows on the on-time
-current at ss_cold and ff_hot, a part half a step high at ff_hot_rc_high,
-code 0 at 5 and 9 ns, the current at 9 ns under mismatch at ff_hot and the
-second wake at ss_cold. Each of these stands in signoff/pending with its
-figure and cause, so the verdict of droop_canceller is SIGNOFF OPEN, and the
-revision of the injected current over temperature and supply is what takes
-them up. The model agrees with the extracted core within 0.02% of the first
-droop at tt (model bench, same run). The analog configurations of the
-reference, the level shifter and the gate driver end in SIGNOFF PASS on drawn
-cells alone. Four crossings stand in the pending list: ss at 85 C, ss at
--40 C with vddh 3.6 V and ss at -40 C with vdd 1.98 V and vddh 3.0 V, which
-miss rows on the design before the unit was drawn, and ff at 85 C with vdd
-1.62 V and vddh 3.6 V, which is not run yet. The sequencer's bench around the
-model reports no failure and no unknown output after reset, and its
-OpenROAD flow routes with no violation and positive slack at the slow and
-fast corners. The datasheet in doc/datasheet.rst gives every row, the
-crossings, the layouts, the model and its sweeps, the integrator's
-information and plots of the turn-on and the ramp at the five corners.
+The sink bias is the sum of the constant-gm current and a branch that falls
+with temperature, and the sink cascodes take their gates from a bias made
+on vddh, so a part trimmed at 27 C holds 46.7 to 49.3 mA with inject held at
+the five corners and 43.5 to 51.6 mA at the crossings of the supply and
+temperature ranges, which run as rows in CI. Before this revision it held
+42.8 to 53.9 mA at the corners and 38.5 to 59.8 mA at the crossings. A
+restore of the sink gate after the ramp, fed from copies of the sink bias,
+lets a second wake at the shortest gap inject 0.962 to 1.002 of the first.
+Every locked row holds at the five corners on the extracted core, and the
+first-droop ratio is 0.343 to 0.417 (0.476 at ss_cold before). The model
+agrees with the extracted core within 4.3% of the first droop at tt (model
+bench, `signoff sim` on the same design, outside CI). Still open, each in
+signoff/pending with its figure and cause: code 0's current at 5 and 9 ns
+(out of reach after four attempts), the first-droop ratio at ss at 85 C
+with vdd 1.62 V (0.481), where the drawn driver's enable path turns the
+array on late, the on-time current at ff at 85 C with vdd 1.62 V and vddh
+3.6 V (54.9 mA), where the replica's drain term stands after three attempts
+at a servo, the second wake's current at ss at -40 C with vddh 3.6 V
+(0.941), and the stretch row on the rail's ring after the window, whose
+cause is the vddh package tank. The analog configurations of the reference,
+the level shifter and the gate driver end in SIGNOFF PASS. The sequencer's
+bench around the model reports no failure and no unknown output after
+reset, and its OpenROAD flow routes with no violation and positive slack at
+the slow and fast corners. The datasheet in doc/datasheet.rst gives every
+row, the crossings, the layouts, the model and its sweeps, the current over
+temperature, the integrator's information and plots of the turn-on and the
+ramp at the five corners.
 
 ![Wake at tt](doc/plots/wake_tt.png)
 
