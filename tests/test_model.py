@@ -220,17 +220,25 @@ class CancellerCurrent(unittest.TestCase):
     def test_round_trip(self):
         on = model.turn_on(self.time, self.wave["out"], 50 * NS, 60 * NS)
         off = model.turn_off(self.time, self.wave["out"], 50 * NS, 60 * NS)
-        self.assertAlmostEqual(on["held"] * 1e3, 40.0, places=3)
+        # The first-order rise is still 1.3e-5 short of the held current at
+        # the start of the 3 to 10 ns mean
+        tau = 0.6 / math.log(9.0)
+        dead = 1.0 - tau * math.log(2.0)
+        held = 40.0 * (1.0 - tau / 7.0 * math.exp(-(3.0 - dead) / tau))
+        self.assertAlmostEqual(on["held"] * 1e3, held, places=3)
         self.assertAlmostEqual(on["delay"] / NS, 1.0, delta=0.005)
         self.assertAlmostEqual(on["rise"] / NS, 0.6, delta=0.005)
         self.assertAlmostEqual(off["turnoff"] / NS, 90.0, delta=0.02)
         self.assertAlmostEqual(off["ramp_delay"] / NS, 2.0, delta=0.02)
 
     def test_vddh_charge(self):
-        # 42 mA with the replica share, for 10 ns less the half rise to the
-        # 1 ns delay, plus 2 ns of ramp delay and half of a 112.5 ns ramp
+        # 42 mA with the replica share, for 10 ns less the dead time and one
+        # time constant of the rise, plus 2 ns of ramp delay and half of a
+        # 112.5 ns ramp
+        tau = 0.6 / math.log(9.0)
+        dead = 1.0 - tau * math.log(2.0)
         charge = measure.charge_above_idle(self.time, self.wave["vddh"], 50 * NS, self.time[-1])
-        self.assertAlmostEqual(charge * 1e9, 0.042 * (9.0 + 2.0 + 112.5 / 2), delta=0.01)
+        self.assertAlmostEqual(charge * 1e9, 0.042 * (10.0 - dead - tau + 2.0 + 112.5 / 2), delta=0.002)
 
 
 class ModelRun(unittest.TestCase):
