@@ -516,9 +516,17 @@ on 8 cores with two schematic runs of section 4 beside it. The analog
 configurations ended in SIGNOFF PASS and the level shifter's fault was caught. The
 models configuration ended in SIGNOFF FAIL there, on the model's agreement
 (12.2%, then mended as section 8.1 gives) and on rows that the pending
-list did not yet name, and its three faults were caught. The figures of
-section 8 are from a `signoff sim` of the model bench at tt on the mended
-model, outside CI.
+list did not yet name, and its three faults were caught.
+
+The last whole run, the same command on a clean clone of commit f3cb814
+with the machine otherwise idle, took 1658 s (28 minutes) on 8 cores. The
+55 unit tests passed. The analog configurations ended in SIGNOFF PASS after
+517 s (bias_reference), 171 s (gate_driver) and 280 s (level_shifter, its
+fault caught). The models configuration took 1647 s, of which 1300 s in its
+rows and 347 s in its three faults, all caught, and ended in SIGNOFF OPEN:
+every row that missed is in the pending list (section 9). Its 1790 figures
+equal those of the run of 0aa4919 to the last digit printed, but for the
+six of the model bench, which are those of section 8.
 
 The runs were made shorter without dropping a row, corner, crossing row or
 sample:
@@ -844,8 +852,9 @@ lead of its load. The bench
 fails, with its reason, on a missing tool or file, an unread line, a failed
 measure, a crash or a time-out.
 
-The figures of the model bench below come from the whole CI run of section 5
-(tt, models configuration, core and array units extracted). The parameters
+The figures of the model bench below come from the last whole CI run of
+section 5, on commit f3cb814 (tt, models configuration, core and array units
+extracted). The parameters
 were trim code 14, delay 0.829 ns, rise 0.976 ns, held current 49.66 mA,
 turn-off 81.29 ns, on-time 10.03 ns, load lead 0.160 ns, decap 1.000 nF on
 each rail, and idle currents of 1.4 uA on vdd and 34.7 uA on vddh.

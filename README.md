@@ -93,7 +93,7 @@ lets a second wake at the shortest gap inject 0.962 to 1.002 of the first.
 Every locked row holds at the five corners on the extracted core, and the
 first-droop ratio is 0.343 to 0.417 (0.476 at ss_cold before). The model
 agrees with the extracted core within 4.3% of the first droop at tt (model
-bench, `signoff sim` on the same design, outside CI). Still open, each in
+bench, CI run of commit f3cb814). Still open, each in
 signoff/pending with its figure and cause: code 0's current at 5 and 9 ns
 (out of reach after four attempts), the first-droop ratio at ss at 85 C
 with vdd 1.62 V (0.481), where the drawn driver's enable path turns the
@@ -132,8 +132,9 @@ bash .ci/run
 
 On a fresh clone of commit 0076c03 with an empty HOME, `make wake` took
 125 s on an otherwise idle machine, and the CI run of a clean clone of
-commit 4075b5c, with the same benches, took 23 minutes (1370 s) on 8 cores
-(datasheet, section 5).
+commit f3cb814, with the crossing rows, took 28 minutes (1658 s) on 8 cores
+(datasheet, section 5). `make temperature` plots the sink bias and the
+trimmed held current from -40 to 85 C.
 
 The model sweeps run with `make sweep_on_time` and `make sweep_turnoff`. Each
 takes its parameters from a model bench run at tt, which it makes first
