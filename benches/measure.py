@@ -113,12 +113,18 @@ STEADY_WINDOW = 50e-9
 RAMP_END_SHARE = 0.02
 
 
+def _excursion_point(time, rail, edge, stop):
+    """Pre-wake mean, and the time and value of the largest excursion of
+    either sign from it between the edge and stop."""
+    level = mean(time, rail, edge - PRE_WAKE_WINDOW, edge)
+    instant, value = max(_points(time, rail, edge, stop), key=lambda point: abs(point[1] - level))
+    return level, instant, value
+
+
 def first_droop_point(time, rail, edge):
     """Pre-wake mean, and the time and value of the largest excursion of
     either sign from it within 12 ns of the edge."""
-    level = mean(time, rail, edge - PRE_WAKE_WINDOW, edge)
-    instant, value = max(_points(time, rail, edge, edge + FIRST_DROOP_WINDOW), key=lambda point: abs(point[1] - level))
-    return level, instant, value
+    return _excursion_point(time, rail, edge, edge + FIRST_DROOP_WINDOW)
 
 
 def first_droop(time, rail, edge):
@@ -129,8 +135,8 @@ def first_droop(time, rail, edge):
 
 def excursion(time, rail, edge, stop):
     """Largest excursion of either sign from the pre-wake mean, from the edge to stop."""
-    level = mean(time, rail, edge - PRE_WAKE_WINDOW, edge)
-    return max(abs(value - level) for _, value in _points(time, rail, edge, stop))
+    level, _, value = _excursion_point(time, rail, edge, stop)
+    return abs(value - level)
 
 
 def ramp_end(time, current, fall, share=RAMP_END_SHARE):
