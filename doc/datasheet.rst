@@ -86,9 +86,14 @@ awake            output    1.8 V CMOS              Handback complete, a sleep re
 On a synchronized wake request the sequencer raises pwr_en and inject on one
 clock edge, holds inject for on_cycles and then releases it. While idle, a
 weak keeper holds the array gate at vddh. At the wake edge the sink turns on
-into the replica, and a kick pulls the gate through a PMOS follower whose
-gate sits two PMOS gate voltages below vddh, so the kick lets go near the
-array threshold at every corner. The replica then sets the gate. When inject
+into the replica, and a kick pulls the gate through a PMOS follower. The
+follower's gate sits below vddh by the gate voltage of a PMOS diode at the
+array's current density and that of a diode matched to the follower, so the
+kick lets go near the gate voltage that the replica then holds, and 10.5 pF
+of MIM keep the follower's gate charge from moving that level. Where the two
+diodes need more than vddh (ss at -40 C with vddh 3.0 V), the follower's
+gate rests on vss and the kick ends on its threshold above vss. Two delay
+gates bound the kick in time. The replica then sets the gate. When inject
 falls, the sink gate discharges at a rate set by the reference and a kit
 resistor, the array current follows it to zero, and the keeper closes once a
 detector sees the sink gate low. A dynamic node (active) keeps the sink
@@ -143,17 +148,17 @@ The turn-off time is counted from 90% to 10% of the peak injection current.
 The codes are listed below with the least ramp_cycles that covers the whole
 ramp, counted from the fall of inject to the point where the out current
 falls below 1 mA. That is the slowest ramp end over the five corners, over
-the 60 mismatch samples too for code 00 (172.6 ns), and 5% more for
-mismatch for the other codes (209.0, 245.8 and 280.0 ns at ff_hot_rc_high),
+the 60 mismatch samples too for code 00 (173.3 ns), and 5% more for
+mismatch for the other codes (209.4, 246.2 and 280.5 ns at ff_hot_rc_high),
 in cycles of 5 ns.
 
 ============ ========== =========== ============= ============= =================
 toff1, toff0 Nominal    At tt (ns)  Fastest (ns)  Slowest (ns)  Least ramp_cycles
 ============ ========== =========== ============= ============= =================
-00           80 ns      82.2        64.8          105.1         35
-01           100 ns     101.3       84.4          124.9         42
-10           120 ns     120.9       99.1          150.4         50
-11           140 ns     139.5       112.6         175.4         57
+00           80 ns      82.2        61.0          104.5         35
+01           100 ns     101.1       84.9          125.6         42
+10           120 ns     120.5       99.2          151.2         50
+11           140 ns     139.1       112.7         176.4         57
 ============ ========== =========== ============= ============= =================
 
 The turn-off figures are from the ramp and ramp_codes benches of the CI run
@@ -487,8 +492,9 @@ corners by tools/plot_curves.py (`make curves`).
 The sink bias and the held out current of a part trimmed at 27 C are
 plotted below from -40 to 85 C at tt, ss_cold and ff_hot with vdd 1.8 V
 and vddh 3.3 V, so that temperature alone moves them (`make temperature`,
-sink_bias and turnon benches, core and array units extracted, on the
-design of the CI run of section 5, outside CI). isink falls by 4.0 to 4.3%
+sink_bias and turnon benches, core and array units extracted, on commit
+0aa4919, outside CI). The change of the kick since leaves the held current
+of the turnon bench at each of the five corners as it was. isink falls by 4.0 to 4.3%
 from -40 to 85 C, which offsets the rise with temperature of the chain from
 the sink diode to the array, and the held current stays within 47.2 to
 48.4 mA, where the constant-gm current alone gave 42.8 to 52.9 mA on the
@@ -496,9 +502,10 @@ schematic (turnon at the same points, before the summed sink bias).
 
 .. image:: plots/temperature.png
 
-With vdd first and vddh held at 0 V, outside the sequencing rule, the array
-drain junctions carry about 0.46 A from vdd into vddh at tt
-(powerorder_vdd_first bench). The reference recovers once vddh is applied.
+With vdd first and vddh held at 0 V behind its package, outside the
+sequencing rule, the array drain junctions carry 0.70 A from vdd into vddh
+at tt (powerorder_vdd_first bench, CI run of section 5). The reference
+recovers once vddh is applied.
 
 5. Verification
 ---------------
@@ -723,7 +730,8 @@ interdigitated between two dummies. CRAMP, CT0 and CT1 are one, two and
 four 11.07 um MIM units in one common-centroid row with a dummy at each
 end. The replica is three array units, and ten 30 um MIM units stand in two
 rows below the driver, six for the reservoir on the sink diode node and
-four for the cascode bias. The drawn driver's sink gate carries about
+four for the cascode bias, and a last row holds the five 32 um units of
+the kick stop's hold capacitor. The drawn driver's sink gate carries about
 0.41 pF of wiring, so its ramp mirror is set for the extracted gate
 (section 3.2).
 

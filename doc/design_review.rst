@@ -298,7 +298,8 @@ run on a clean clone. The table below keeps each finding with its failing
 case, the fix and the row or run that covers it. R21 to R23 and R27 belong
 to the revision of the injected current in the architecture's section 7,
 now built. Figures are from the clean-clone CI run of commit 0aa4919
-(extracted core) unless a schematic run is named.
+(extracted core) unless a schematic run is named, and those after the kick
+stop change of R35 from the CI run of the datasheet's section 5.
 
 .. list-table::
    :header-rows: 1
@@ -321,10 +322,9 @@ now built. Figures are from the clean-clone CI run of commit 0aa4919
        pass gates, and the sink diode lost its own cascode. At that
        crossing the trimmed part holds 45.9 mA against 43.5 mA at ss -40 C
        with vdd 1.98 V (turnon), and 46.5 mA during the on-time (wake).
-       Its first-droop ratio is 0.481, because the drawn driver's turn-on
-       there takes 1.125 ns to half current (listed, gate driver enable
-       wiring note).
-     - Crossing rows first_droop_ratio_ss_85c (listed), on_time_current_ss_85c
+       Its first-droop ratio was 0.481, with 1.125 ns to half current, and
+       is 0.421 with 0.948 ns since the kick stop change of R35.
+     - Crossing rows first_droop_ratio_ss_85c, on_time_current_ss_85c
        and the half-step rows there and at ss -40 C with vdd 1.98 V
    * - R22
      - ibias drifts -8.5% and +6.9% from 27 C to -40 and 85 C, so a trimmed
@@ -349,11 +349,11 @@ now built. Figures are from the clean-clone CI run of commit 0aa4919
      - Fixed at the five corners. Four diode fingers at the sink diode's
        density join the diode node for about 1 us after the ramp, fed by
        irestore, four copies of the summed bias on a gate line of its own.
-       The second wake injects 0.962 to 1.002 of the first with a ratio of
-       0.278 to 0.421. At ss -40 C, vdd 1.62 V and vddh 3.6 V it injects
-       0.941 (listed).
+       The second wake injects 0.975 to 1.011 of the first with a ratio of
+       0.270 to 0.420, and 0.984 at ss -40 C, vdd 1.62 V and vddh 3.6 V,
+       where it was 0.941 before the kick stop change of R35.
      - Rows second_wake_ratio and second_wake_current, met; crossing rows
-       at ss -40 C with vddh 3.6 V (current listed) and with vdd 1.98 V
+       at ss -40 C with vddh 3.6 V and with vdd 1.98 V, met
    * - R24
      - Each analog configuration listed the injection unit with no layout,
        so signoff judged every row on the schematic, and three 'tool:' rows
@@ -407,7 +407,7 @@ now built. Figures are from the clean-clone CI run of commit 0aa4919
        as an experiment, took the excursion at tt from 0.349 to 0.297, the
        first droop itself, but is far larger than the canceller (wake
        excursion note).
-     - Stretch row wake_excursion_stretch, 0.350 to 0.489, listed
+     - Stretch row wake_excursion_stretch, 0.315 to 0.463, listed
    * - R28
      - CI took 74 to 96 minutes against a 30-minute aim.
      - Critical
@@ -465,10 +465,10 @@ its outcome.
        term (54.6 mA held there on the schematic, against 59.2 mA) but
        slowed the turn-on by 0.22 to 0.29 ns and raised code 0 at 5 ns to
        1.22 (replica servo note). The diode-connected replica stays, and
-       the trimmed part holds 51.6 mA there (turnon) and 54.9 mA during the
-       on-time (wake).
-     - Crossing rows on_time_current_ff_85c_vddh_3v6 (listed) and the
-       half-step rows there, met
+       the trimmed part holds 51.6 mA there (turnon) and 54.0 mA during the
+       on-time (wake) since the kick stop change of R35.
+     - Crossing rows on_time_current_ff_85c_vddh_3v6 and the half-step rows
+       there, met
    * - R32
      - The bench times of the drawn core gave 250 to 310 core-minutes
        against 240 in 30 minutes on eight cores.
@@ -495,3 +495,10 @@ its outcome.
        isink, and its switching moves the core by less than 1.1 mV
        (restore chain settling and restore kick notes).
      - Refire rows, every corner
+   * - R35
+     - At ff, -40 C and vddh 3.6 V the kick overshot (ratios 0.458 and
+       0.532).
+     - Critical
+     - Stop diode at the array's density, 600 um follower, 10.5 pF hold
+       (kick stop level note).
+     - Rows first_droop_ratio_ff_cold_vddh_3v6 and _1v62_vddh_3v6, met

@@ -369,7 +369,7 @@ proc capacitors {list x_left} {
 }
 
 # ------------------------------------------------------------------------------
-# vddh domain: replica, keeper, kick follower, stop diodes, CKREF, vdd detector
+# vddh domain: replica, keeper, kick follower, stop diodes, vdd detector
 # ------------------------------------------------------------------------------
 # The replica is three units of the array's 8 x 7/0.5 PMOS. n-wells stand
 # 3 um apart, clear of the 2 um that nwell.8 asks of 5 V wells. A vss p+
@@ -384,13 +384,12 @@ set right [devices [list \
     xmrep_b {*}$replica_unit \
     xmrep_c {*}$replica_unit \
     xmkeep  pfet_g5v0d10v5  0.42  4    1   vddh        kgate       pg          vddh \
-    xmkf    pfet_g5v0d10v5  12.5  0.5  24  pg          kick_ref    kick_top    vddh \
-    xmkd1   pfet_g5v0d10v5  2.8   0.5  1   vddh        kick_diode  kick_diode  vddh \
-    xmkd2   pfet_g5v0d10v5  2.8   0.5  1   kick_diode  kick_ref    kick_ref    vddh \
+    xmkf    pfet_g5v0d10v5  12.5  0.5  48  pg          kick_ref    kick_top    vddh \
+    xmkd1   pfet_g5v0d10v5  0.5   0.5  1   vddh        kick_diode  kick_diode  vddh \
+    xmkd2   pfet_g5v0d10v5  7     0.5  8   kick_diode  kick_ref    kick_ref    vddh \
     xmabd   pfet_g5v0d10v5  0.42  1    1   vddh        absent_drop absent_drop vddh \
     xmabg   pfet_g5v0d10v5  0.42  1    1   absent_drop vdd         vdd_absent  vddh \
 ] 0 2.6]
-set right [capacitors {xckref 31.62 kick_ref vddh} $right]
 substrate_ring $right
 
 # ------------------------------------------------------------------------------
@@ -635,6 +634,19 @@ new_slab hold 1
 capacitors {
     xcres6 30 isink vss  xccb1 30 icascode vss  xccb2 30 icascode vss
     xccb3 30 icascode vss  xccb4 30 icascode vss
+} 0
+
+# ------------------------------------------------------------------------------
+# Kick stop reference hold
+# ------------------------------------------------------------------------------
+# CKREF, five 32 um MIM units from kick_ref to vddh, the bottom plates on
+# vddh. The row stands last, so that it lengthens no other net's spine.
+
+new_slab kick_hold 1
+
+capacitors {
+    xckref1 32 kick_ref vddh  xckref2 32 kick_ref vddh  xckref3 32 kick_ref vddh
+    xckref4 32 kick_ref vddh  xckref5 32 kick_ref vddh
 } 0
 
 # ------------------------------------------------------------------------------

@@ -89,19 +89,19 @@ the five corners and 43.5 to 51.6 mA at the crossings of the supply and
 temperature ranges, which run as rows in CI. Before this revision it held
 42.8 to 53.9 mA at the corners and 38.5 to 59.8 mA at the crossings. A
 restore of the sink gate after the ramp, fed from copies of the sink bias,
-lets a second wake at the shortest gap inject 0.962 to 1.002 of the first.
-Every locked row holds at the five corners on the extracted core, and the
-first-droop ratio is 0.343 to 0.417 (0.476 at ss_cold before). The model
-agrees with the extracted core within 4.3% of the first droop at tt (model
-bench, CI run of commit f3cb814). Still open, each in
+lets a second wake at the shortest gap inject 0.975 to 1.011 of the first.
+The kick that carries the array gate through the PMOS dead zone stops on
+a diode at the array's current density, so it lets go near the gate level
+that the replica then holds. Every locked row holds at the five corners on
+the extracted core, where the first-droop ratio is 0.303 to 0.431, and
+every crossing row holds, 0.325 and 0.393 at ff, -40 C and vddh 3.6 V
+among them. The model agrees with the extracted core within 9.7% of the
+first droop at tt, against a 10% row (model bench). Still open, each in
 signoff/pending with its figure and cause: code 0's current at 5 and 9 ns
-(out of reach after four attempts), the first-droop ratio at ss at 85 C
-with vdd 1.62 V (0.481), where the drawn driver's enable path turns the
-array on late, the on-time current at ff at 85 C with vdd 1.62 V and vddh
-3.6 V (54.9 mA), where the replica's drain term stands after three attempts
-at a servo, the second wake's current at ss at -40 C with vddh 3.6 V
-(0.941), and the stretch row on the rail's ring after the window, whose
-cause is the vddh package tank. The analog configurations of the reference,
+(out of reach after four attempts) and the stretch row on the rail's ring
+after the window, whose cause is the vddh package tank. The first-droop
+ratio at ss_cold is above the design's budget of 0.40, though within the
+0.45 row. The analog configurations of the reference,
 the level shifter and the gate driver end in SIGNOFF PASS. The sequencer's
 bench around the model reports no failure and no unknown output after
 reset, and its OpenROAD flow routes with no violation and positive slack at
