@@ -247,7 +247,7 @@ sequencer is idle or awake.
 ------------------
 
 The figures below are from the whole CI run on a clean clone of commit
-0aa4919, which holds the circuits of this design (section 5), and which simulates the drawn reference, level shifter, gate driver
+50b77c5, which holds the circuits of this design (section 5), and which simulates the drawn reference, level shifter, gate driver
 and the 60 injection units from their extracted layouts (capacitance only),
 and the kit buffers of the benches from the kit's layout. tt is 1.8 V and
 3.3 V at 27 C, ss_cold 1.62 V and 3.0 V at -40 C with high resistance and
@@ -258,7 +258,7 @@ Where a second figure is given, the first is from the same bench on the
 schematics (`signoff sim signoff/droop_canceller.toml wake turnon ramp
 --schematic --samples 0` at each corner with its own supplies, no mismatch,
 outside CI, on the same design and benches). On the schematic the ramp is
-shorter (58.6 to 75.3 ns) because the ramp mirror is set for the drawn sink
+shorter (58.7 to 75.8 ns) because the ramp mirror is set for the drawn sink
 gate's wiring.
 
 The characteristics are listed below.
@@ -275,51 +275,51 @@ The characteristics are listed below.
      - Limit
      - Bench
    * - First-droop ratio
-     - 0.273 / 0.343
-     - 0.341 / 0.417
-     - 0.330 / 0.338
-     - 0.344 / 0.384
-     - 0.330 / 0.380
+     - 0.267 / 0.323
+     - 0.360 / 0.431
+     - 0.311 / 0.302
+     - 0.317 / 0.394
+     - 0.331 / 0.386
      - 0.45 max
      - wake
    * - Second droop (mV)
-     - 30.3 / 24.4
-     - 29.4 / 25.5
-     - 29.5 / 21.8
-     - 19.6 / 28.2
-     - 34.0 / 30.5
+     - 28.1 / 25.1
+     - 31.0 / 24.6
+     - 33.9 / 23.3
+     - 26.6 / 27.9
+     - 34.3 / 31.2
      - 40 max
      - wake
    * - Largest excursion to ramp end over uncancelled droop
-     - 0.368 / 0.350
-     - 0.382 / 0.417
-     - 0.339 / 0.354
-     - 0.344 / 0.489
-     - 0.429 / 0.428
+     - 0.346 / 0.323
+     - 0.401 / 0.431
+     - 0.381 / 0.315
+     - 0.338 / 0.463
+     - 0.433 / 0.421
      - 0.40 max, stretch
      - wake
    * - Charge from vddh per wake (nC)
-     - 1.93 / 2.38
-     - 2.04 / 2.43
-     - 1.94 / 2.39
-     - 1.87 / 2.23
-     - 2.04 / 2.71
+     - 1.95 / 2.39
+     - 2.04 / 2.44
+     - 1.96 / 2.41
+     - 1.88 / 2.24
+     - 2.05 / 2.73
      - 6 max at tt
      - wake
    * - On-time current (mA)
-     - 48.8 / 49.6
-     - 47.3 / 47.4
-     - 51.7 / 51.3
-     - 49.3 / 49.8
-     - 48.0 / 49.2
+     - 48.9 / 49.4
+     - 47.2 / 47.1
+     - 51.4 / 50.6
+     - 49.1 / 49.3
+     - 47.7 / 48.8
      - 42 to 54
      - wake
    * - Wake edge to 50% injection (ns)
-     - 0.697 / 0.840
-     - 0.824 / 0.967
-     - 0.652 / 0.778
-     - 0.757 / 0.886
-     - 0.803 / 0.989
+     - 0.619 / 0.736
+     - 0.822 / 0.936
+     - 0.585 / 0.701
+     - 0.766 / 0.877
+     - 0.752 / 0.946
      - 1.1 max
      - turnon
    * - Out current with inject held (mA)
@@ -347,59 +347,59 @@ The characteristics are listed below.
      - 54 max
      - turnon
    * - Current at 5 ns over held value
-     - 1.012 / 1.027
-     - 0.981 / 1.006
-     - 1.025 / 1.038
-     - 1.027 / 1.045
-     - 0.963 / 0.990
+     - 1.013 / 1.021
+     - 0.976 / 0.997
+     - 1.017 / 1.020
+     - 1.017 / 1.029
+     - 0.959 / 0.981
      - 0.9 to 1.1
      - turnon
    * - Current at 9 ns over held value
-     - 1.030 / 1.048
-     - 0.999 / 1.022
-     - 1.049 / 1.063
-     - 1.041 / 1.058
-     - 0.986 / 1.013
+     - 1.035 / 1.048
+     - 1.001 / 1.023
+     - 1.047 / 1.056
+     - 1.046 / 1.063
+     - 0.983 / 1.006
      - 0.9 to 1.1
      - turnon
    * - Code 0, current at 5 ns over held
-     - 1.100 / 1.127
-     - 1.040 / 1.084
-     - 1.123 / 1.133
-     - 1.037 / 1.075
-     - 1.103 / 1.114
+     - 1.122 / 1.135
+     - 1.031 / 1.066
+     - 1.129 / 1.117
+     - 1.026 / 1.055
+     - 1.088 / 1.077
      - 0.9 to 1.1
      - turnon
    * - Code 0, current at 9 ns over held
-     - 1.064 / 1.108
-     - 1.029 / 1.065
-     - 1.055 / 1.119
-     - 1.041 / 1.073
-     - 1.080 / 1.099
+     - 1.082 / 1.133
+     - 1.041 / 1.078
+     - 1.120 / 1.132
+     - 1.051 / 1.086
+     - 1.085 / 1.088
      - 0.9 to 1.1
      - turnon
    * - Top code, current at 5 ns over held
-     - 0.985 / 0.998
-     - 0.969 / 0.994
-     - 1.000 / 0.996
-     - 0.994 / 1.011
-     - 0.964 / 0.975
+     - 0.986 / 0.997
+     - 0.969 / 0.993
+     - 0.998 / 0.993
+     - 0.994 / 1.010
+     - 0.960 / 0.969
      - 0.9 to 1.1
      - turnon
    * - Top code, current at 9 ns over held
      - 1.016 / 1.028
      - 1.001 / 1.018
-     - 1.034 / 1.039
-     - 1.046 / 1.059
-     - 0.988 / 0.999
+     - 1.032 / 1.036
+     - 1.047 / 1.060
+     - 0.985 / 0.996
      - 0.9 to 1.1
      - turnon
    * - Turn-off, code 00 (ns)
      - 65.3 / 82.2
-     - 69.7 / 84.1
-     - 62.1 / 80.8
-     - 58.6 / 71.6
-     - 75.3 / 98.6
+     - 69.7 / 84.3
+     - 62.2 / 81.1
+     - 58.7 / 71.7
+     - 75.8 / 99.6
      - 60 to 110
      - ramp
    * - Reference start-up after the ramp (us)
@@ -412,18 +412,18 @@ The characteristics are listed below.
      - powerup
    * - Idle current, both rails (uA)
      - 36.1
-     - 34.5
+     - 33.8
      - 38.1
-     - 42.4
+     - 41.1
      - 31.1
      - 40 max at tt
      - powerup
    * - Array current, ramp state started set (uA)
-     - 1.16
-     - 0.68
-     - 1.43
-     - 1.13
-     - 0.82
+     - 1.07
+     - 0.75
+     - 1.41
+     - 0.64
+     - 0.79
      - 5 max
      - powerup
    * - Peak reference loop gain (dB)
@@ -436,26 +436,26 @@ The characteristics are listed below.
      - loop
    * - Array current, vdd absent (uA)
      - 1.40
-     - 1.26
-     - 2.53
-     - 1.35
-     - 2.54
+     - 1.27
+     - 2.21
+     - 1.29
+     - 2.22
      - 5 max
      - powerorder
    * - Second wake at 635 ns, ratio
-     - 0.331
-     - 0.380
-     - 0.278
-     - 0.419
-     - 0.421
+     - 0.295
+     - 0.356
+     - 0.270
+     - 0.401
+     - 0.420
      - 0.45 max
      - refire
    * - Second wake over first, peak current
-     - 0.968
-     - 0.974
-     - 0.983
-     - 0.962
-     - 1.002
+     - 0.985
+     - 0.987
+     - 0.992
+     - 0.975
+     - 1.010
      - 0.95 to 1.05
      - refire
 
@@ -471,14 +471,16 @@ run). Each turn-on sample is trimmed as on a tester.
 Corner         Turn-off, 12 samples Current at 5 ns, 12    Current at 9 ns, 12
                (ns)                 trimmed samples        trimmed samples
 ============== ==================== ====================== ======================
-tt             79.1 to 86.7         1.011 to 1.041         1.040 to 1.059
-ss_cold        79.0 to 89.5         0.997 to 1.021         1.019 to 1.034
-ff_hot         78.0 to 86.7         1.017 to 1.050         1.053 to 1.072
-ss_cold_rc_low 64.8 to 75.0         1.035 to 1.053         1.055 to 1.070
-ff_hot_rc_high 92.5 to 105.1        0.978 to 0.999         1.002 to 1.021
+tt             73.9 to 86.1         1.012 to 1.061         1.040 to 1.076
+ss_cold        71.9 to 88.1         0.992 to 1.011         1.019 to 1.033
+ff_hot         75.4 to 86.1         1.006 to 1.056         1.049 to 1.083
+ss_cold_rc_low 61.0 to 74.3         1.020 to 1.048         1.059 to 1.081
+ff_hot_rc_high 89.7 to 104.5        0.966 to 0.991         0.994 to 1.017
 ============== ==================== ====================== ======================
 
-The plots below are made from the records of the same whole run: the wake
+The plots below are made from the records of a whole signoff run of
+droop_canceller.toml on this design, outside CI, whose figures equal those
+of the CI run: the wake
 at tt by tools/plot_wake.py (`make wake` makes it from its own run), and
 the turn-on of the trimmed part and the ramp of the wake bench at the five
 corners by tools/plot_curves.py (`make curves`).
@@ -516,24 +518,15 @@ project's rows, the model, the sequencer and its flow) and the analog
 configurations of the three drawn cells of the control core (section 7).
 The models configuration runs on all cores but one, and beside it the
 three analog ones run one after another on that one. The crossing rows of
-section 6 run in it too. The figures of sections 3, 4, 6 and 7 and the plots
-are from the whole run `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean
-clone of commit 0aa4919 with the locked files beside it, which took 2026 s
-on 8 cores with two schematic runs of section 4 beside it. The analog
-configurations ended in SIGNOFF PASS and the level shifter's fault was caught. The
-models configuration ended in SIGNOFF FAIL there, on the model's agreement
-(12.2%, then mended as section 8.1 gives) and on rows that the pending
-list did not yet name, and its three faults were caught.
-
-The last whole run, the same command on a clean clone of commit f3cb814
-with the machine otherwise idle, took 1658 s (28 minutes) on 8 cores. The
-55 unit tests passed. The analog configurations ended in SIGNOFF PASS after
-517 s (bias_reference), 171 s (gate_driver) and 280 s (level_shifter, its
-fault caught). The models configuration took 1647 s, of which 1300 s in its
-rows and 347 s in its three faults, all caught, and ended in SIGNOFF OPEN:
-every row that missed is in the pending list (section 9). Its 1790 figures
-equal those of the run of 0aa4919 to the last digit printed, but for the
-six of the model bench, which are those of section 8.
+section 6 run in it too. The figures of sections 3, 4, 6, 7 and 8 are from
+the whole run `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of
+commit 50b77c5 with the locked files beside it and the machine otherwise
+idle, which took 1966 s (33 minutes) on 8 cores. The 55 unit tests
+passed. The analog configurations ended in SIGNOFF PASS after 756 s
+(bias_reference), 203 s (gate_driver) and 257 s (level_shifter, its fault
+caught). The models configuration took 1948 s, of which 1542 s in its rows
+and 405 s in its three faults, all caught, and ended in SIGNOFF OPEN:
+every row that missed is in the pending list (section 9).
 
 The runs were made shorter without dropping a row, corner, crossing row or
 sample:
@@ -654,36 +647,36 @@ The crossings of the supply and temperature ranges where a bench missed on
 an earlier design are rows of that bench in the models configuration, with
 `at` giving the supplies and temperature at the locked corner whose
 transistors and passives they need, so they run in every CI. The wake bench
-runs at ss at 85 C and at ff at 85 C with vdd 1.62 V and vddh 3.6 V, the
-turnon bench at those two and at ss at -40 C with vdd 1.98 V and vddh
-3.0 V, and the refire bench at ss at -40 C with vddh 3.6 V and with vdd
-1.98 V. The wake bench's cold-headroom row runs at ss at -40 C with vdd
-1.98 V and vddh 3.0 V as before. Their figures in the CI run of section 5
-(extracted core) are listed below. Ratio is the first-droop ratio, held the
-trimmed part's out current with inject held, and edge the wake edge to half
-the out current.
+runs at ss at 85 C and at ff at 85 C with vdd 1.62 V and vddh 3.6 V, at ff
+at -40 C with vddh 3.6 V and vdd 1.98 and 1.62 V, and at ss at -40 C with
+vdd 1.62 V and vddh 3.6 V. The turnon bench runs at the two 85 C crossings
+and at ss at -40 C with vdd 1.98 V and vddh 3.0 V, and the refire bench at
+ss at -40 C with vddh 3.6 V and with vdd 1.98 V. The wake bench's
+cold-headroom row runs at ss at -40 C with vdd 1.98 V and vddh 3.0 V as
+before. Their figures in the CI run of section 5 (extracted core) are
+listed below. Ratio is the first-droop ratio, held the trimmed part's out
+current with inject held, and edge the wake edge to half the out current.
 
 ============================== ============== ====== ======= ====== =========== ====== =============
 Crossing                       Passives of    Ratio  On-time Held   Half step   Edge   Second wake,
                                                      (mA)    (mA)   low / high  (ns)   current/ratio
 ============================== ============== ====== ======= ====== =========== ====== =============
-ss at 85 C, 1.62 V and 3.0 V   ss_cold        0.481  46.5    45.9   46.0 / 46.8 1.125
-ss at -40 C, 1.98 V and 3.0 V  ss_cold        0.382  43.1    43.5   43.6 / 44.4 0.787  0.962 / 0.402
-ss at -40 C, 1.62 V and 3.6 V  ss_cold                                                 0.941 / 0.315
-ff at 85 C, 1.62 V and 3.6 V   ff_hot         0.426  54.9    51.6   51.4 / 52.5 0.871
+ss at 85 C, 1.62 V and 3.0 V   ss_cold        0.421  47.2    45.9   46.0 / 46.8 0.948
+ss at -40 C, 1.98 V and 3.0 V  ss_cold        0.395  42.9    43.5   43.6 / 44.4 0.725  0.974 / 0.396
+ss at -40 C, 1.62 V and 3.6 V  ss_cold        0.414  54.6                              0.984 / 0.341
+ff at 85 C, 1.62 V and 3.6 V   ff_hot         0.374  54.0    51.6   51.4 / 52.5 0.823
+ff at -40 C, 1.98 V and 3.6 V  ff_hot         0.325  51.8
+ff at -40 C, 1.62 V and 3.6 V  ff_hot         0.393  55.4
 ============================== ============== ====== ======= ====== =========== ====== =============
 
 A part trimmed at 27 C holds 43.5 to 51.6 mA with inject held over the
-crossings, against 38.5 to 59.8 mA before the summed sink bias and the
-cascode bias (design review, R15 and R21; turnon, extracted, outside CI),
-and every half-step row is met there. Three rows
-miss and stand in the pending list. At ss at 85 C and vdd 1.62 V the
-first-droop ratio is 0.481, because the drawn driver's turn-on is slowest
-there (1.125 ns to half current, against 0.921 ns on the schematic). At ff
-at 85 C with vdd 1.62 V and vddh 3.6 V the on-time current is 54.9 mA,
-the replica's drain term that three attempts at a servo did not remove
-(R31). At ss at -40 C with vddh 3.6 V the second wake injects 0.941 of the
-first.
+crossings of the turnon bench, and every half-step row is met there. Every
+first-droop row holds at the crossings. Two rows fail and stand in the
+pending list: the on-time current at -40 C with vdd 1.62 V and vddh 3.6 V
+is 55.4 mA at ff and 54.6 mA at ss, against 54 mA. It is the replica's
+drain term, which three attempts at a servo did not remove (R31). At ss at
+85 C the wake edge to half current is 0.948 ns (turnon), within the 1.1 ns
+that the locked row holds at the five corners.
 
 7. Layout
 ---------
@@ -702,8 +695,8 @@ configuration in the CI run of section 5.
 Cell           Area (um2) DRC   LVS   Row on the extracted cells, five corners
 ============== ========== ===== ===== ================================================
 bias_reference 20509      clean match startup_time 0 us, SIGNOFF PASS
-level_shifter  286        clean match edge_to_half 0.778 to 0.989 ns, SIGNOFF PASS
-gate_driver    76233      clean match turnoff_ramp 71.6 to 98.6 ns, SIGNOFF PASS
+level_shifter  286        clean match edge_to_half 0.701 to 0.946 ns, SIGNOFF PASS
+gate_driver    80676      clean match turnoff_ramp 71.7 to 99.6 ns, SIGNOFF PASS
 injection_unit 115        clean match held through the array current rows
 ============== ========== ===== ===== ================================================
 
@@ -771,7 +764,10 @@ starts, after the ramp delay, a linear ramp to zero over 1.25 times the
 turn-off time, a 10% to 90% figure. A linear rise centred on the delay,
 the model's earlier form, read 12.2% less first droop than the drawn core
 at tt once the drawn driver's turn-on started later and ended in a
-settling tail (CI run of commit 0aa4919). The vddh
+settling tail (CI run of commit 0aa4919). On this design the first-order
+rise reads 9.7% less first droop than the drawn core at tt (section 8.3),
+inside the 10% row but near it. The drawn current passes its held value by
+about 7% before it settles, which the model leaves out. The vddh
 current is the out current times 1 + 1/20, because the replica's share returns
 through vss, plus the idle current. The load rises linearly from zero to
 60 mA over 1.25 ns once pwr_en rises, and stays on.
@@ -860,39 +856,39 @@ lead of its load. The bench
 fails, with its reason, on a missing tool or file, an unread line, a failed
 measure, a crash or a time-out.
 
-The figures of the model bench below come from the last whole CI run of
-section 5, on commit f3cb814 (tt, models configuration, core and array units
+The figures of the model bench below come from the whole CI run of
+section 5, on commit 50b77c5 (tt, models configuration, core and array units
 extracted). The parameters
-were trim code 14, delay 0.829 ns, rise 0.976 ns, held current 49.66 mA,
-turn-off 81.29 ns, on-time 10.03 ns, load lead 0.160 ns, decap 1.000 nF on
+were trim code 14, delay 0.726 ns, rise 1.054 ns, held current 49.47 mA,
+turn-off 81.26 ns, on-time 10.03 ns, load lead 0.159 ns, decap 1.000 nF on
 each rail, and idle currents of 1.4 uA on vdd and 34.7 uA on vddh.
 
 ============================== ======= =========== ======================
 Figure                         Model   Transistors Row
 ============================== ======= =========== ======================
-First droop (mV)               32.38   33.83
-Uncancelled first droop (mV)   98.70   98.65
-First-droop ratio              0.328   0.343
-Second droop (mV)              26.8    24.4
-Charge from vddh per wake (nC) 3.12    2.38
-Droop error (%)                4.28                10 max, met
-Power overhead (%)             0.585               1 max, stretch, met
-Turn-off, model parameter (ns) 81.29               60 to 110 (project)
+First droop (mV)               28.75   31.83
+Uncancelled first droop (mV)   98.70   98.67
+First-droop ratio              0.291   0.323
+Second droop (mV)              24.3    25.1
+Charge from vddh per wake (nC) 3.11    2.39
+Droop error (%)                9.69                10 max, met
+Power overhead (%)             0.584               1 max, stretch, met
+Turn-off, model parameter (ns) 81.26               60 to 110 (project)
 ============================== ======= =========== ======================
 
 The sequencer raises pwr_en and inject on one clock edge through equal kit
 buffer chains, but inject's buffer drives the canceller's input and
 pwr_en's drives only the load's enable, so in the transistor wake the load
-starts 0.160 ns before the inject pin's edge. The model's testbench takes
+starts 0.159 ns before the inject pin's edge. The model's testbench takes
 that lead (LOAD_LEAD_NS, a figure of the bench and not of the canceller)
 from the transistor wake of the same run. Without it the bench gave 23.96%
 on an earlier design (model 35.64 mV), because the first droop is set by the later sag
 from the vddh current through the shared vss inductance, whose depth
 depends on how much the early dip has already driven into the vdd package
-(model agreement note). The uncancelled droops agree within 0.01 mV, so
+(model agreement note). The uncancelled droops agree within 0.03 mV, so
 the network equations hold for the load alone. The power overhead is the
 charge from vddh per wake times vddh at 50k wake-ups per second, plus the
-idle power of both rails, over 60 mA times vdd. The model's charge is 31%
+idle power of both rails, over 60 mA times vdd. The model's charge is 30%
 above the transistors', because its linear ramp holds more current early
 in the ramp than the transistor ramp does, so the overhead is a bound from
 above.
@@ -903,19 +899,19 @@ above.
 `make sweep_on_time` runs the model at on-times of 1 to 15 sequencer cycles
 (5 to 75 ns), with every other parameter from the model bench run of
 section 8.3, and writes build/sweeps/on_time.csv and its plot. It was run with
-MODEL_RUN set to the model folder of a `signoff sim` of the model bench at
-tt on the design of that CI run, outside CI, whose parameters and figures
-equal those of section 8.3. The results are listed below.
+MODEL_RUN set to the model folder of a whole signoff run of
+droop_canceller.toml on this design, outside CI, whose parameters and
+figures equal those of section 8.3. The results are listed below.
 
 ============ ================ ================= =========== =============
 On-time (ns) First droop (mV) Second droop (mV) Charge (nC) Limits missed
 ============ ================ ================= =========== =============
-5            34.66            29.2              2.86        none
-10           32.38            26.8              3.12        none
-20           32.38            28.0              3.64        none
-40           32.38            25.2              4.68        none
-70           32.38            14.3              6.25        charge
-75           32.38            14.8              6.51        charge
+5            30.97            26.5              2.85        none
+10           28.75            24.4              3.11        none
+20           28.75            25.6              3.63        none
+40           28.75            23.0              4.67        none
+70           28.75            12.9              6.23        charge
+75           28.75            13.5              6.49        charge
 ============ ================ ================= =========== =============
 
 The first droop does not depend on the on-time once inject stays high past
@@ -942,19 +938,19 @@ to the same model folder. The results are listed below.
 ============= ================ ================= =========== =============
 Turn-off (ns) First droop (mV) Second droop (mV) Charge (nC) Limits missed
 ============= ================ ================= =========== =============
-10            32.38            29.0              0.80        none
-40            32.38            26.8              1.78        none
-80            32.38            26.8              3.08        none
-140           32.38            26.9              5.03        none
-170           32.38            27.0              6.01        charge
-200           32.38            27.0              6.99        charge
+10            28.75            28.1              0.80        none
+40            28.75            24.6              1.77        none
+80            28.75            24.4              3.07        none
+140           28.75            24.4              5.02        none
+180           28.75            24.4              6.32        charge
+200           28.75            24.4              6.97        charge
 ============= ================ ================= =========== =============
 
 The first droop peaks before inject falls, so the turn-off does not move it.
 The second droop grows as the ramp shortens, but stays below 40 mV even at
 10 ns, because the first droop's ringing sets most of it in this network.
-The charge per wake exceeds 6 nC from 170 ns, beyond the slowest code.
-Code 11, 140 ns nominal, gives 5.03 nC in the model.
+The charge per wake exceeds 6 nC from 180 ns, beyond the slowest code.
+Code 11, 140 ns nominal, gives 5.02 nC in the model.
 
 .. image:: plots/model_sweep_turnoff.png
 
@@ -965,15 +961,17 @@ parameters from the model bench).
 -------------
 
 Every locked row holds at the five corners on the extracted core. The
-first-droop ratio is 0.343 at tt and 0.417 at ss_cold, above the design's
-budget of 0.40 there, because the drawn driver's enable path turns the
-array on 0.14 ns later than its schematic (gate driver enable wiring note).
-Code 0's current at 5 and 9 ns stays above 1.1 of its held value at tt and
-ff_hot after four recorded attempts (design review, R18). Three crossing
-rows miss: the first-droop ratio at ss at 85 C with vdd 1.62 V, the
-on-time current at ff at 85 C with vdd 1.62 V and vddh 3.6 V, where the
-replica's drain term stands after three attempts at a servo (R31), and the
-second wake's current at ss at -40 C with vddh 3.6 V. The stretch row on
-the rail's excursion to the end of the ramp is unmet at three corners, and
-its cause lies in the vddh package tank (R27). The pending list of the
-signoff configurations holds each of these with its figure.
+first-droop ratio is 0.323 at tt and 0.431 at ss_cold, above the design's
+budget of 0.40 there. At ss_cold the two kick stop diodes need more than
+vddh, so the kick ends on its follower's threshold above vss, short of the
+held gate level, and the drawn driver's enable path turns the array on
+0.11 ns later than its schematic (gate driver enable wiring and kick stop
+level notes). Code 0's current at 5 and 9 ns stays above 1.1 of its held
+value at tt and ff_hot after four recorded attempts (design review, R18).
+Two crossing rows miss: the on-time current at -40 C with vdd 1.62 V and
+vddh 3.6 V, 55.4 mA at ff and 54.6 mA at ss, where the replica's drain term
+stands after three attempts at a servo (R31). The model's first droop is
+9.7% below the drawn core's at tt, inside the 10% row but near it. The
+stretch row on the rail's excursion to the end of the ramp is unmet at
+three corners, and its cause lies in the vddh package tank (R27). The
+pending list of the signoff configurations holds each miss with its figure.

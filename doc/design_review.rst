@@ -264,10 +264,10 @@ extracted, and the failure notes give the attempts.
        the sink gate through a native 5 V hold gate during the on-time, so
        a kick moves the gate a fifth as far, and the strength bits switch
        with the base through static pass gates. The top code holds at every
-       corner (0.975 to 1.011 at 5 ns, extracted). Code 0 at 5 ns gives
-       1.127 at tt and 1.133 at ff_hot after the deeper kick that ss_cold
-       needed and with the drawn sink's single fingers (kick stop diodes at
-       code 0 and drawn sink held current notes), so its row stays listed.
+       corner (0.969 to 1.010 at 5 ns, extracted). Code 0 at 5 ns gives
+       1.135 at tt and 1.117 at ff_hot with the kick stop of R35 and the
+       drawn sink's single fingers (kick stop diodes at code 0, drawn sink
+       held current and kick stop level notes), so its row stays listed.
      - turnon rows at code 0 and the top code, every corner; code 0 pending
    * - R19
      - The wake bench at ss -40 C, vdd 1.98 V and vddh 3.0 V stops at its
