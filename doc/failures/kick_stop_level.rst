@@ -124,7 +124,7 @@ Ratio at ff, -40 C, vddh 3.6 V, 1.98 / 1.62 V 0.458 / 0.532  0.325 / 0.393
 On-time current there (mA)                    53.3 / 57.6    51.8 / 55.4
 Ratio at ss, 85 C, 1.62 V and 3.0 V           0.481          0.421
 Edge to half current there (ns)               1.125          0.948
-Ratio at the five corners                     0.338 to 0.417 0.303 to 0.431
+Ratio at the five corners                     0.338 to 0.417 0.302 to 0.431
 Edge to half current, five corners (ns)       0.778 to 0.989 0.701 to 0.946
 On-time current, ff, 85 C, 1.62 V, 3.6 V (mA) 54.92          53.99
 ============================================= ============== ==============

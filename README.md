@@ -93,7 +93,7 @@ lets a second wake at the shortest gap inject 0.975 to 1.011 of the first.
 The kick that carries the array gate through the PMOS dead zone stops on a
 diode at the array's current density, so it lets go near the gate level that
 the replica then holds. Every locked row holds at the five corners on the
-extracted core, where the first-droop ratio is 0.303 to 0.431, and every
+extracted core, where the first-droop ratio is 0.302 to 0.431, and every
 first-droop row of the crossings holds, 0.325 and 0.393 at ff, -40 C and
 vddh 3.6 V among them. The model agrees with the extracted core within 9.7%
 of the first droop at tt, against a 10% row (model bench, the CI run above).
