@@ -42,9 +42,10 @@ Each attempt was first run on the turn-on deck above at eight points (the
 five corners, ss at 85 C with vdd 1.62 V and vddh 3.0 V, and ff at -40 C
 with vddh 3.6 V and vdd 1.98 and 1.62 V), with the driver's extracted
 netlist edited and an ideal capacitor standing in for added CKREF, and the
-promising ones on the wake deck of each point, outside CI. The drawn
-attempts were then run with `signoff sim` at the same points, and the last
-one in a whole signoff run of droop_canceller.toml. Edge is the time from
+promising ones on the wake deck of each point, outside CI. The two drawn
+attempts were then each run in a whole signoff run of droop_canceller.toml,
+which gives their wake ratios, and the turn-on deck took their extracted
+netlists as they stood. Edge is the time from
 the fire source's edge to half the held current in the turn-on deck, which
 includes the inject buffers, and peak the largest current over the held
 value at ff, -40 C and vdd 1.98 V. The table below gives the figures.
