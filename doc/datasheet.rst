@@ -650,7 +650,8 @@ transistors and passives they need, so they run in every CI. The wake bench
 runs at ss at 85 C and at ff at 85 C with vdd 1.62 V and vddh 3.6 V, at ff
 at -40 C with vddh 3.6 V and vdd 1.98 and 1.62 V, and at ss at -40 C with
 vdd 1.62 V and vddh 3.6 V. The turnon bench runs at the two 85 C crossings
-and at ss at -40 C with vdd 1.98 V and vddh 3.0 V, and the refire bench at
+and at ss at -40 C with vdd 1.98 V and vddh 3.0 V (its half-step rows,
+and at ss at 85 C its edge row too), and the refire bench at
 ss at -40 C with vddh 3.6 V and with vdd 1.98 V. The wake bench's
 cold-headroom row runs at ss at -40 C with vdd 1.98 V and vddh 3.0 V as
 before. Their figures in the CI run of section 5 (extracted core) are
@@ -676,7 +677,8 @@ pending list: the on-time current at -40 C with vdd 1.62 V and vddh 3.6 V
 is 55.4 mA at ff and 54.6 mA at ss, against 54 mA. It is the replica's
 drain term, which three attempts at a servo did not remove (R31). At ss at
 85 C the wake edge to half current is 0.948 ns (turnon), within the 1.1 ns
-that the locked row holds at the five corners.
+of its row there, and eight mismatch samples each trimmed at 27 C give
+0.898 to 0.973 ns (turnon, signoff sim at that point with 8 samples).
 
 7. Layout
 ---------

@@ -65,8 +65,9 @@ names refer to signoff/droop_canceller.toml. Figures are from the schematic.
      - Major
      - Rise budget dropped. A kick through a PMOS follower that lets go of pg
        near the array threshold sets the 50% point.
-     - turnon row edge_to_half_injection, every corner, and the crossings
-       of the datasheet, section 6
+     - turnon row edge_to_half_injection, every corner, its crossing row
+       edge_to_half_injection_ss_85c, and the crossings of the datasheet,
+       section 6
    * - R6
      - Current and timing windows budgeted apart pass 58 mA with a fast edge
        (ratio 0.457) and 38 mA at a 1.1 ns 50% point.

@@ -114,3 +114,44 @@ None of these was carried into the driver. Placing each pass gate beside
 its cascode in the cascode row would take enable_0 to enable_4 out of the
 bundle and leave enable_bits alone on its length. That layout has not been
 drawn.
+
+4. After the kick stop change
+-----------------------------
+
+The kick stop at the array's density (kick stop level note) shortened the
+turn-on everywhere, and at ss, 85 C, vdd 1.62 V and vddh 3.0 V the drawn
+driver now gives 0.948 ns from the wake edge to half the out current,
+against 0.793 ns with every cell from its schematic (turnon, signoff sim
+at that point on ss_cold's passives, extracted and with `--schematic`).
+Eight mismatch samples there, each trimmed at 27 C, give 0.898 to
+0.973 ns (the same bench with `--samples 8`). The crossing is a row of the
+turnon bench, edge_to_half_injection_ss_85c, and holds.
+
+The wiring of enable_0 to enable_4 still carries 72 to 80 fF a net, most
+of it to the strength, strength_b and drain spines beside it. Its whole
+cost was bounded by deleting every extracted capacitor on those five nets
+from the driver's netlist, with every other cell extracted, on the turn-on
+deck of section 3 (edge from the fire source, peak over the held value)
+and on the wake deck of the signoff run at each point, run alone in
+ngspice. The table below gives the figures, before and after the deletion.
+
+============================ ============= ============= ============= =============
+Point                        Edge (ns)     Peak          Wake ratio    On-time (mA)
+============================ ============= ============= ============= =============
+ss, 85 C, 1.62 V, 3.0 V      1.517 / 1.436 1.043 / 1.049 0.421 / 0.374 47.19 / 47.37
+tt                           1.126 / 1.085 1.053 / 1.060
+ff, -40 C, 1.98 V, 3.6 V     0.855 / 0.854 1.067 / 1.077 0.325 / 0.362 51.76 / 52.21
+ff, -40 C, 1.62 V, 3.6 V     1.080 / 1.055 1.076 / 1.100 0.393 / 0.413 55.41 / 55.84
+ss, -40 C, 1.62 V, 3.6 V                                 0.414 / 0.402 54.64 / 54.86
+============================ ============= ============= ============= =============
+
+With no wiring at all on the five nets the edge at ss, 85 C would come
+81 ps earlier, but the kick would then overshoot more at ff and -40 C:
+the first-droop ratio rises by 0.037 and 0.020 there, and the two on-time
+currents that already miss at vdd 1.62 V and vddh 3.6 V rise by 0.43 and
+0.22 mA. Code 0 does not move (1.140 at 5 ns at tt either way), since its
+five bit cascodes stay off. Placing the pass gates beside their cascodes
+would remove part of that wiring and move the figures the same way, so it
+was not drawn: the turn-on holds its row with 0.15 ns to spare at its
+slowest crossing, and a faster enable would spend the margin of the
+first-droop rows at ff and -40 C.
