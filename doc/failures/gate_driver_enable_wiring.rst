@@ -131,9 +131,9 @@ The wiring of enable_0 to enable_4 still carries 72 to 80 fF a net, most
 of it to the strength, strength_b and drain spines beside it. Its whole
 cost was bounded by deleting every extracted capacitor on those five nets
 from the driver's netlist, with every other cell extracted, on the turn-on
-deck of section 3 (edge from the fire source, peak over the held value)
-and on the wake deck of the signoff run at each point, run alone in
-ngspice. The table below gives the figures, before and after the deletion.
+deck of section 3 with the part trimmed at 27 C (edge from the fire
+source, peak over the held value) and on the wake deck of the signoff run
+at each point, each run alone in ngspice. The table below gives the figures, before and after the deletion.
 
 ============================ ============= ============= ============= =============
 Point                        Edge (ns)     Peak          Wake ratio    On-time (mA)
@@ -151,7 +151,7 @@ the first-droop ratio rises by 0.037 and 0.020 there, and the two on-time
 currents that already miss at vdd 1.62 V and vddh 3.6 V rise by 0.43 and
 0.22 mA. Code 0 does not move (1.140 at 5 ns at tt either way), since its
 five bit cascodes stay off. Placing the pass gates beside their cascodes
-would remove part of that wiring and move the figures the same way, so it
-was not drawn: the turn-on holds its row with 0.15 ns to spare at its
+would remove part of that wiring, so it would move these figures the same
+way by less. That layout was not drawn: the turn-on holds its row with 0.15 ns to spare at its
 slowest crossing, and a faster enable would spend the margin of the
 first-droop rows at ff and -40 C.
