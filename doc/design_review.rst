@@ -469,7 +469,8 @@ its outcome.
        the trimmed part holds 51.6 mA there (turnon) and 54.0 mA during the
        on-time (wake) since the kick stop change of R35.
      - Crossing rows on_time_current_ff_85c_vddh_3v6 and the half-step rows
-       there, met
+       there, met; on_time_current_ff_cold_1v62_vddh_3v6 and
+       on_time_current_ss_cold_vddh_3v6 at -40 C, listed
    * - R32
      - The bench times of the drawn core gave 250 to 310 core-minutes
        against 240 in 30 minutes on eight cores.
