@@ -25,8 +25,10 @@ xpackage      board_vdd board_vss board_vddh vdd vss vddh  package_network
 xpackage_ref  board_vdd board_vss board_vddh vdd_ref vss_ref vddh_ref  package_network
 
 * ------------------------------------------------------------------------------
-* Canceller at toff 11 and strength 01100, near the trimmed code at every corner
+* Canceller at toff 11 and the strength code of the trim
 * ------------------------------------------------------------------------------
+* refire.py trims the part at 27 C first, as on a tester, and sets s0 to s4
+* from the code it finds.
 
 vout_sense   vdd  out  0
 xdut         vddh vdd vss out inject toff1 toff0 strength4 strength3 strength2 strength1 strength0
@@ -34,11 +36,11 @@ xdut         vddh vdd vss out inject toff1 toff0 strength4 strength3 strength2 s
 
 vtoff1       toff1      vss  {vdd}
 vtoff0       toff0      vss  {vdd}
-vstrength4   strength4  vss  0
-vstrength3   strength3  vss  {vdd}
-vstrength2   strength2  vss  {vdd}
-vstrength1   strength1  vss  0
-vstrength0   strength0  vss  0
+vstrength4   strength4  vss  {s4 * vdd}
+vstrength3   strength3  vss  {s3 * vdd}
+vstrength2   strength2  vss  {s2 * vdd}
+vstrength1   strength1  vss  {s1 * vdd}
+vstrength0   strength0  vss  {s0 * vdd}
 
 * ------------------------------------------------------------------------------
 * Two fires from a kit buffer

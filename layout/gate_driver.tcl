@@ -369,7 +369,8 @@ proc capacitors {list x_left} {
 }
 
 # ------------------------------------------------------------------------------
-# vddh domain: replica, keeper, kick follower, stop diodes, vdd detector
+# vddh domain: replica, keeper, kick follower, stop diodes, vdd detector,
+# drain term mirror
 # ------------------------------------------------------------------------------
 # The replica is three units of the array's 8 x 7/0.5 PMOS. n-wells stand
 # 3 um apart, clear of the 2 um that nwell.8 asks of 5 V wells. A vss p+
@@ -385,10 +386,12 @@ set right [devices [list \
     xmrep_c {*}$replica_unit \
     xmkeep  pfet_g5v0d10v5  0.42  4    1   vddh        kgate       pg          vddh \
     xmkf    pfet_g5v0d10v5  12.5  0.5  48  pg          kick_ref    kick_top    vddh \
-    xmkd1   pfet_g5v0d10v5  0.5   0.5  1   vddh        kick_diode  kick_diode  vddh \
+    xmkd1   pfet_g5v0d10v5  0.55  0.5  1   vddh        kick_diode  kick_diode  vddh \
     xmkd2   pfet_g5v0d10v5  7     0.5  8   kick_diode  kick_ref    kick_ref    vddh \
     xmabd   pfet_g5v0d10v5  0.42  1    1   vddh        absent_drop absent_drop vddh \
     xmabg   pfet_g5v0d10v5  0.42  1    1   absent_drop vdd         vdd_absent  vddh \
+    xmdtp1  pfet_g5v0d10v5  5     0.5  2   vddh        dt_mirror   dt_mirror   vddh \
+    xmdtp2  pfet_g5v0d10v5  5     0.5  2   vddh        dt_mirror   pg          vddh \
 ] 0 2.6]
 substrate_ring $right
 
@@ -480,7 +483,9 @@ standard_cells {
 # The kick switches lead the row, beside the native cascode above them, so
 # that inject and kick_mid stay short. Wiring on inject delays the turn-on
 # directly. MCBR copies one sink finger's cascode, so it stands at the end
-# of the cascodes, and the restore cascode and switch follow it.
+# of the cascodes, and the restore cascode and switch follow it. The
+# kick_top restore MKRF stands beside the native cascode on the same net,
+# and the drain term pair and its tail cascode close the row, on pg.
 
 new_slab cascode -1
 
@@ -488,6 +493,7 @@ devices {
     xmkt   nfet_01v8       12    0.15 8   vss          inject       kick_low  vss
     xmks   nfet_01v8       12    0.15 8   kick_low     kick_stop_b  kick_mid  vss
     xmkc   nfet_05v0_nvt   15    0.9  20  kick_mid     vdd          kick_top  vss
+    xmkrf  nfet_05v0_nvt   6     0.9  2   kick_top     kick_diode   vddh      vss
     xmkrc  nfet_g5v0d10v5  1     0.5  1   kick_sink    vdd          kick_ref  vss
     xmcb   nfet_g5v0d10v5  12.4  0.5  4   drain_base   enable_base  pg        vss
     xmc4   nfet_g5v0d10v5  12    0.5  2   drain_4      enable_4     pg        vss
@@ -498,6 +504,9 @@ devices {
     xmcbr  nfet_g5v0d10v5  0.42  1    1   cascode_foot icascode     icascode  vss
     xmcr   nfet_g5v0d10v5  4     0.5  2   restore_drain restore_gate irestore vss
     xmrsw  nfet_g5v0d10v5  2     0.5  1   isink        restore_gate irestore  vss
+    xmdtn1 nfet_g5v0d10v5  8     0.5  1   dt_tail      pg           dt_mirror vss
+    xmdtn2 nfet_g5v0d10v5  8     0.5  1   dt_tail      vdd          pg        vss
+    xmdtc  nfet_g5v0d10v5  5     0.5  1   dt_sink      enable_base  dt_tail   vss
 } 0 1.6
 
 # ------------------------------------------------------------------------------
@@ -507,12 +516,14 @@ devices {
 # every bit spreads over the whole array with its centroid at the middle.
 # The sequence is folded into rows with a dummy at each end. The diode
 # finger stands in the middle of the second row, the nearest place to that
-# centroid, between the four restore fingers, two on each side.
+# centroid, between the four restore fingers, two on each side. The drain
+# term pair's tail takes 15 fingers of the same sequence, so it tracks the
+# base sink.
 #
 # MCBF's four low-Vt fingers form their own row of the same fingers at the
 # right end of the diode's row, with a dummy at each end.
 
-set bits {drain_base 248 drain_4 120 drain_3 60 drain_2 30 drain_1 15 drain_0 8}
+set bits {drain_base 248 drain_4 120 drain_3 60 drain_2 30 drain_1 15 drain_0 8 dt_sink 15}
 set rows 4
 set centre {restore restore diode restore restore}
 
