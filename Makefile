@@ -75,7 +75,7 @@ wake: netlist sim layout $(VENV)/bin/python
 	signoff sim signoff/droop_canceller.toml wake --corner tt --at vdd=1.8 --at vddh=3.3
 	$(VENV)/bin/python tools/plot_wake.py $(WAKE_RUN)/wake.txt build/wake_tt.png
 
-# Turn-on and ramp at the five corners, from the records of a whole signoff
+# Turn-on and ramp at the six corners, from the records of a whole signoff
 # run of droop_canceller.toml, which SPEC_RUN names
 
 SPEC_RUN  := build/signoff/droop_canceller/spec

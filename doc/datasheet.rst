@@ -37,7 +37,7 @@ The canceller pins are listed below. Every logic input is a 1.8 V CMOS level
 referred to vss, drives only MOS gates and draws no DC current. The loads are
 the input capacitance at 1 MHz with the canceller idle, toff 00 and strength
 01100 (pins bench, tt, control core extracted, `signoff sim
-signoff/droop_canceller.toml pins --corner tt`, outside CI).
+signoff/droop_canceller.toml pins --corner tt` on this design, outside CI).
 
 ============= ========= ====== ============== ========== ==========================================
 Pin           Direction Domain Level          Load (fF)  Function
@@ -47,10 +47,10 @@ vdd           supply    vdd    1.62 to 1.98 V            Shared rail and logic s
 vss           supply           0 V                       Shared ground
 out           output    vdd    vdd                       Array drains, tied to vdd at the
                                                          synthesizer node
-inject        input     vdd    1.8 V CMOS     137        Rising edge is the wake edge, falling
+inject        input     vdd    1.8 V CMOS     121        Rising edge is the wake edge, falling
                                                          edge starts the ramp
-toff1, toff0  input     vdd    1.8 V CMOS     10.4, 9.3  Turn-off time, static (section 3.2)
-strength4..0  input     vdd    1.8 V CMOS     64 to 71   Injection strength, static, trimmed at
+toff1, toff0  input     vdd    1.8 V CMOS     9.9, 8.8   Turn-off time, static (section 3.2)
+strength4..0  input     vdd    1.8 V CMOS     50 to 54   Injection strength, static, trimmed at
                                                          test (section 3.3)
 ============= ========= ====== ============== ========== ==========================================
 
@@ -93,7 +93,15 @@ kick lets go near the gate voltage that the replica then holds, and 10.5 pF
 of MIM keep the follower's gate charge from moving that level. Where the two
 diodes need more than vddh (ss at -40 C with vddh 3.0 V), the follower's
 gate rests on vss and the kick ends on its threshold above vss. Two delay
-gates bound the kick in time. The replica then sets the gate. When inject
+gates bound the kick in time. A native follower from vddh, its gate on the
+stop diodes' upper node, then charges the follower's drain and the kick
+switches' cascode from vddh to a native threshold below the stop level, so
+the kick follower stops drawing from the array gate. The replica then sets
+the gate. The array drains sit at vdd and the replica drain at the gate, so
+the array would carry its share times 1 + lambda (pg - vdd); a pair on the
+gate and vdd, on while the base sink is, returns about 0.45 mS times
+(pg - vdd) into the gate beside the replica, so the held current does not
+rise with vddh. When inject
 falls, the sink gate discharges at a rate set by the reference and a kit
 resistor, the array current follows it to zero, and the keeper closes once a
 detector sees the sink gate low. A dynamic node (active) keeps the sink
@@ -147,24 +155,24 @@ unknown (sequencer reset block note).
 The turn-off time is counted from 90% to 10% of the peak injection current.
 The codes are listed below with the least ramp_cycles that covers the whole
 ramp, counted from the fall of inject to the point where the out current
-falls below 1 mA. That is the slowest ramp end over the five corners, over
-the 60 mismatch samples too for code 00 (173.3 ns), and 5% more for
-mismatch for the other codes (209.4, 246.2 and 280.5 ns at ff_hot_rc_high),
+falls below 1 mA. That is the slowest ramp end over the six corners, over
+the 72 mismatch samples too for code 00 (172.7 ns), and 5% more for
+mismatch for the other codes (213.6, 250.4 and 284.8 ns at ff_hot_rc_high),
 in cycles of 5 ns.
 
 ============ ========== =========== ============= ============= =================
 toff1, toff0 Nominal    At tt (ns)  Fastest (ns)  Slowest (ns)  Least ramp_cycles
 ============ ========== =========== ============= ============= =================
-00           80 ns      82.2        61.0          104.5         35
-01           100 ns     101.1       84.9          125.6         42
-10           120 ns     120.5       99.2          151.2         50
-11           140 ns     139.1       112.7         176.4         57
+00           80 ns      83.8        70.2          106.6         35
+01           100 ns     103.1       84.7          128.5         43
+10           120 ns     122.9       99.0          154.8         51
+11           140 ns     141.7       112.3         180.7         57
 ============ ========== =========== ============= ============= =================
 
 The turn-off figures are from the ramp and ramp_codes benches of the CI run
 of section 5 (core and array units extracted). The fastest and slowest of
-code 00 are over its 60 mismatch samples, and those of the other codes over
-the five corners, at ss_cold_rc_low and ff_hot_rc_high. Code 00 is the
+code 00 are over its 72 mismatch samples, and those of the other codes over
+the six corners, at ss_cold_rc_low and ff_hot_rc_high. Code 00 is the
 fastest and the only one signed off against 60 to 110 ns. No code is faster
 than 2L/R at any corner run.
 
@@ -177,8 +185,8 @@ nominal supplies. The tester holds test_hold high, so that inject and pwr_en
 stay high, and sets the code for a vddh supply current of 50.4 mA above idle,
 which is 48 mA at out plus the replica's share (1 + 1/20). The vdd supply or
 its load must absorb the injected current while test_hold is high. The code
-has five bits, and one step is about 0.93 mA of vddh current at tt (0.86 to
-1.32 mA over the five corners, turnon bench).
+has five bits, and one step is about 0.99 mA of vddh current at tt (0.78 to
+1.41 mA over the six corners, turnon bench).
 
 3.4 Supply sequencing
 ~~~~~~~~~~~~~~~~~~~~~
@@ -227,9 +235,9 @@ and 1.0 of the load step, delayed 0.3 ns behind it, gives first-droop ratios
 of 0.45, 0.36, 0.28, 0.35 and 0.47, because the injected current returns
 through the vss package that the load shares. For another load, trim the
 vddh current above idle to about 0.8 of the load step times 1.05, within the
-range of the strength code. The held out current runs from 29.4 to 41.3 mA
-at code 0 and from 53.9 to 76.7 mA at code 31 over the five corners, 34.4
-to 63.6 mA at tt (turnon bench, CI run of section 5). The charge from vddh
+range of the strength code. The held out current runs from 27.7 to 43.0 mA
+at code 0 and from 52.5 to 78.8 mA at code 31 over the six corners, 33.3
+to 64.3 mA at tt (turnon bench, CI run of section 5). The charge from vddh
 per wake scales with the current.
 
 The turn-off code is chosen for the package. Its 90% to 10% turn-off at the
@@ -247,19 +255,24 @@ sequencer is idle or awake.
 ------------------
 
 The figures below are from the whole CI run on a clean clone of commit
-50b77c5, which holds the circuits of this design (section 5), and which simulates the drawn reference, level shifter, gate driver
-and the 60 injection units from their extracted layouts (capacitance only),
-and the kit buffers of the benches from the kit's layout. tt is 1.8 V and
-3.3 V at 27 C, ss_cold 1.62 V and 3.0 V at -40 C with high resistance and
+21d5c9c, which holds the circuits of this design (section 5), and which
+simulates the drawn reference, level shifter, gate driver and the 60
+injection units from their extracted layouts (capacitance only), and the
+kit buffers of the benches from the kit's layout. tt is 1.8 V and 3.3 V at
+27 C, ss_cold 1.62 V and 3.0 V at -40 C with high resistance and
 capacitance, ff_hot 1.98 V and 3.6 V at 85 C with low resistance and
-capacitance, and the two rc corners repeat the extremes with resistors and
-capacitors at the opposite end. Each corner repeats the trim at 27 C first.
-Where a second figure is given, the first is from the same bench on the
-schematics (`signoff sim signoff/droop_canceller.toml wake turnon ramp
---schematic --samples 0` at each corner with its own supplies, no mismatch,
-outside CI, on the same design and benches). On the schematic the ramp is
-shorter (58.7 to 75.8 ns) because the ramp mirror is set for the drawn sink
-gate's wiring.
+capacitance, the two rc corners repeat the extremes with resistors and
+capacitors at the opposite end, and ss_cold_rc_typ is ss transistors with
+typical resistors and capacitors at 1.62 V, -40 C and vddh 3.6 V. Each
+corner repeats the trim at 27 C first. Where a second figure is given, the
+first is from the same bench on the schematics (benches/wake.py and
+benches/turnon.py run directly on the schematic netlists that `signoff sim
+--schematic` configures, with the benches' kit buffers extracted, at each
+corner's own supplies, and `signoff sim signoff/droop_canceller.toml ramp
+--schematic --samples 0` at each corner, no mismatch, outside CI, on the
+same design). On the
+schematic the ramp is shorter (59.1 to 79.8 ns) because the ramp mirror is
+set for the drawn sink gate's wiring.
 
 The characteristics are listed below.
 
@@ -272,137 +285,155 @@ The characteristics are listed below.
      - ff_hot
      - ss_cold_rc_low
      - ff_hot_rc_high
+     - ss_cold_rc_typ
      - Limit
      - Bench
    * - First-droop ratio
-     - 0.267 / 0.323
-     - 0.360 / 0.431
-     - 0.311 / 0.302
-     - 0.317 / 0.394
-     - 0.331 / 0.386
+     - 0.278 / 0.346
+     - 0.346 / 0.435
+     - 0.278 / 0.334
+     - 0.326 / 0.403
+     - 0.337 / 0.412
+     - 0.395 / 0.415
      - 0.45 max
      - wake
    * - Second droop (mV)
-     - 28.1 / 25.1
-     - 31.0 / 24.6
-     - 33.9 / 23.3
-     - 26.6 / 27.9
-     - 34.3 / 31.2
+     - 29.0 / 23.7
+     - 30.9 / 27.0
+     - 29.2 / 26.0
+     - 24.1 / 30.3
+     - 35.8 / 33.5
+     - 18.8 / 27.9
      - 40 max
      - wake
    * - Largest excursion to ramp end over uncancelled droop
-     - 0.346 / 0.323
-     - 0.401 / 0.431
-     - 0.381 / 0.315
-     - 0.338 / 0.463
-     - 0.433 / 0.421
+     - 0.354 / 0.346
+     - 0.396 / 0.435
+     - 0.336 / 0.334
+     - 0.348 / 0.488
+     - 0.448 / 0.440
+     - 0.395 / 0.500
      - 0.40 max, stretch
      - wake
    * - Charge from vddh per wake (nC)
-     - 1.95 / 2.39
-     - 2.04 / 2.44
-     - 1.96 / 2.41
-     - 1.88 / 2.24
-     - 2.05 / 2.73
+     - 1.93 / 2.36
+     - 2.10 / 2.49
+     - 1.92 / 2.38
+     - 1.94 / 2.28
+     - 2.05 / 2.72
+     - 2.14 / 2.54
      - 6 max at tt
      - wake
    * - On-time current (mA)
-     - 48.9 / 49.4
-     - 47.2 / 47.1
-     - 51.4 / 50.6
-     - 49.1 / 49.3
-     - 47.7 / 48.8
+     - 48.6 / 49.0
+     - 48.6 / 48.4
+     - 49.6 / 49.2
+     - 51.0 / 50.7
+     - 47.4 / 48.1
+     - 51.5 / 52.4
      - 42 to 54
      - wake
    * - Wake edge to 50% injection (ns)
-     - 0.619 / 0.736
-     - 0.822 / 0.936
-     - 0.585 / 0.701
-     - 0.766 / 0.877
-     - 0.752 / 0.946
+     - 0.640 / 0.781
+     - 0.839 / 0.984
+     - 0.597 / 0.740
+     - 0.787 / 0.912
+     - 0.775 / 0.997
+     - 0.709 / 0.838
      - 1.1 max
      - turnon
    * - Out current with inject held (mA)
-     - 47.8 / 47.8
-     - 47.8 / 46.7
-     - 49.9 / 48.9
-     - 47.6 / 47.2
-     - 49.4 / 49.3
+     - 47.6 / 47.5
+     - 48.6 / 48.3
+     - 48.3 / 48.0
+     - 49.6 / 49.1
+     - 48.6 / 48.5
+     - 49.9 / 49.3
      - 
      - turnon
    * - Half step low, held (mA)
-     - 47.47 / 47.47
-     - 47.13 / 46.73
-     - 49.00 / 48.73
-     - 46.83 / 46.45
-     - 49.11 / 48.80
+     - 47.33 / 47.33
+     - 48.30 / 47.89
+     - 48.04 / 47.78
+     - 48.22 / 47.79
+     - 48.40 / 48.05
+     - 49.14 / 48.97
      - 42 min
      - turnon
    * - Half step high, held (mA)
-     - 48.35 / 48.35
-     - 48.08 / 47.59
-     - 50.00 / 49.78
-     - 48.13 / 47.69
-     - 49.90 / 49.63
+     - 48.27 / 48.27
+     - 49.45 / 48.83
+     - 49.06 / 48.73
+     - 49.65 / 49.14
+     - 49.10 / 48.80
+     - 50.44 / 50.20
      - 54 max
      - turnon
    * - Current at 5 ns over held value
-     - 1.013 / 1.021
-     - 0.976 / 0.997
-     - 1.017 / 1.020
-     - 1.017 / 1.029
-     - 0.959 / 0.981
+     - 1.013 / 1.018
+     - 0.990 / 0.991
+     - 1.017 / 1.008
+     - 1.012 / 1.015
+     - 0.964 / 0.980
+     - 1.033 / 1.069
      - 0.9 to 1.1
      - turnon
    * - Current at 9 ns over held value
-     - 1.035 / 1.048
-     - 1.001 / 1.023
-     - 1.047 / 1.056
-     - 1.046 / 1.063
-     - 0.983 / 1.006
+     - 1.034 / 1.045
+     - 1.012 / 1.019
+     - 1.042 / 1.044
+     - 1.043 / 1.054
+     - 0.989 / 1.010
+     - 1.026 / 1.047
      - 0.9 to 1.1
      - turnon
    * - Code 0, current at 5 ns over held
-     - 1.122 / 1.135
-     - 1.031 / 1.066
-     - 1.129 / 1.117
-     - 1.026 / 1.055
-     - 1.088 / 1.077
+     - 1.080 / 1.095
+     - 1.010 / 1.031
+     - 1.050 / 1.059
+     - 1.015 / 1.032
+     - 1.029 / 1.016
+     - 1.016 / 1.079
      - 0.9 to 1.1
      - turnon
    * - Code 0, current at 9 ns over held
-     - 1.082 / 1.133
-     - 1.041 / 1.078
-     - 1.120 / 1.132
-     - 1.051 / 1.086
-     - 1.085 / 1.088
+     - 1.038 / 1.065
+     - 1.030 / 1.058
+     - 1.033 / 1.054
+     - 1.044 / 1.070
+     - 1.000 / 1.032
+     - 1.025 / 1.043
      - 0.9 to 1.1
      - turnon
    * - Top code, current at 5 ns over held
-     - 0.986 / 0.997
-     - 0.969 / 0.993
-     - 0.998 / 0.993
-     - 0.994 / 1.010
-     - 0.960 / 0.969
+     - 0.999 / 1.007
+     - 0.971 / 0.994
+     - 1.018 / 1.009
+     - 0.994 / 1.009
+     - 0.966 / 0.976
+     - 1.035 / 1.056
      - 0.9 to 1.1
      - turnon
    * - Top code, current at 9 ns over held
-     - 1.016 / 1.028
-     - 1.001 / 1.018
-     - 1.032 / 1.036
-     - 1.047 / 1.060
-     - 0.985 / 0.996
+     - 1.025 / 1.036
+     - 1.003 / 1.018
+     - 1.040 / 1.044
+     - 1.048 / 1.057
+     - 0.991 / 1.002
+     - 1.036 / 1.051
      - 0.9 to 1.1
      - turnon
    * - Turn-off, code 00 (ns)
-     - 65.3 / 82.2
-     - 69.7 / 84.3
-     - 62.2 / 81.1
-     - 58.7 / 71.7
-     - 75.8 / 99.6
+     - 66.7 / 83.8
+     - 70.2 / 84.5
+     - 64.2 / 84.1
+     - 59.1 / 72.0
+     - 79.8 / 103.0
+     - 66.3 / 79.7
      - 60 to 110
      - ramp
    * - Reference start-up after the ramp (us)
+     - 0.00
      - 0.00
      - 0.00
      - 0.00
@@ -412,18 +443,20 @@ The characteristics are listed below.
      - powerup
    * - Idle current, both rails (uA)
      - 36.1
-     - 33.8
+     - 34.0
      - 38.1
-     - 41.1
+     - 41.3
      - 31.1
+     - 39.7
      - 40 max at tt
      - powerup
    * - Array current, ramp state started set (uA)
-     - 1.07
-     - 0.75
-     - 1.41
-     - 0.64
-     - 0.79
+     - 1.21
+     - 0.73
+     - 1.65
+     - 0.65
+     - 0.76
+     - 1.22
      - 5 max
      - powerup
    * - Peak reference loop gain (dB)
@@ -432,30 +465,34 @@ The characteristics are listed below.
      - -8.27
      - -7.76
      - -8.52
+     - -7.95
      - -1 max
      - loop
    * - Array current, vdd absent (uA)
      - 1.40
-     - 1.27
-     - 2.21
+     - 1.26
+     - 2.00
      - 1.29
-     - 2.22
+     - 2.00
+     - 1.52
      - 5 max
      - powerorder
    * - Second wake at 635 ns, ratio
-     - 0.295
-     - 0.356
-     - 0.270
-     - 0.401
-     - 0.420
+     - 0.315
+     - 0.360
+     - 0.309
+     - 0.311
+     - 0.363
+     - 0.357
      - 0.45 max
      - refire
    * - Second wake over first, peak current
-     - 0.985
-     - 0.987
-     - 0.992
+     - 0.993
+     - 0.993
+     - 0.995
      - 0.975
-     - 1.010
+     - 1.018
+     - 0.959
      - 0.95 to 1.05
      - refire
 
@@ -471,19 +508,20 @@ run). Each turn-on sample is trimmed as on a tester.
 Corner         Turn-off, 12 samples Current at 5 ns, 12    Current at 9 ns, 12
                (ns)                 trimmed samples        trimmed samples
 ============== ==================== ====================== ======================
-tt             73.9 to 86.1         1.012 to 1.061         1.040 to 1.076
-ss_cold        71.9 to 88.1         0.992 to 1.011         1.019 to 1.033
-ff_hot         75.4 to 86.1         1.006 to 1.056         1.049 to 1.083
-ss_cold_rc_low 61.0 to 74.3         1.020 to 1.048         1.059 to 1.081
-ff_hot_rc_high 89.7 to 104.5        0.966 to 0.991         0.994 to 1.017
+tt             82.2 to 86.7         1.006 to 1.048         1.038 to 1.058
+ss_cold        82.4 to 87.6         0.979 to 1.007         1.013 to 1.033
+ff_hot         81.9 to 88.8         0.997 to 1.037         1.038 to 1.057
+ss_cold_rc_low 70.2 to 73.9         1.009 to 1.031         1.051 to 1.063
+ff_hot_rc_high 100.5 to 106.6       0.955 to 0.979         0.996 to 1.011
+ss_cold_rc_typ 78.1 to 82.3         1.028 to 1.078         1.035 to 1.058
 ============== ==================== ====================== ======================
 
 The plots below are made from the records of a whole signoff run of
-droop_canceller.toml on this design, outside CI, whose figures equal those
-of the CI run: the wake
-at tt by tools/plot_wake.py (`make wake` makes it from its own run), and
-the turn-on of the trimmed part and the ramp of the wake bench at the five
-corners by tools/plot_curves.py (`make curves`).
+droop_canceller.toml on this design, outside CI, whose figures lie within
+0.5% of those of the CI run: the wake at tt by tools/plot_wake.py (`make
+wake` makes it from its own run), and the turn-on of the trimmed part and
+the ramp of the wake bench at the six corners by tools/plot_curves.py
+(`make curves`).
 
 .. image:: plots/wake_tt.png
 
@@ -494,13 +532,12 @@ corners by tools/plot_curves.py (`make curves`).
 The sink bias and the held out current of a part trimmed at 27 C are
 plotted below from -40 to 85 C at tt, ss_cold and ff_hot with vdd 1.8 V
 and vddh 3.3 V, so that temperature alone moves them (`make temperature`,
-sink_bias and turnon benches, core and array units extracted, on commit
-0aa4919, outside CI). The change of the kick since leaves the held current
-of the turnon bench at each of the five corners as it was. isink falls by 4.0 to 4.3%
-from -40 to 85 C, which offsets the rise with temperature of the chain from
-the sink diode to the array, and the held current stays within 47.2 to
-48.4 mA, where the constant-gm current alone gave 42.8 to 52.9 mA on the
-schematic (turnon at the same points, before the summed sink bias).
+sink_bias and turnon benches, core and array units extracted, on this
+design, outside CI). isink falls by 4.0 to 4.3% from -40 to 85 C, which
+offsets the rise with temperature of the chain from the sink diode to the
+array, and the held current stays within 47.1 to 49.0 mA, where the
+constant-gm current alone gave 42.8 to 52.9 mA on the schematic of an
+earlier design (turnon at the same points, before the summed sink bias).
 
 .. image:: plots/temperature.png
 
@@ -512,21 +549,28 @@ recovers once vddh is applied.
 5. Verification
 ---------------
 
-CI runs every configuration in signoff/ whole at the five corners:
-droop_canceller.toml (kind models, every row of the specification and the
-project's rows, the model, the sequencer and its flow) and the analog
-configurations of the three drawn cells of the control core (section 7).
-The models configuration runs on all cores but one, and beside it the
-three analog ones run one after another on that one. The crossing rows of
-section 6 run in it too. The figures of sections 3, 4, 6, 7 and 8 are from
-the whole run `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of
-commit 50b77c5 with the locked files beside it and the machine otherwise
-idle, which took 1966 s (33 minutes) on 8 cores. The 55 unit tests
-passed. The analog configurations ended in SIGNOFF PASS after 756 s
-(bias_reference), 203 s (gate_driver) and 257 s (level_shifter, its fault
-caught). The models configuration took 1948 s, of which 1542 s in its rows
-and 405 s in its three faults, all caught, and ended in SIGNOFF OPEN:
-every row that missed is in the pending list (section 9).
+CI runs every configuration in signoff/ whole: droop_canceller.toml (kind
+models, every row of the specification and the project's rows at the six
+locked corners, the model, the sequencer and its flow) and the analog
+configurations of the three drawn cells of the control core at their five
+corners (section 7). The models configuration runs on all cores but one,
+and beside it the three analog ones run one after another on that one. The
+crossing rows of section 6 run in it too. The figures of sections 3, 4, 6,
+7 and 8 are from the whole run `CI=true HOME=$(mktemp -d) bash .ci/run` on
+a clean clone of commit 21d5c9c with the locked files beside it, which took
+2623 s (44 minutes) on 8 cores, with two to four other runs of `signoff
+sim` beside it for part of that time. The 55 unit tests passed. The analog
+configurations ended in SIGNOFF PASS after 841 s (bias_reference), 245 s
+(gate_driver) and 360 s (level_shifter, its fault caught). The models
+configuration took 2604 s, of which 2165 s in its rows and 438 s in its
+three faults, all caught. 61 of its 62 spec items passed. The wake run of
+the row first_droop_ratio_ss_rc_typ_cold_1v98 was ended from outside the
+run by a kill of processes by name, which was a mistake in the handling of
+other runs, so that row gave no value and the configuration ended in
+SIGNOFF FAIL. Its figure in section 6 is from `signoff sim
+signoff/droop_canceller.toml wake --corner ss_cold_rc_typ --at vdd=1.98`
+on the same design, outside CI. Every other row that missed is in the
+pending list (section 9).
 
 The runs were made shorter without dropping a row, corner, crossing row or
 sample:
@@ -648,37 +692,43 @@ an earlier design are rows of that bench in the models configuration, with
 `at` giving the supplies and temperature at the locked corner whose
 transistors and passives they need, so they run in every CI. The wake bench
 runs at ss at 85 C and at ff at 85 C with vdd 1.62 V and vddh 3.6 V, at ff
-at -40 C with vddh 3.6 V and vdd 1.98 and 1.62 V, and at ss at -40 C with
-vdd 1.62 V and vddh 3.6 V. The turnon bench runs at the two 85 C crossings
-and at ss at -40 C with vdd 1.98 V and vddh 3.0 V (its half-step rows,
-and at ss at 85 C its edge row too), and the refire bench at
-ss at -40 C with vddh 3.6 V and with vdd 1.98 V. The wake bench's
-cold-headroom row runs at ss at -40 C with vdd 1.98 V and vddh 3.0 V as
-before. Their figures in the CI run of section 5 (extracted core) are
-listed below. Ratio is the first-droop ratio, held the trimmed part's out
-current with inject held, and edge the wake edge to half the out current.
+at -40 C with vddh 3.6 V and vdd 1.98 and 1.62 V, at ss at -40 C with
+vdd 1.62 V and vddh 3.6 V, and at ss_cold_rc_typ with vdd 1.98 V. The
+turnon bench runs at the two 85 C crossings and at ss at -40 C with vdd
+1.98 V and vddh 3.0 V (its half-step rows, and at ss at 85 C its edge row
+too), and the refire bench at ss at -40 C with vddh 3.6 V and with vdd
+1.98 V. The wake bench's cold-headroom row runs at ss at -40 C with vdd
+1.98 V and vddh 3.0 V as before. Their figures in the CI run of section 5
+(extracted core) are listed below, those of the row at ss_cold_rc_typ with
+vdd 1.98 V from `signoff sim` at that point (section 5). Ratio is the first-droop ratio, held the
+trimmed part's out current with inject held, and edge the wake edge to half
+the out current.
 
 ============================== ============== ====== ======= ====== =========== ====== =============
 Crossing                       Passives of    Ratio  On-time Held   Half step   Edge   Second wake,
                                                      (mA)    (mA)   low / high  (ns)   current/ratio
 ============================== ============== ====== ======= ====== =========== ====== =============
-ss at 85 C, 1.62 V and 3.0 V   ss_cold        0.421  47.2    45.9   46.0 / 46.8 0.948
-ss at -40 C, 1.98 V and 3.0 V  ss_cold        0.395  42.9    43.5   43.6 / 44.4 0.725  0.974 / 0.396
-ss at -40 C, 1.62 V and 3.6 V  ss_cold        0.414  54.6                              0.984 / 0.341
-ff at 85 C, 1.62 V and 3.6 V   ff_hot         0.374  54.0    51.6   51.4 / 52.5 0.823
-ff at -40 C, 1.98 V and 3.6 V  ff_hot         0.325  51.8
-ff at -40 C, 1.62 V and 3.6 V  ff_hot         0.393  55.4
+ss at 85 C, 1.62 V and 3.0 V   ss_cold        0.442  47.5    46.6   46.3 / 47.2 1.006
+ss at -40 C, 1.98 V and 3.0 V  ss_cold        0.389  44.3    45.2   44.9 / 45.8 0.771  0.979 / 0.371
+ss at -40 C, 1.62 V and 3.6 V  ss_cold        0.362  51.3                              1.000 / 0.306
+ff at 85 C, 1.62 V and 3.6 V   ff_hot         0.363  51.9    50.4   50.2 / 51.2 0.857
+ff at -40 C, 1.98 V and 3.6 V  ff_hot         0.281  50.7
+ff at -40 C, 1.62 V and 3.6 V  ff_hot         0.355  53.2
+ss at -40 C, 1.98 V and 3.6 V  ss_cold_rc_typ 0.360  52.1
 ============================== ============== ====== ======= ====== =========== ====== =============
 
-A part trimmed at 27 C holds 43.5 to 51.6 mA with inject held over the
+A part trimmed at 27 C holds 45.2 to 50.4 mA with inject held over the
 crossings of the turnon bench, and every half-step row is met there. Every
-first-droop row holds at the crossings. Two rows fail and stand in the
-pending list: the on-time current at -40 C with vdd 1.62 V and vddh 3.6 V
-is 55.4 mA at ff and 54.6 mA at ss, against 54 mA. It is the replica's
-drain term, which three attempts at a servo did not remove (R31). At ss at
-85 C the wake edge to half current is 0.948 ns (turnon), within the 1.1 ns
-of its row there, and eight mismatch samples each trimmed at 27 C give
-0.898 to 0.973 ns (turnon, signoff sim at that point with 8 samples).
+row holds at the crossings. The on-time current at -40 C with vdd 1.62 V
+and vddh 3.6 V, 55.4 mA at ff and 54.6 mA at ss before the drain term pair
+(R31, R36), is 53.2 and 51.3 mA. At ss at 85 C the wake edge to half
+current is 1.006 ns (turnon), within the 1.1 ns of its row there, and
+eight mismatch samples each trimmed at 27 C give 0.934 to 1.118 ns
+(turnon, `signoff sim` at that point with 8 samples on this design, outside
+CI). The sample trimmed to code 16 takes 1.118 ns and the one at code 18
+1.086 ns: the stop diode, lighter since R36, lets the kick go earlier at the
+upper codes. The row judges the part without mismatch and holds; the spread
+over the 1.1 ns is open (section 9).
 
 7. Layout
 ---------
@@ -697,8 +747,8 @@ configuration in the CI run of section 5.
 Cell           Area (um2) DRC   LVS   Row on the extracted cells, five corners
 ============== ========== ===== ===== ================================================
 bias_reference 20509      clean match startup_time 0 us, SIGNOFF PASS
-level_shifter  286        clean match edge_to_half 0.701 to 0.946 ns, SIGNOFF PASS
-gate_driver    80676      clean match turnoff_ramp 71.7 to 99.6 ns, SIGNOFF PASS
+level_shifter  286        clean match edge_to_half 0.740 to 0.997 ns, SIGNOFF PASS
+gate_driver    84473      clean match turnoff_ramp 72.0 to 103.0 ns, SIGNOFF PASS
 injection_unit 115        clean match held through the array current rows
 ============== ========== ===== ===== ================================================
 
@@ -726,7 +776,11 @@ four 11.07 um MIM units in one common-centroid row with a dummy at each
 end. The replica is three array units, and ten 30 um MIM units stand in two
 rows below the driver, six for the reservoir on the sink diode node and
 four for the cascode bias, and a last row holds the five 32 um units of
-the kick stop's hold capacitor. The drawn driver's sink gate carries about
+the kick stop's hold capacitor. The drain term pair's PMOS mirror stands at
+the end of the vddh row, its NMOS pair and tail cascode close the cascode
+row, its tail's 15 fingers take places in the sink array's sequence, and
+the kick_top restore stands beside the native cascode. The drawn driver's
+sink gate carries about
 0.41 pF of wiring, so its ramp mirror is set for the extracted gate
 (section 3.2).
 
@@ -859,29 +913,29 @@ fails, with its reason, on a missing tool or file, an unread line, a failed
 measure, a crash or a time-out.
 
 The figures of the model bench below come from the whole CI run of
-section 5, on commit 50b77c5 (tt, models configuration, core and array units
+section 5, on commit 21d5c9c (tt, models configuration, core and array units
 extracted). The parameters
-were trim code 14, delay 0.726 ns, rise 1.054 ns, held current 49.47 mA,
-turn-off 81.26 ns, on-time 10.03 ns, load lead 0.159 ns, decap 1.000 nF on
+were trim code 14, delay 0.772 ns, rise 1.165 ns, held current 49.00 mA,
+turn-off 82.91 ns, on-time 10.03 ns, load lead 0.160 ns, decap 1.000 nF on
 each rail, and idle currents of 1.4 uA on vdd and 34.7 uA on vddh.
 
 ============================== ======= =========== ======================
 Figure                         Model   Transistors Row
 ============================== ======= =========== ======================
-First droop (mV)               28.75   31.83
-Uncancelled first droop (mV)   98.70   98.67
-First-droop ratio              0.291   0.323
-Second droop (mV)              24.3    25.1
-Charge from vddh per wake (nC) 3.11    2.39
-Droop error (%)                9.69                10 max, met
-Power overhead (%)             0.584               1 max, stretch, met
-Turn-off, model parameter (ns) 81.26               60 to 110 (project)
+First droop (mV)               30.85   34.13
+Uncancelled first droop (mV)   98.70   98.66
+First-droop ratio              0.313   0.346
+Second droop (mV)              26.4    23.7
+Charge from vddh per wake (nC) 3.13    2.36
+Droop error (%)                9.61                10 max, met
+Power overhead (%)             0.587               1 max, stretch, met
+Turn-off, model parameter (ns) 82.91               60 to 110 (project)
 ============================== ======= =========== ======================
 
 The sequencer raises pwr_en and inject on one clock edge through equal kit
 buffer chains, but inject's buffer drives the canceller's input and
 pwr_en's drives only the load's enable, so in the transistor wake the load
-starts 0.159 ns before the inject pin's edge. The model's testbench takes
+starts 0.160 ns before the inject pin's edge. The model's testbench takes
 that lead (LOAD_LEAD_NS, a figure of the bench and not of the canceller)
 from the transistor wake of the same run. Without it the bench gave 23.96%
 on an earlier design (model 35.64 mV), because the first droop is set by the later sag
@@ -890,7 +944,7 @@ depends on how much the early dip has already driven into the vdd package
 (model agreement note). The uncancelled droops agree within 0.03 mV, so
 the network equations hold for the load alone. The power overhead is the
 charge from vddh per wake times vddh at 50k wake-ups per second, plus the
-idle power of both rails, over 60 mA times vdd. The model's charge is 30%
+idle power of both rails, over 60 mA times vdd. The model's charge is 33%
 above the transistors', because its linear ramp holds more current early
 in the ramp than the transistor ramp does, so the overhead is a bound from
 above.
@@ -902,18 +956,19 @@ above.
 (5 to 75 ns), with every other parameter from the model bench run of
 section 8.3, and writes build/sweeps/on_time.csv and its plot. It was run with
 MODEL_RUN set to the model folder of a whole signoff run of
-droop_canceller.toml on this design, outside CI, whose parameters and
-figures equal those of section 8.3. The results are listed below.
+droop_canceller.toml on this design, outside CI, whose parameters lie
+within 0.02% of those of section 8.3 (its model's first droop 30.86 mV
+against 30.85 mV). The results are listed below.
 
 ============ ================ ================= =========== =============
 On-time (ns) First droop (mV) Second droop (mV) Charge (nC) Limits missed
 ============ ================ ================= =========== =============
-5            30.97            26.5              2.85        none
-10           28.75            24.4              3.11        none
-20           28.75            25.6              3.63        none
-40           28.75            23.0              4.67        none
-70           28.75            12.9              6.23        charge
-75           28.75            13.5              6.49        charge
+5            31.39            28.5              2.88        none
+10           30.86            26.5              3.13        none
+20           30.86            27.6              3.65        none
+40           30.86            24.5              4.68        none
+70           30.86            13.7              6.22        charge
+75           30.86            14.0              6.48        charge
 ============ ================ ================= =========== =============
 
 The first droop does not depend on the on-time once inject stays high past
@@ -940,19 +995,19 @@ to the same model folder. The results are listed below.
 ============= ================ ================= =========== =============
 Turn-off (ns) First droop (mV) Second droop (mV) Charge (nC) Limits missed
 ============= ================ ================= =========== =============
-10            28.75            28.1              0.80        none
-40            28.75            24.6              1.77        none
-80            28.75            24.4              3.07        none
-140           28.75            24.4              5.02        none
-180           28.75            24.4              6.32        charge
-200           28.75            24.4              6.97        charge
+10            30.86            29.6              0.79        none
+40            30.86            26.7              1.75        none
+80            30.86            26.5              3.04        none
+140           30.86            26.5              4.97        none
+180           30.86            26.5              6.26        charge
+200           30.86            26.5              6.90        charge
 ============= ================ ================= =========== =============
 
 The first droop peaks before inject falls, so the turn-off does not move it.
 The second droop grows as the ramp shortens, but stays below 40 mV even at
 10 ns, because the first droop's ringing sets most of it in this network.
 The charge per wake exceeds 6 nC from 180 ns, beyond the slowest code.
-Code 11, 140 ns nominal, gives 5.02 nC in the model.
+Code 11, 140 ns nominal, gives 4.97 nC in the model.
 
 .. image:: plots/model_sweep_turnoff.png
 
@@ -962,18 +1017,22 @@ parameters from the model bench).
 9. Open items
 -------------
 
-Every locked row holds at the five corners on the extracted core. The
-first-droop ratio is 0.323 at tt and 0.431 at ss_cold, above the design's
-budget of 0.40 there. At ss_cold the two kick stop diodes need more than
-vddh, so the kick ends on its follower's threshold above vss, short of the
-held gate level, and the drawn driver's enable path turns the array on
-0.11 ns later than its schematic (gate driver enable wiring and kick stop
-level notes). Code 0's current at 5 and 9 ns stays above 1.1 of its held
-value at tt and ff_hot after four recorded attempts (design review, R18).
-Two crossing rows miss: the on-time current at -40 C with vdd 1.62 V and
-vddh 3.6 V, 55.4 mA at ff and 54.6 mA at ss, where the replica's drain term
-stands after three attempts at a servo (R31). The model's first droop is
-9.7% below the drawn core's at tt, inside the 10% row but near it. The
-stretch row on the rail's excursion to the end of the ramp is unmet at
-three corners, and its cause lies in the vddh package tank (R27). The
-pending list of the signoff configurations holds each miss with its figure.
+Every locked row holds at the six corners on the extracted core, and every
+crossing row holds. The first-droop ratio is 0.334 to 0.435 over the six
+corners: 0.346 at tt, and 0.415 at ss with typical passives, -40 C and
+vddh 3.6 V, where it was 0.499 before the drain term pair, the kick_top
+restore and the lighter stop diode (R36). It stays above the design's
+budget of 0.40 at ss_cold (0.435), ss_cold_rc_low, ff_hot_rc_high and
+ss_cold_rc_typ, and reaches 0.442 at ss at 85 C with vdd 1.62 V and vddh
+3.0 V, where the lighter stop diode slows the edge to 1.006 ns. There one
+of eight mismatch samples, trimmed to code 16, takes 1.118 ns from the wake
+edge to half current, above the 1.1 ns that the edge row holds without
+mismatch (section 6); no row runs mismatch at that crossing. At ss_cold
+the two kick stop diodes need more than vddh, so the kick ends on its
+follower's threshold above vss, short of the held gate level, and the drawn
+driver's enable path turns the array on 0.11 ns later than its schematic
+(gate driver enable wiring and kick stop level notes). The model's first
+droop is 9.6% below the drawn core's at tt, inside the 10% row but near it.
+The stretch row on the rail's excursion to the end of the ramp is unmet at
+four corners, and its cause lies in the vddh package tank (R27). The
+pending list of the signoff configurations holds it with its figures.

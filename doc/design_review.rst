@@ -265,11 +265,9 @@ extracted, and the failure notes give the attempts.
        the sink gate through a native 5 V hold gate during the on-time, so
        a kick moves the gate a fifth as far, and the strength bits switch
        with the base through static pass gates. The top code holds at every
-       corner (0.969 to 1.010 at 5 ns, extracted). Code 0 at 5 ns gives
-       1.135 at tt and 1.117 at ff_hot with the kick stop of R35 and the
-       drawn sink's single fingers (kick stop diodes at code 0, drawn sink
-       held current and kick stop level notes), so its row stays listed.
-     - turnon rows at code 0 and the top code, every corner; code 0 pending
+       corner. Code 0 stayed above 1.1 at tt and ff_hot until the kick_top
+       restore of R36, and now gives 1.095 and 1.065 at tt at 5 and 9 ns.
+     - turnon rows at code 0 and the top code, every corner, met
    * - R19
      - The wake bench at ss -40 C, vdd 1.98 V and vddh 3.0 V stops at its
        initial point.
@@ -300,7 +298,8 @@ case, the fix and the row or run that covers it. R21 to R23 and R27 belong
 to the revision of the injected current in the architecture's section 7,
 now built. Figures are from the clean-clone CI run of commit 0aa4919
 (extracted core) unless a schematic run is named, and those after the kick
-stop change of R35 from the CI run of the datasheet's section 5.
+stop change of R35 and the changes of R36 from the CI run of the
+datasheet's section 5.
 
 .. list-table::
    :header-rows: 1
@@ -339,7 +338,7 @@ stop change of R35 from the CI run of the datasheet's section 5.
        iramp stays on the constant-gm units. A trimmed part holds 47.3 to
        48.8 mA from -40 to 85 C at tt, ss and ff (turnon, schematic, nominal
        supplies), and 46.7 to 49.3 mA at the five corners (turnon). The
-       drain term stands (R31).
+       drain term is mended by the pair of R31.
      - Rows on_time_current (47.4 to 51.3 mA) and half_step_high_current,
        met; make temperature for the plot
    * - R23
@@ -462,15 +461,14 @@ its outcome.
        vdd at ff_hot and at vddh 3.6 V, so a passive change leaves the drain
        term (about 56 mA at ff, 85 C, vdd 1.62 V and vddh 3.6 V).
      - Critical
-     - Out of reach after three attempts. A servo on pg removed the drain
-       term (54.6 mA held there on the schematic, against 59.2 mA) but
-       slowed the turn-on by 0.22 to 0.29 ns and raised code 0 at 5 ns to
-       1.22 (replica servo note). The diode-connected replica stays, and
-       the trimmed part holds 51.6 mA there (turnon) and 54.0 mA during the
-       on-time (wake) since the kick stop change of R35.
-     - Crossing rows on_time_current_ff_85c_vddh_3v6 and the half-step rows
-       there, met; on_time_current_ff_cold_1v62_vddh_3v6 and
-       on_time_current_ss_cold_vddh_3v6 at -40 C, listed
+     - Fixed with R36. A servo on pg in place of the diode slowed the
+       turn-on (replica servo note). The diode-connected replica stays, and
+       a pair on pg and vdd returns about 0.45 mS times (pg - vdd) into pg.
+       The trimmed part holds 50.4 mA there (turnon), and 53.2 and 51.3 mA
+       during the on-time at -40 C, vdd 1.62 V, vddh 3.6 V at ff and ss.
+     - Crossing rows on_time_current_ff_85c_vddh_3v6,
+       on_time_current_ff_cold_1v62_vddh_3v6,
+       on_time_current_ss_cold_vddh_3v6 and the half-step rows, met
    * - R32
      - The bench times of the drawn core gave 250 to 310 core-minutes
        against 240 in 30 minutes on eight cores.
@@ -504,3 +502,10 @@ its outcome.
      - Stop diode at the array's density, 600 um follower, 10.5 pF hold
        (kick stop level note).
      - Rows first_droop_ratio_ff_cold_vddh_3v6 and _1v62_vddh_3v6, met
+   * - R36
+     - Slow transistors, typical passives, -40 C, vddh 3.6 V: ratio 0.499,
+       on-time 58.0 mA.
+     - Critical
+     - Fixed: drain term pair, kick_top restore, MKD1 0.55 um; 0.415 and
+       52.4 mA (over-injection note).
+     - Corner ss_cold_rc_typ, every row

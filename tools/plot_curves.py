@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# plot_curves.py: turn-on and turn-off of the out current at the five corners
+# plot_curves.py: turn-on and turn-off of the out current at the six corners
 # ==============================================================================
 """Usage: plot_curves.py turnon|ramp SPEC_DIR OUT_PNG
 
@@ -18,7 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_rc_low", "ff_hot_rc_high"]
+CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_rc_low", "ff_hot_rc_high", "ss_cold_rc_typ"]
 
 # record, its columns (inject and current among them), the window in ns
 # around the edge or the fall of inject, the axis label and the title

@@ -105,3 +105,24 @@ kick_top restore MKRF of 2 x 6/0.9 um, and MKD1 of 0.55 um. The follower
 stops a native threshold below kick_diode, so it never lifts kick_top
 above pg, and it rests off with kick_top at vddh. The figures of the
 drawn and extracted driver are in the datasheet's sections 4 and 6.
+
+5. Result
+---------
+
+The clean-clone CI run of the commit that holds the fix (extracted core)
+gave, at ss_cold_rc_typ, a first-droop ratio of 0.415, an on-time current
+of 52.4 mA, 1.069 and 1.047 of held at 5 and 9 ns, 1.028 to 1.078 and
+1.035 to 1.058 over 12 trimmed mismatch samples, and a second-wake ratio of
+0.357. The same run met code 0 at every corner (1.095 and 1.065 at tt) and
+the on-time rows at -40 C, vdd 1.62 V and vddh 3.6 V (53.2 mA at ff and
+51.3 mA at ss). The price is a slower edge where the stop diode now runs
+lighter than the array: 0.781 against 0.736 ns at tt, 1.006 against
+0.948 ns at ss at 85 C with vdd 1.62 V and vddh 3.0 V, where the ratio is
+0.442 against 0.421, and the tt ratio went from 0.323 to 0.346. At that
+85 C crossing one of eight trimmed mismatch samples (code 16) takes
+1.118 ns to half current (`signoff sim` with 8 samples, outside CI), over
+the 1.1 ns that the edge row holds without mismatch. A stop reference
+weighted by the code would take the stop back to the array's density at
+every code; it needs units of one length, as section 3 says, and is not
+built.
+

@@ -29,5 +29,5 @@ the turn-on there is a steep and irregular function of the diode width. At
 edge to half injection took 1.25 ns. At 3.2 um every code 0 row holds, but
 the turn-on at ff_hot_rc_high is 0.898 ns, which leaves no room for the
 0.1 to 0.2 ns that extraction adds under the 1.1 ns row. The diodes stay
-at 2.8 um, and the code 0 row at 5 ns remains out of reach with this
-kick.
+at 2.8 um, and the code 0 row at 5 ns stayed out of reach with this kick.
+The kick_top restore of the over-injection note later met it.

@@ -133,4 +133,5 @@ On-time current, ff, 85 C, 1.62 V, 3.6 V (mA) 54.92          53.99
 The ratio at ss_cold rose from 0.417 to 0.431, inside the 0.45 row but
 further above the design's 0.40 budget, because the kick ends on
 kick_ref's floor there. The current of code 0 at 5 and 9 ns is 1.135 and
-1.133 of held at tt, against 1.127 and 1.108 before, and stays listed.
+1.133 of held at tt, against 1.127 and 1.108 before. It stayed listed until
+the kick_top restore of the over-injection note, which meets it.

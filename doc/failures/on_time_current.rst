@@ -49,6 +49,7 @@ for MN2, with a quarter of the resistor, keeps the L 1 drift and halves the
 
 A replica drain held at vdd in both directions needs a servo amplifier on the
 array gate, with its own stability proof, and the sink gate needs a low
-impedance during the on-time. Both remain open, and the rows on_time_current,
-half_step_high_current and first_droop_ratio_cold_headroom stand in the
-pending list.
+impedance during the on-time. Neither is built. The rows on_time_current,
+half_step_high_current and first_droop_ratio_cold_headroom are met since the
+summed sink bias, the sink gate reservoir and the drain term pair beside the
+replica (design review R22, R18 and R36).

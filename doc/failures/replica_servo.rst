@@ -73,7 +73,8 @@ of output on vddh would spoil the trim, which reads the vddh current.
 ---------
 
 Not adopted. The gate driver keeps the diode-connected replica, and the
-drain term stands as before. A design that keeps a bidirectional path of
+drain term stood until a pair beside the replica took it out (over-injection
+note). A design that keeps a bidirectional path of
 low resistance between the replica drain and pg during the kick, and opens
 it before the servo takes over, would need a 5 V switch of some hundreds of
 micrometres at pg's 1.3 to 2.3 V. Its resistance with the capacitance of

@@ -36,5 +36,6 @@ of source-gate voltage, which leaves its cascoded copy in triode and the
 density of the boost fingers well off that of the sink diode, and the charge
 of the boost output node dumps into sg when its switch closes. The boost was
 reverted. A sink gate of low impedance during the on-time needs a buffer with
-a matched input pair, and the end-code rows stand in the pending list until
-it is built.
+a matched input pair. The end-code rows stood in the pending list until the
+sink gate reservoir and, for code 0, the kick_top restore of the
+over-injection note met them; no such buffer is built.

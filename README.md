@@ -40,86 +40,94 @@ a trimmed current and a slew-controlled ramp.
 
 ## Results
 
-The table below gives the main figures at the five signed-off corners. The
+The table below gives the main figures at the six signed-off corners. The
 extracted figure (right of the slash, or alone) is from the whole CI run on a
-clean clone of commit 50b77c5, which simulates the drawn reference, level
+clean clone of commit 21d5c9c, which simulates the drawn reference, level
 shifter, gate driver and the 60 injection units from their extracted layouts
 (capacitance), and the kit buffers of the benches from the kit's layout. The
-schematic figure (left of the slash) is from `signoff sim
-signoff/droop_canceller.toml wake turnon ramp --schematic --samples 0` at each
-corner on the same design and benches, outside CI. Each corner repeats the strength trim
-at 27 C first.
+schematic figure (left of the slash) is from benches/wake.py and
+benches/turnon.py run directly on the schematic netlists that `signoff sim
+--schematic` configures (the benches' kit buffers extracted), at each
+corner's own supplies, and from
+`signoff sim signoff/droop_canceller.toml ramp --schematic --samples 0` at
+each corner, outside CI. Each corner repeats the strength trim at 27 C first.
+ss_cold_rc_typ is ss transistors with typical resistors and capacitors at
+1.62 V, -40 C and vddh 3.6 V.
 
-| Figure | tt | ss_cold | ff_hot | ss_cold_rc_low | ff_hot_rc_high | Limit | Bench |
-|---|---|---|---|---|---|---|---|
-| First-droop ratio | 0.267 / 0.323 | 0.360 / 0.431 | 0.311 / 0.302 | 0.317 / 0.394 | 0.331 / 0.386 | 0.45 max | wake |
-| Second droop (mV) | 28.1 / 25.1 | 31.0 / 24.6 | 33.9 / 23.3 | 26.6 / 27.9 | 34.3 / 31.2 | 40 max | wake |
-| Largest excursion to ramp end over uncancelled droop | 0.346 / 0.323 | 0.401 / 0.431 | 0.381 / 0.315 | 0.338 / 0.463 | 0.433 / 0.421 | 0.40 max, stretch | wake |
-| Charge from vddh per wake (nC) | 1.95 / 2.39 | 2.04 / 2.44 | 1.96 / 2.41 | 1.88 / 2.24 | 2.05 / 2.73 | 6 max at tt | wake |
-| On-time current (mA) | 48.9 / 49.4 | 47.2 / 47.1 | 51.4 / 50.6 | 49.1 / 49.3 | 47.7 / 48.8 | 42 to 54 | wake |
-| Wake edge to 50% injection (ns) | 0.619 / 0.736 | 0.822 / 0.936 | 0.585 / 0.701 | 0.766 / 0.877 | 0.752 / 0.946 | 1.1 max | turnon |
-| Out current with inject held (mA) | 47.8 / 47.8 | 47.8 / 46.7 | 49.9 / 48.9 | 47.6 / 47.2 | 49.4 / 49.3 |  | turnon |
-| Half step low, held (mA) | 47.47 / 47.47 | 47.13 / 46.73 | 49.00 / 48.73 | 46.83 / 46.45 | 49.11 / 48.80 | 42 min | turnon |
-| Half step high, held (mA) | 48.35 / 48.35 | 48.08 / 47.59 | 50.00 / 49.78 | 48.13 / 47.69 | 49.90 / 49.63 | 54 max | turnon |
-| Current at 5 ns over held value | 1.013 / 1.021 | 0.976 / 0.997 | 1.017 / 1.020 | 1.017 / 1.029 | 0.959 / 0.981 | 0.9 to 1.1 | turnon |
-| Current at 9 ns over held value | 1.035 / 1.048 | 1.001 / 1.023 | 1.047 / 1.056 | 1.046 / 1.063 | 0.983 / 1.006 | 0.9 to 1.1 | turnon |
-| Code 0, current at 5 ns over held | 1.122 / 1.135 | 1.031 / 1.066 | 1.129 / 1.117 | 1.026 / 1.055 | 1.088 / 1.077 | 0.9 to 1.1 | turnon |
-| Code 0, current at 9 ns over held | 1.082 / 1.133 | 1.041 / 1.078 | 1.120 / 1.132 | 1.051 / 1.086 | 1.085 / 1.088 | 0.9 to 1.1 | turnon |
-| Top code, current at 5 ns over held | 0.986 / 0.997 | 0.969 / 0.993 | 0.998 / 0.993 | 0.994 / 1.010 | 0.960 / 0.969 | 0.9 to 1.1 | turnon |
-| Top code, current at 9 ns over held | 1.016 / 1.028 | 1.001 / 1.018 | 1.032 / 1.036 | 1.047 / 1.060 | 0.985 / 0.996 | 0.9 to 1.1 | turnon |
-| Turn-off, code 00 (ns) | 65.3 / 82.2 | 69.7 / 84.3 | 62.2 / 81.1 | 58.7 / 71.7 | 75.8 / 99.6 | 60 to 110 | ramp |
-| Reference start-up after the ramp (us) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 2 max | powerup |
-| Idle current, both rails (uA) | 36.1 | 33.8 | 38.1 | 41.1 | 31.1 | 40 max at tt | powerup |
-| Array current, ramp state started set (uA) | 1.07 | 0.75 | 1.41 | 0.64 | 0.79 | 5 max | powerup |
-| Peak reference loop gain (dB) | -8.15 | -8.01 | -8.27 | -7.76 | -8.52 | -1 max | loop |
-| Array current, vdd absent (uA) | 1.40 | 1.27 | 2.21 | 1.29 | 2.22 | 5 max | powerorder |
-| Second wake at 635 ns, ratio | 0.295 | 0.356 | 0.270 | 0.401 | 0.420 | 0.45 max | refire |
-| Second wake over first, peak current | 0.985 | 0.987 | 0.992 | 0.975 | 1.010 | 0.95 to 1.05 | refire |
-| Turn-off, 12 mismatch samples (ns) | 73.9 to 86.1 | 71.9 to 88.1 | 75.4 to 86.1 | 61.0 to 74.3 | 89.7 to 104.5 | 60 to 110 | ramp |
+| Figure | tt | ss_cold | ff_hot | ss_cold_rc_low | ff_hot_rc_high | ss_cold_rc_typ | Limit | Bench |
+|---|---|---|---|---|---|---|---|---|
+| First-droop ratio | 0.278 / 0.346 | 0.346 / 0.435 | 0.278 / 0.334 | 0.326 / 0.403 | 0.337 / 0.412 | 0.395 / 0.415 | 0.45 max | wake |
+| Second droop (mV) | 29.0 / 23.7 | 30.9 / 27.0 | 29.2 / 26.0 | 24.1 / 30.3 | 35.8 / 33.5 | 18.8 / 27.9 | 40 max | wake |
+| Largest excursion to ramp end over uncancelled droop | 0.354 / 0.346 | 0.396 / 0.435 | 0.336 / 0.334 | 0.348 / 0.488 | 0.448 / 0.440 | 0.395 / 0.500 | 0.40 max, stretch | wake |
+| Charge from vddh per wake (nC) | 1.93 / 2.36 | 2.10 / 2.49 | 1.92 / 2.38 | 1.94 / 2.28 | 2.05 / 2.72 | 2.14 / 2.54 | 6 max at tt | wake |
+| On-time current (mA) | 48.6 / 49.0 | 48.6 / 48.4 | 49.6 / 49.2 | 51.0 / 50.7 | 47.4 / 48.1 | 51.5 / 52.4 | 42 to 54 | wake |
+| Wake edge to 50% injection (ns) | 0.640 / 0.781 | 0.839 / 0.984 | 0.597 / 0.740 | 0.787 / 0.912 | 0.775 / 0.997 | 0.709 / 0.838 | 1.1 max | turnon |
+| Out current with inject held (mA) | 47.6 / 47.5 | 48.6 / 48.3 | 48.3 / 48.0 | 49.6 / 49.1 | 48.6 / 48.5 | 49.9 / 49.3 |  | turnon |
+| Half step low, held (mA) | 47.33 / 47.33 | 48.30 / 47.89 | 48.04 / 47.78 | 48.22 / 47.79 | 48.40 / 48.05 | 49.14 / 48.97 | 42 min | turnon |
+| Half step high, held (mA) | 48.27 / 48.27 | 49.45 / 48.83 | 49.06 / 48.73 | 49.65 / 49.14 | 49.10 / 48.80 | 50.44 / 50.20 | 54 max | turnon |
+| Current at 5 ns over held value | 1.013 / 1.018 | 0.990 / 0.991 | 1.017 / 1.008 | 1.012 / 1.015 | 0.964 / 0.980 | 1.033 / 1.069 | 0.9 to 1.1 | turnon |
+| Current at 9 ns over held value | 1.034 / 1.045 | 1.012 / 1.019 | 1.042 / 1.044 | 1.043 / 1.054 | 0.989 / 1.010 | 1.026 / 1.047 | 0.9 to 1.1 | turnon |
+| Code 0, current at 5 ns over held | 1.080 / 1.095 | 1.010 / 1.031 | 1.050 / 1.059 | 1.015 / 1.032 | 1.029 / 1.016 | 1.016 / 1.079 | 0.9 to 1.1 | turnon |
+| Code 0, current at 9 ns over held | 1.038 / 1.065 | 1.030 / 1.058 | 1.033 / 1.054 | 1.044 / 1.070 | 1.000 / 1.032 | 1.025 / 1.043 | 0.9 to 1.1 | turnon |
+| Top code, current at 5 ns over held | 0.999 / 1.007 | 0.971 / 0.994 | 1.018 / 1.009 | 0.994 / 1.009 | 0.966 / 0.976 | 1.035 / 1.056 | 0.9 to 1.1 | turnon |
+| Top code, current at 9 ns over held | 1.025 / 1.036 | 1.003 / 1.018 | 1.040 / 1.044 | 1.048 / 1.057 | 0.991 / 1.002 | 1.036 / 1.051 | 0.9 to 1.1 | turnon |
+| Turn-off, code 00 (ns) | 66.7 / 83.8 | 70.2 / 84.5 | 64.2 / 84.1 | 59.1 / 72.0 | 79.8 / 103.0 | 66.3 / 79.7 | 60 to 110 | ramp |
+| Reference start-up after the ramp (us) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 2 max | powerup |
+| Idle current, both rails (uA) | 36.1 | 34.0 | 38.1 | 41.3 | 31.1 | 39.7 | 40 max at tt | powerup |
+| Array current, ramp state started set (uA) | 1.21 | 0.73 | 1.65 | 0.65 | 0.76 | 1.22 | 5 max | powerup |
+| Peak reference loop gain (dB) | -8.15 | -8.01 | -8.27 | -7.76 | -8.52 | -7.95 | -1 max | loop |
+| Array current, vdd absent (uA) | 1.40 | 1.26 | 2.00 | 1.29 | 2.00 | 1.52 | 5 max | powerorder |
+| Second wake at 635 ns, ratio | 0.315 | 0.360 | 0.309 | 0.311 | 0.363 | 0.357 | 0.45 max | refire |
+| Second wake over first, peak current | 0.993 | 0.993 | 0.995 | 0.975 | 1.018 | 0.959 | 0.95 to 1.05 | refire |
+| Turn-off, 12 mismatch samples (ns) | 82.2 to 86.7 | 82.4 to 87.6 | 81.9 to 88.8 | 70.2 to 73.9 | 100.5 to 106.6 | 78.1 to 82.3 | 60 to 110 | ramp |
 
-On the schematic the ramp runs shorter (58.7 to 75.8 ns) because the ramp
+On the schematic the ramp runs shorter (59.1 to 79.8 ns) because the ramp
 mirror is set for the drawn sink gate's wiring, and the schematic figures of
 the second wake, the power-up, the loop and the power order were not run on
 this design.
 
 The sink bias is the sum of the constant-gm current and a branch that falls
 with temperature, and the sink cascodes take their gates from a bias made on
-vddh, so a part trimmed at 27 C holds 46.7 to 49.3 mA with inject held at
-the five corners and 43.5 to 51.6 mA at the crossings of the supply and
-temperature ranges, which run as rows in CI. Before this revision it held
-42.8 to 53.9 mA at the corners and 38.5 to 59.8 mA at the crossings. A
-restore of the sink gate after the ramp, fed from copies of the sink bias,
-lets a second wake at the shortest gap inject 0.975 to 1.011 of the first.
-The kick that carries the array gate through the PMOS dead zone stops on a
-diode at the array's current density, so it lets go near the gate level that
-the replica then holds. Every locked row holds at the five corners on the
-extracted core, where the first-droop ratio is 0.302 to 0.431, and every
-first-droop row of the crossings holds, 0.325 and 0.393 at ff, -40 C and
-vddh 3.6 V among them. The model agrees with the extracted core within 9.7%
-of the first droop at tt, against a 10% row (model bench, the CI run above).
-Still open, each in signoff/pending with its figure and cause: code 0's
-current at 5 and 9 ns (out of reach after four attempts), the on-time
-current at -40 C with vdd 1.62 V and vddh 3.6 V (55.4 mA at ff and 54.6 mA
-at ss, against 54 mA), where the replica's drain term stands after three
-attempts at a servo, and the stretch row on the rail's ring after the
-window, whose cause is the vddh package tank. The first-droop ratio at
-ss_cold is above the design's budget of 0.40, though within the 0.45 row.
+vddh, so a part trimmed at 27 C holds 47.5 to 49.3 mA with inject held at
+the six corners and 45.2 to 50.4 mA at the crossings of the supply and
+temperature ranges, which run as rows in CI. The array drains sit at vdd and
+the replica's drain at the array gate, so the array would carry more than
+its share as vddh rises; a pair on the gate and vdd returns a current
+proportional to their difference into the gate beside the replica, and the
+held current no longer rises with vddh. A restore of the sink gate after the
+ramp, fed from copies of the sink bias, lets a second wake at the shortest
+gap inject 0.959 to 1.018 of the first. The kick that carries the
+array gate through the PMOS dead zone stops on a diode near the array's
+current density, and a native follower then charges the kick follower's
+drain from vddh, so the kick lets go of the gate instead of drawing from it
+for some 15 ns. Every locked row holds at the six corners on the extracted
+core, where the first-droop ratio is 0.334 to 0.435 (0.415 at ss_cold_rc_typ,
+0.499 before this change), and every crossing row holds. The model agrees
+with the extracted core within 9.6% of the first droop at tt, against a 10%
+row (model bench, the CI run above). Still open, in signoff/pending with its
+figures and cause: the stretch row on the rail's ring after the window,
+whose cause is the vddh package tank. The first-droop ratio is above the
+design's budget of 0.40 at ss_cold (0.435) and three other corners, and
+0.442 at ss at 85 C with vdd 1.62 V and vddh 3.0 V, though within the
+0.45 row. At that crossing one of eight trimmed mismatch samples takes
+1.118 ns from the wake edge to half current, above the 1.1 ns of the edge
+row, which judges the part without mismatch (`signoff sim` at that point,
+outside CI).
 The analog configurations of the reference, the level shifter and the gate
 driver end in SIGNOFF PASS. The sequencer's bench around the model reports
 no failure and no unknown output after reset, and its OpenROAD flow routes
 with no violation and positive slack at the slow and fast corners. The
 datasheet in doc/datasheet.rst gives every row, the crossings, the layouts,
 the model and its sweeps, the current over temperature, the integrator's
-information and plots of the turn-on and the ramp at the five corners.
+information and plots of the turn-on and the ramp at the six corners.
 
 ![Wake at tt](doc/plots/wake_tt.png)
 
 The plot shows vdd minus vss at the synthesizer node with and without the
 canceller, with the first droop of each inside the 12 ns window, and the
-current out of the out port (wake bench, tt, models configuration with the
-core and array units extracted, the CI run above). It is made by
-tools/plot_wake.py from that run's wake record, as `make wake` makes
-build/wake_tt.png.
+current out of the out port (wake bench, tt at its own supplies, core and
+array units extracted, `make wake` on this design, outside CI). tools/plot_wake.py
+makes it from that run's wake record as build/wake_tt.png.
 
 ## Use
 
@@ -134,7 +142,8 @@ bash .ci/run
 
 On a fresh clone of commit 0076c03 with an empty HOME, `make wake` took
 125 s on an otherwise idle machine, and the CI run of a clean clone of
-commit 50b77c5, with the crossing rows, took 33 minutes (1966 s) on 8 cores
+commit 21d5c9c, with the crossing rows and the sixth corner, took 44 minutes
+(2623 s) on 8 cores with other runs beside it for part of that time
 (datasheet, section 5). `make temperature` plots the sink bias and the
 trimmed held current from -40 to 85 C.
 
