@@ -69,27 +69,28 @@ the held value, and edge the wake edge to half the held current.
        fingers of the sink on sg behind a cascode on enable_base
      - Held current 46.7 mA at vddh 3.6 V and 47.7 mA at 3.0 V, so the
        drain term is gone. Ratio 0.464 and on-time 54.5 mA, both still
-       missed. 5 ns 1.18 here, and code 0 at tt 1.19 at 5 and 9 ns,
+       missed. 5 ns 1.18 here, and code 0 at tt 1.19 and 1.18 at 5 and 9 ns,
        because the stop level stays where the uncorrected gate would be
    * - 2
      - Attempt 1 with the tail weighted by the strength bits and a second,
        microamp pair that shifts the stop diode by the same term
-     - 5 ns 1.10 to 1.16 here, but the edge at ff_hot_rc_high went from
-       0.94 to 1.16 to 1.24 ns: the trim lands on code 26 there, where the
+     - 5 ns 1.09 to 1.16 here, but the edge at ff_hot_rc_high went from
+       0.94 to between 1.07 and 1.24 ns: the trim lands on code 26 there, where the
        stop diode is already lighter than the array, and the second pair
        raised the stop further. Not kept
    * - 3
      - Attempt 1 with a tail of 15 fingers, a native follower MKRF from
        vddh to kick_top with its gate on kick_diode, and MKD1 at 0.53,
        0.545, 0.56 and 0.58 um
-     - Kept at 0.545 um, drawn as 0.55 um. Ratio 0.412 here and 0.438 at ss at 85 C (0.400
-       and 0.445 at 0.56 um, 0.425 and 0.433 at 0.53 um). 5 ns 1.084 and
+     - Kept at 0.545 um, drawn as 0.55 um. Ratio 0.412 here and 0.438 at
+       ss at 85 C (0.400 and 0.445 at 0.56 um, 0.425 and 0.433 at
+       0.53 um). 5 ns 1.084 and
        9 ns 1.056 here; code 0 at tt 1.105 and 1.073; edge 0.994 ns at
        ss at 85 C and 0.991 ns at ff_hot_rc_high
 
 Two more changes were measured and left. MKC's gate on kick_stop_b, so
-that kick_mid is cut off at the stop, took code 0 at tt to 1.11 and 1.05
-but the edge at ss at 85 C to 1.25 ns, since the inverter then drives MKC's
+that kick_mid is cut off at the stop, took code 0 at tt to 1.11 at 5 ns
+but the edge at ss at 85 C to 1.25 to 1.27 ns, since the inverter then drives MKC's
 gate while the kick couples into it. A stop reference sink weighted by the
 strength bits, with units of 0.42 um at lengths of 0.64 to 2.6 um, ran 33
 to 92% above the currents its lengths stand for, and with units of 20 um
