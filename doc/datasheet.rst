@@ -220,9 +220,9 @@ inject drive           Kit buf_2 and buf_8 behind 200 ohm, or the sequencer
 On-time                10 ns (on_cycles 2 at 200 MHz)
 Turn-off code          00, and 11 in the refire bench
 Strength code          Trimmed at 27 C and nominal supplies (wake, turnon,
-                       model), 10000 (ramp, ramp_codes), 01100 (refire)
-Corners                tt, ss_cold, ff_hot, ss_cold_rc_low, ff_hot_rc_high
-                       (section 4)
+                       refire, model), 10000 (ramp, ramp_codes)
+Corners                tt, ss_cold, ff_hot, ss_cold_rc_low, ff_hot_rc_high,
+                       ss_cold_rc_typ (section 4)
 Mismatch               12 fixed-seed samples at every corner (ramp, turnon)
 ====================== =========================================================
 
