@@ -386,7 +386,7 @@ set right [devices [list \
     xmrep_c {*}$replica_unit \
     xmkeep  pfet_g5v0d10v5  0.42  4    1   vddh        kgate       pg          vddh \
     xmkf    pfet_g5v0d10v5  12.5  0.5  48  pg          kick_ref    kick_top    vddh \
-    xmkd1   pfet_g5v0d10v5  0.55  0.5  1   vddh        kick_diode  kick_diode  vddh \
+    xmkd1   pfet_g5v0d10v5  0.42  0.5  1   vddh        kick_diode  kick_diode  vddh \
     xmkd2   pfet_g5v0d10v5  7     0.5  8   kick_diode  kick_ref    kick_ref    vddh \
     xmabd   pfet_g5v0d10v5  0.42  1    1   vddh        absent_drop absent_drop vddh \
     xmabg   pfet_g5v0d10v5  0.42  1    1   absent_drop vdd         vdd_absent  vddh \
@@ -611,19 +611,32 @@ foreach plate {dummy toff_cap_1 toff_cap_0 toff_cap_1 vss toff_cap_1 toff_cap_0 
 capacitors $units $x
 
 # ------------------------------------------------------------------------------
-# Ramp state and restore timer
+# Ramp state, restore timer and stop reference sinks
 # ------------------------------------------------------------------------------
+# The stop reference's bit units follow its two sinks on isink, each bit's
+# two halves side by side.
 
 new_slab state 1
 
 set x [devices {
-    xmkrm    nfet_01v8      1     0.5   1  vss          isink        kick_sink    vss
+    xmkrm    nfet_01v8      0.6   0.5   1  vss          isink        kick_sink    vss
+    xmkrb    nfet_01v8      0.56  0.5   1  vss          isink        stop_split   vss
     xmreset  nfet_01v8      2     0.15  1  vss          done         active       vss
     xmleak   nfet_01v8      0.42  4     1  vss          isink        active       vss
     xmdp     pfet_01v8      0.42  8     1  vdd          vss          done_sense   vdd
     xmset    pfet_01v8      4     0.15  1  vdd          inject_b     active       vdd
     xmrset   pfet_01v8      1     0.15  1  vdd          hold         restore      vdd
     xmrbleed nfet_01v8      0.42  4     1  vss          isink        restore      vss
+    xmkso4   nfet_g5v0d10v5 1     1    15  stop_split   strength4    kick_diode   vss
+    xmksd4   nfet_g5v0d10v5 1     1    15  stop_split   strength4_b  vdd          vss
+    xmkso3   nfet_g5v0d10v5 1     1     7  stop_split   strength3    kick_diode   vss
+    xmksd3   nfet_g5v0d10v5 1     1     7  stop_split   strength3_b  vdd          vss
+    xmkso2   nfet_g5v0d10v5 1     1     4  stop_split   strength2    kick_diode   vss
+    xmksd2   nfet_g5v0d10v5 1     1     4  stop_split   strength2_b  vdd          vss
+    xmkso1   nfet_g5v0d10v5 1     1     2  stop_split   strength1    kick_diode   vss
+    xmksd1   nfet_g5v0d10v5 1     1     2  stop_split   strength1_b  vdd          vss
+    xmkso0   nfet_g5v0d10v5 1     1     1  stop_split   strength0    kick_diode   vss
+    xmksd0   nfet_g5v0d10v5 1     1     1  stop_split   strength0_b  vdd          vss
 } 0 1.6]
 capacitors {xcactive 16 active vss  xcrestore 15 restore vss} $x
 
