@@ -87,10 +87,14 @@ On a synchronized wake request the sequencer raises pwr_en and inject on one
 clock edge, holds inject for on_cycles and then releases it. While idle, a
 weak keeper holds the array gate at vddh. At the wake edge the sink turns on
 into the replica, and a kick pulls the gate through a PMOS follower. The
-follower's gate sits below vddh by the gate voltage of a PMOS diode at the
-array's current density and that of a diode matched to the follower, so the
-kick lets go near the gate voltage that the replica then holds, and 10.5 pF
-of MIM keep the follower's gate charge from moving that level. Where the two
+follower's gate sits below vddh by the gate voltage of a PMOS diode and
+that of a diode matched to the follower. The first diode carries a copy of
+the base sink and a copy of the bit sinks split into 29 equal units, of
+which those whose strength bit is set feed it and the rest feed vdd, so it
+runs at a fixed fraction of the array's current density at every code. The
+kick therefore lets go near the gate voltage that the replica then holds,
+whatever the trim, and 10.5 pF of MIM keep the follower's gate charge from
+moving that level. Where the two
 diodes need more than vddh (ss at -40 C with vddh 3.0 V), the follower's
 gate rests on vss and the kick ends on its threshold above vss. Two delay
 gates bound the kick in time. A native follower from vddh, its gate on the
@@ -156,17 +160,17 @@ The turn-off time is counted from 90% to 10% of the peak injection current.
 The codes are listed below with the least ramp_cycles that covers the whole
 ramp, counted from the fall of inject to the point where the out current
 falls below 1 mA. That is the slowest ramp end over the six corners, over
-the 72 mismatch samples too for code 00 (172.7 ns), and 5% more for
-mismatch for the other codes (213.6, 250.4 and 284.8 ns at ff_hot_rc_high),
+the 72 mismatch samples too for code 00 (169.9 ns), and 5% more for
+mismatch for the other codes (214.4, 251.2 and 285.7 ns at ff_hot_rc_high),
 in cycles of 5 ns.
 
 ============ ========== =========== ============= ============= =================
 toff1, toff0 Nominal    At tt (ns)  Fastest (ns)  Slowest (ns)  Least ramp_cycles
 ============ ========== =========== ============= ============= =================
-00           80 ns      83.8        70.2          106.6         35
-01           100 ns     103.1       84.7          128.5         43
-10           120 ns     122.9       99.0          154.8         51
-11           140 ns     141.7       112.3         180.7         57
+00           80 ns      83.4        63.9          104.4         34
+01           100 ns     102.6       84.4          127.9         43
+10           120 ns     122.3       98.7          153.9         51
+11           140 ns     141.0       112.1         179.7         58
 ============ ========== =========== ============= ============= =================
 
 The turn-off figures are from the ramp and ramp_codes benches of the CI run
@@ -255,7 +259,7 @@ sequencer is idle or awake.
 ------------------
 
 The figures below are from the whole CI run on a clean clone of commit
-21d5c9c, which holds the circuits of this design (section 5), and which
+3ba3db6, which holds the circuits of this design (section 5), and which
 simulates the drawn reference, level shifter, gate driver and the 60
 injection units from their extracted layouts (capacitance only), and the
 kit buffers of the benches from the kit's layout. tt is 1.8 V and 3.3 V at
@@ -271,7 +275,7 @@ benches/turnon.py run directly on the schematic netlists that `signoff sim
 corner's own supplies, and `signoff sim signoff/droop_canceller.toml ramp
 --schematic --samples 0` at each corner, no mismatch, outside CI, on the
 same design). On the
-schematic the ramp is shorter (59.1 to 79.8 ns) because the ramp mirror is
+schematic the ramp is shorter (59.1 to 79.7 ns) because the ramp mirror is
 set for the drawn sink gate's wiring.
 
 The characteristics are listed below.
@@ -289,57 +293,57 @@ The characteristics are listed below.
      - Limit
      - Bench
    * - First-droop ratio
-     - 0.278 / 0.346
-     - 0.346 / 0.435
-     - 0.278 / 0.334
-     - 0.326 / 0.403
-     - 0.337 / 0.412
-     - 0.395 / 0.415
+     - 0.265 / 0.333
+     - 0.348 / 0.434
+     - 0.350 / 0.302
+     - 0.330 / 0.416
+     - 0.293 / 0.323
+     - 0.335 / 0.374
      - 0.45 max
      - wake
    * - Second droop (mV)
-     - 29.0 / 23.7
-     - 30.9 / 27.0
-     - 29.2 / 26.0
-     - 24.1 / 30.3
-     - 35.8 / 33.5
-     - 18.8 / 27.9
+     - 28.6 / 20.9
+     - 31.1 / 26.9
+     - 29.9 / 20.9
+     - 25.5 / 31.9
+     - 29.2 / 25.3
+     - 21.9 / 27.1
      - 40 max
      - wake
    * - Largest excursion to ramp end over uncancelled droop
-     - 0.354 / 0.346
-     - 0.396 / 0.435
-     - 0.336 / 0.334
-     - 0.348 / 0.488
-     - 0.448 / 0.440
-     - 0.395 / 0.500
+     - 0.350 / 0.333
+     - 0.398 / 0.434
+     - 0.350 / 0.302
+     - 0.359 / 0.496
+     - 0.377 / 0.336
+     - 0.337 / 0.460
      - 0.40 max, stretch
      - wake
    * - Charge from vddh per wake (nC)
-     - 1.93 / 2.36
-     - 2.10 / 2.49
-     - 1.92 / 2.38
-     - 1.94 / 2.28
-     - 2.05 / 2.72
-     - 2.14 / 2.54
+     - 1.94 / 2.35
+     - 2.10 / 2.47
+     - 1.93 / 2.37
+     - 1.94 / 2.27
+     - 2.07 / 2.72
+     - 2.13 / 2.52
      - 6 max at tt
      - wake
    * - On-time current (mA)
-     - 48.6 / 49.0
-     - 48.6 / 48.4
-     - 49.6 / 49.2
-     - 51.0 / 50.7
-     - 47.4 / 48.1
-     - 51.5 / 52.4
+     - 48.9 / 49.0
+     - 48.6 / 48.3
+     - 50.3 / 49.4
+     - 50.9 / 50.4
+     - 48.3 / 48.6
+     - 51.3 / 51.7
      - 42 to 54
      - wake
    * - Wake edge to 50% injection (ns)
-     - 0.640 / 0.781
-     - 0.839 / 0.984
-     - 0.597 / 0.740
-     - 0.787 / 0.912
-     - 0.775 / 0.997
-     - 0.709 / 0.838
+     - 0.620 / 0.754
+     - 0.844 / 0.967
+     - 0.538 / 0.684
+     - 0.815 / 0.926
+     - 0.575 / 0.735
+     - 0.732 / 0.856
      - 1.1 max
      - turnon
    * - Out current with inject held (mA)
@@ -354,82 +358,82 @@ The characteristics are listed below.
    * - Half step low, held (mA)
      - 47.33 / 47.33
      - 48.30 / 47.89
-     - 48.04 / 47.78
+     - 48.03 / 47.78
      - 48.22 / 47.79
      - 48.40 / 48.05
      - 49.14 / 48.97
      - 42 min
      - turnon
    * - Half step high, held (mA)
-     - 48.27 / 48.27
+     - 48.27 / 48.26
      - 49.45 / 48.83
-     - 49.06 / 48.73
+     - 49.06 / 48.72
      - 49.65 / 49.14
      - 49.10 / 48.80
      - 50.44 / 50.20
      - 54 max
      - turnon
    * - Current at 5 ns over held value
-     - 1.013 / 1.018
-     - 0.990 / 0.991
-     - 1.017 / 1.008
-     - 1.012 / 1.015
-     - 0.964 / 0.980
-     - 1.033 / 1.069
+     - 1.019 / 1.020
+     - 0.990 / 0.989
+     - 1.036 / 1.015
+     - 1.010 / 1.009
+     - 0.988 / 0.994
+     - 1.020 / 1.045
      - 0.9 to 1.1
      - turnon
    * - Current at 9 ns over held value
-     - 1.034 / 1.045
-     - 1.012 / 1.019
-     - 1.042 / 1.044
-     - 1.043 / 1.054
-     - 0.989 / 1.010
-     - 1.026 / 1.047
+     - 1.037 / 1.042
+     - 1.012 / 1.015
+     - 1.046 / 1.043
+     - 1.042 / 1.047
+     - 0.996 / 1.011
+     - 1.032 / 1.049
      - 0.9 to 1.1
      - turnon
    * - Code 0, current at 5 ns over held
-     - 1.080 / 1.095
-     - 1.010 / 1.031
-     - 1.050 / 1.059
-     - 1.015 / 1.032
-     - 1.029 / 1.016
-     - 1.016 / 1.079
+     - 1.019 / 1.014
+     - 0.993 / 0.997
+     - 1.016 / 0.999
+     - 1.007 / 1.015
+     - 0.989 / 0.969
+     - 1.018 / 1.033
      - 0.9 to 1.1
      - turnon
    * - Code 0, current at 9 ns over held
-     - 1.038 / 1.065
-     - 1.030 / 1.058
-     - 1.033 / 1.054
-     - 1.044 / 1.070
-     - 1.000 / 1.032
-     - 1.025 / 1.043
+     - 1.049 / 1.059
+     - 1.020 / 1.036
+     - 1.043 / 1.050
+     - 1.041 / 1.058
+     - 1.008 / 1.011
+     - 1.032 / 1.052
      - 0.9 to 1.1
      - turnon
    * - Top code, current at 5 ns over held
-     - 0.999 / 1.007
-     - 0.971 / 0.994
-     - 1.018 / 1.009
-     - 0.994 / 1.009
-     - 0.966 / 0.976
-     - 1.035 / 1.056
+     - 1.012 / 1.017
+     - 0.972 / 0.992
+     - 1.043 / 1.027
+     - 0.995 / 1.007
+     - 0.990 / 0.993
+     - 1.043 / 1.065
      - 0.9 to 1.1
      - turnon
    * - Top code, current at 9 ns over held
-     - 1.025 / 1.036
-     - 1.003 / 1.018
-     - 1.040 / 1.044
-     - 1.048 / 1.057
-     - 0.991 / 1.002
-     - 1.036 / 1.051
+     - 1.033 / 1.036
+     - 1.003 / 1.013
+     - 1.048 / 1.043
+     - 1.048 / 1.051
+     - 0.998 / 1.003
+     - 1.042 / 1.053
      - 0.9 to 1.1
      - turnon
    * - Turn-off, code 00 (ns)
-     - 66.7 / 83.8
-     - 70.2 / 84.5
-     - 64.2 / 84.1
-     - 59.1 / 72.0
-     - 79.8 / 103.0
-     - 66.3 / 79.7
+     - 66.6 / 83.4
+     - 70.2 / 84.2
+     - 64.1 / 83.5
+     - 59.1 / 71.8
+     - 79.7 / 102.6
+     - 66.3 / 79.4
      - 60 to 110
      - ramp
    * - Reference start-up after the ramp (us)
@@ -442,20 +446,20 @@ The characteristics are listed below.
      - 2 max
      - powerup
    * - Idle current, both rails (uA)
-     - 36.1
-     - 34.0
-     - 38.1
-     - 41.3
-     - 31.1
-     - 39.7
+     - 37.8
+     - 35.3
+     - 40.5
+     - 43.2
+     - 33.2
+     - 40.8
      - 40 max at tt
      - powerup
    * - Array current, ramp state started set (uA)
-     - 1.21
-     - 0.73
-     - 1.65
-     - 0.65
-     - 0.76
+     - 1.22
+     - 0.67
+     - 1.73
+     - 0.84
+     - 1.51
      - 1.22
      - 5 max
      - powerup
@@ -471,28 +475,28 @@ The characteristics are listed below.
    * - Array current, vdd absent (uA)
      - 1.40
      - 1.26
-     - 2.00
+     - 2.04
      - 1.29
-     - 2.00
+     - 2.05
      - 1.52
      - 5 max
      - powerorder
    * - Second wake at 635 ns, ratio
-     - 0.315
-     - 0.360
-     - 0.309
-     - 0.311
-     - 0.363
-     - 0.357
+     - 0.304
+     - 0.355
+     - 0.289
+     - 0.323
+     - 0.289
+     - 0.319
      - 0.45 max
      - refire
    * - Second wake over first, peak current
-     - 0.993
-     - 0.993
+     - 0.991
+     - 0.992
      - 0.995
-     - 0.975
-     - 1.018
-     - 0.959
+     - 0.976
+     - 1.016
+     - 0.987
      - 0.95 to 1.05
      - refire
 
@@ -508,20 +512,19 @@ run). Each turn-on sample is trimmed as on a tester.
 Corner         Turn-off, 12 samples Current at 5 ns, 12    Current at 9 ns, 12
                (ns)                 trimmed samples        trimmed samples
 ============== ==================== ====================== ======================
-tt             82.2 to 86.7         1.006 to 1.048         1.038 to 1.058
-ss_cold        82.4 to 87.6         0.979 to 1.007         1.013 to 1.033
-ff_hot         81.9 to 88.8         0.997 to 1.037         1.038 to 1.057
-ss_cold_rc_low 70.2 to 73.9         1.009 to 1.031         1.051 to 1.063
-ff_hot_rc_high 100.5 to 106.6       0.955 to 0.979         0.996 to 1.011
-ss_cold_rc_typ 78.1 to 82.3         1.028 to 1.078         1.035 to 1.058
+tt             79.3 to 86.9         1.005 to 1.096         1.039 to 1.054
+ss_cold        77.5 to 85.7         0.988 to 1.012         1.014 to 1.031
+ff_hot         79.0 to 85.6         1.000 to 1.085         1.035 to 1.052
+ss_cold_rc_low 63.9 to 72.8         1.008 to 1.035         1.047 to 1.065
+ff_hot_rc_high 94.3 to 104.4        0.976 to 1.053         0.995 to 1.016
+ss_cold_rc_typ 73.8 to 87.6         1.021 to 1.095         1.034 to 1.057
 ============== ==================== ====================== ======================
 
-The plots below are made from the records of a whole signoff run of
-droop_canceller.toml on this design, outside CI, whose figures lie within
-0.5% of those of the CI run: the wake at tt by tools/plot_wake.py (`make
-wake` makes it from its own run), and the turn-on of the trimmed part and
-the ramp of the wake bench at the six corners by tools/plot_curves.py
-(`make curves`).
+The plots below are made from the records of the CI run above: the wake
+at tt by tools/plot_wake.py (`make wake` makes it from a run of its own),
+and the turn-on of the trimmed part and the ramp of the wake bench at the
+six corners by tools/plot_curves.py (`make curves` with SPEC_RUN set to
+that run's spec folder).
 
 .. image:: plots/wake_tt.png
 
@@ -557,20 +560,15 @@ corners (section 7). The models configuration runs on all cores but one,
 and beside it the three analog ones run one after another on that one. The
 crossing rows of section 6 run in it too. The figures of sections 3, 4, 6,
 7 and 8 are from the whole run `CI=true HOME=$(mktemp -d) bash .ci/run` on
-a clean clone of commit 21d5c9c with the locked files beside it, which took
-2623 s (44 minutes) on 8 cores, with two to four other runs of `signoff
-sim` beside it for part of that time. The 55 unit tests passed. The analog
-configurations ended in SIGNOFF PASS after 841 s (bias_reference), 245 s
-(gate_driver) and 360 s (level_shifter, its fault caught). The models
-configuration took 2604 s, of which 2165 s in its rows and 438 s in its
-three faults, all caught. 61 of its 62 spec items passed. The wake run of
-the row first_droop_ratio_ss_rc_typ_cold_1v98 was ended from outside the
-run by a kill of processes by name, which was a mistake in the handling of
-other runs, so that row gave no value and the configuration ended in
-SIGNOFF FAIL. Its figure in section 6 is from `signoff sim
-signoff/droop_canceller.toml wake --corner ss_cold_rc_typ --at vdd=1.98`
-on the same design, outside CI. Every other row that missed is in the
-pending list (section 9).
+a clean clone of commit 3ba3db6 with the locked files beside it, which took
+3035 s (51 minutes) on 8 cores, with two to six other ngspice runs beside it
+for its first 20 minutes. The 55 unit tests passed. The analog
+configurations ended in SIGNOFF PASS after 996 s (bias_reference), 254 s
+(gate_driver) and 364 s (level_shifter, its fault caught). The models
+configuration took 3020 s, of which 2554 s in its rows and 465 s in its
+three faults, all caught, and all 66 of its spec items passed. The one row
+that missed is the stretch row, printed and in the pending list
+(section 9).
 
 The runs were made shorter without dropping a row, corner, crossing row or
 sample:
@@ -693,14 +691,15 @@ an earlier design are rows of that bench in the models configuration, with
 transistors and passives they need, so they run in every CI. The wake bench
 runs at ss at 85 C and at ff at 85 C with vdd 1.62 V and vddh 3.6 V, at ff
 at -40 C with vddh 3.6 V and vdd 1.98 and 1.62 V, at ss at -40 C with
-vdd 1.62 V and vddh 3.6 V, and at ss_cold_rc_typ with vdd 1.98 V. The
-turnon bench runs at the two 85 C crossings and at ss at -40 C with vdd
+vdd 1.62 V and vddh 3.6 V, at ss_cold_rc_typ with vdd 1.98 V, and at
+ss_cold_rc_low with vddh 3.6 V and vdd 1.62 and 1.98 V. The turnon bench
+runs at the two 85 C crossings of the wake bench, at ss at -40 C with vdd
 1.98 V and vddh 3.0 V (its half-step rows, and at ss at 85 C its edge row
-too), and the refire bench at ss at -40 C with vddh 3.6 V and with vdd
-1.98 V. The wake bench's cold-headroom row runs at ss at -40 C with vdd
+too), and at ff_hot_rc_high with vdd 1.62 V and vddh 3.0 and 3.6 V (its
+edge row). The refire bench runs at ss at -40 C with vddh 3.6 V and with
+vdd 1.98 V. The wake bench's cold-headroom row runs at ss at -40 C with vdd
 1.98 V and vddh 3.0 V as before. Their figures in the CI run of section 5
-(extracted core) are listed below, those of the row at ss_cold_rc_typ with
-vdd 1.98 V from `signoff sim` at that point (section 5). Ratio is the first-droop ratio, held the
+(extracted core) are listed below. Ratio is the first-droop ratio, held the
 trimmed part's out current with inject held, and edge the wake edge to half
 the out current.
 
@@ -708,26 +707,33 @@ the out current.
 Crossing                       Passives of    Ratio  On-time Held   Half step   Edge   Second wake,
                                                      (mA)    (mA)   low / high  (ns)   current/ratio
 ============================== ============== ====== ======= ====== =========== ====== =============
-ss at 85 C, 1.62 V and 3.0 V   ss_cold        0.442  47.5    46.6   46.3 / 47.2 1.006
-ss at -40 C, 1.98 V and 3.0 V  ss_cold        0.389  44.3    45.2   44.9 / 45.8 0.771  0.979 / 0.371
-ss at -40 C, 1.62 V and 3.6 V  ss_cold        0.362  51.3                              1.000 / 0.306
-ff at 85 C, 1.62 V and 3.6 V   ff_hot         0.363  51.9    50.4   50.2 / 51.2 0.857
-ff at -40 C, 1.98 V and 3.6 V  ff_hot         0.281  50.7
-ff at -40 C, 1.62 V and 3.6 V  ff_hot         0.355  53.2
-ss at -40 C, 1.98 V and 3.6 V  ss_cold_rc_typ 0.360  52.1
+ss at 85 C, 1.62 V and 3.0 V   ss_cold        0.438  47.5    46.6   46.3 / 47.2 0.988
+ss at -40 C, 1.98 V and 3.0 V  ss_cold        0.390  44.1    45.2   44.9 / 45.8 0.754  0.979 / 0.370
+ss at -40 C, 1.62 V and 3.6 V  ss_cold        0.366  51.1                              1.002 / 0.306
+ff at 85 C, 1.62 V and 3.6 V   ff_hot         0.343  52.2    50.4   50.2 / 51.2 0.799
+ff at -40 C, 1.98 V and 3.6 V  ff_hot         0.310  50.6
+ff at -40 C, 1.62 V and 3.6 V  ff_hot         0.372  53.2
+ss at -40 C, 1.98 V and 3.6 V  ss_cold_rc_typ 0.301  51.0
+ss at -40 C, 1.62 V and 3.6 V  ss_cold_rc_low 0.412  52.8
+ss at -40 C, 1.98 V and 3.6 V  ss_cold_rc_low 0.344  52.6
+ff at 85 C, 1.62 V and 3.0 V   ff_hot_rc_high                46.9   46.4 / 47.2 0.945
+ff at 85 C, 1.62 V and 3.6 V   ff_hot_rc_high                51.1   50.6 / 51.4 0.859
 ============================== ============== ====== ======= ====== =========== ====== =============
 
-A part trimmed at 27 C holds 45.2 to 50.4 mA with inject held over the
+A part trimmed at 27 C holds 45.2 to 51.1 mA with inject held over the
 crossings of the turnon bench, and every half-step row is met there. Every
-row holds at the crossings. The on-time current at -40 C with vdd 1.62 V
+row holds at the crossings. At ss_cold_rc_low the trim lands on code 5 and
+at ff_hot_rc_high on code 26, and before the kick stop reference followed
+the code the first gave a ratio of 0.523 at -40 C with vddh 3.6 V and the
+second 1.253 ns to half current at 85 C with vdd 1.62 V and vddh 3.0 V
+(R37, kick stop code note). The on-time current at -40 C with vdd 1.62 V
 and vddh 3.6 V, 55.4 mA at ff and 54.6 mA at ss before the drain term pair
-(R31, R36), is 53.2 and 51.3 mA. At ss at 85 C the wake edge to half
-current is 1.006 ns (turnon), within the 1.1 ns of its row there, and
-eight mismatch samples each trimmed at 27 C give 0.934 to 1.118 ns
+(R31, R36), is 53.2 and 51.1 mA. At ss at 85 C the wake edge to half
+current is 0.988 ns (turnon), within the 1.1 ns of its row there, and
+eight mismatch samples each trimmed at 27 C give 0.904 to 1.106 ns
 (turnon, `signoff sim` at that point with 8 samples on this design, outside
-CI). The sample trimmed to code 16 takes 1.118 ns and the one at code 18
-1.086 ns: the stop diode, lighter since R36, lets the kick go earlier at the
-upper codes. The row judges the part without mismatch and holds; the spread
+CI). The sample trimmed to code 19 takes 1.106 ns and the next slowest
+1.096 ns. The row judges the part without mismatch and holds; the spread
 over the 1.1 ns is open (section 9).
 
 7. Layout
@@ -747,8 +753,8 @@ configuration in the CI run of section 5.
 Cell           Area (um2) DRC   LVS   Row on the extracted cells, five corners
 ============== ========== ===== ===== ================================================
 bias_reference 20509      clean match startup_time 0 us, SIGNOFF PASS
-level_shifter  286        clean match edge_to_half 0.740 to 0.997 ns, SIGNOFF PASS
-gate_driver    84473      clean match turnoff_ramp 72.0 to 103.0 ns, SIGNOFF PASS
+level_shifter  286        clean match edge_to_half 0.684 to 0.967 ns, SIGNOFF PASS
+gate_driver    88082      clean match turnoff_ramp 71.8 to 102.6 ns, SIGNOFF PASS
 injection_unit 115        clean match held through the array current rows
 ============== ========== ===== ===== ================================================
 
@@ -779,7 +785,9 @@ four for the cascode bias, and a last row holds the five 32 um units of
 the kick stop's hold capacitor. The drain term pair's PMOS mirror stands at
 the end of the vddh row, its NMOS pair and tail cascode close the cascode
 row, its tail's 15 fingers take places in the sink array's sequence, and
-the kick_top restore stands beside the native cascode. The drawn driver's
+the kick_top restore stands beside the native cascode. The kick stop
+reference's two sinks and its 29 bit units stand in the ramp state row,
+each bit's two halves side by side. The drawn driver's
 sink gate carries about
 0.41 pF of wiring, so its ramp mirror is set for the extracted gate
 (section 3.2).
@@ -821,9 +829,10 @@ turn-off time, a 10% to 90% figure. A linear rise centred on the delay,
 the model's earlier form, read 12.2% less first droop than the drawn core
 at tt once the drawn driver's turn-on started later and ended in a
 settling tail (CI run of commit 0aa4919). On this design the first-order
-rise reads 9.7% less first droop than the drawn core at tt (section 8.3),
+rise reads 9.2% less first droop than the drawn core at tt (section 8.3),
 inside the 10% row but near it. The drawn current passes its held value by
-about 7% before it settles, which the model leaves out. The vddh
+about 2% before it settles (block run of section 8.3), which the model
+leaves out. The vddh
 current is the out current times 1 + 1/20, because the replica's share returns
 through vss, plus the idle current. The load rises linearly from zero to
 60 mA over 1.25 ns once pwr_en rises, and stays on.
@@ -913,29 +922,29 @@ fails, with its reason, on a missing tool or file, an unread line, a failed
 measure, a crash or a time-out.
 
 The figures of the model bench below come from the whole CI run of
-section 5, on commit 21d5c9c (tt, models configuration, core and array units
+section 5, on commit 3ba3db6 (tt, models configuration, core and array units
 extracted). The parameters
-were trim code 14, delay 0.772 ns, rise 1.165 ns, held current 49.00 mA,
-turn-off 82.91 ns, on-time 10.03 ns, load lead 0.160 ns, decap 1.000 nF on
-each rail, and idle currents of 1.4 uA on vdd and 34.7 uA on vddh.
+were trim code 14, delay 0.748 ns, rise 1.093 ns, held current 48.99 mA,
+turn-off 82.60 ns, on-time 10.03 ns, load lead 0.162 ns, decap 1.000 nF on
+each rail, and idle currents of 3.7 uA on vdd and 34.1 uA on vddh.
 
 ============================== ======= =========== ======================
 Figure                         Model   Transistors Row
 ============================== ======= =========== ======================
-First droop (mV)               30.85   34.13
+First droop (mV)               29.83   32.85
 Uncancelled first droop (mV)   98.70   98.66
-First-droop ratio              0.313   0.346
-Second droop (mV)              26.4    23.7
-Charge from vddh per wake (nC) 3.13    2.36
-Droop error (%)                9.61                10 max, met
-Power overhead (%)             0.587               1 max, stretch, met
-Turn-off, model parameter (ns) 82.91               60 to 110 (project)
+First-droop ratio              0.302   0.333
+Second droop (mV)              25.5    20.9
+Charge from vddh per wake (nC) 3.12    2.35
+Droop error (%)                9.19                10 max, met
+Power overhead (%)             0.588               1 max, stretch, met
+Turn-off, model parameter (ns) 82.60               60 to 110 (project)
 ============================== ======= =========== ======================
 
 The sequencer raises pwr_en and inject on one clock edge through equal kit
 buffer chains, but inject's buffer drives the canceller's input and
 pwr_en's drives only the load's enable, so in the transistor wake the load
-starts 0.160 ns before the inject pin's edge. The model's testbench takes
+starts 0.162 ns before the inject pin's edge. The model's testbench takes
 that lead (LOAD_LEAD_NS, a figure of the bench and not of the canceller)
 from the transistor wake of the same run. Without it the bench gave 23.96%
 on an earlier design (model 35.64 mV), because the first droop is set by the later sag
@@ -955,20 +964,18 @@ above.
 `make sweep_on_time` runs the model at on-times of 1 to 15 sequencer cycles
 (5 to 75 ns), with every other parameter from the model bench run of
 section 8.3, and writes build/sweeps/on_time.csv and its plot. It was run with
-MODEL_RUN set to the model folder of a whole signoff run of
-droop_canceller.toml on this design, outside CI, whose parameters lie
-within 0.02% of those of section 8.3 (its model's first droop 30.86 mV
-against 30.85 mV). The results are listed below.
+MODEL_RUN set to the model folder of the CI run of section 5. The results
+are listed below.
 
 ============ ================ ================= =========== =============
 On-time (ns) First droop (mV) Second droop (mV) Charge (nC) Limits missed
 ============ ================ ================= =========== =============
-5            31.39            28.5              2.88        none
-10           30.86            26.5              3.13        none
-20           30.86            27.6              3.65        none
-40           30.86            24.5              4.68        none
-70           30.86            13.7              6.22        charge
-75           30.86            14.0              6.48        charge
+5            30.77            27.5              2.87        none
+10           29.83            25.5              3.12        none
+20           29.83            26.6              3.64        none
+40           29.83            23.8              4.67        none
+70           29.83            13.3              6.21        charge
+75           29.83            13.7              6.47        charge
 ============ ================ ================= =========== =============
 
 The first droop does not depend on the on-time once inject stays high past
@@ -995,12 +1002,12 @@ to the same model folder. The results are listed below.
 ============= ================ ================= =========== =============
 Turn-off (ns) First droop (mV) Second droop (mV) Charge (nC) Limits missed
 ============= ================ ================= =========== =============
-10            30.86            29.6              0.79        none
-40            30.86            26.7              1.75        none
-80            30.86            26.5              3.04        none
-140           30.86            26.5              4.97        none
-180           30.86            26.5              6.26        charge
-200           30.86            26.5              6.90        charge
+10            29.83            29.0              0.79        none
+40            29.83            25.7              1.76        none
+80            29.83            25.5              3.04        none
+140           29.83            25.5              4.97        none
+180           29.83            25.5              6.26        charge
+200           29.83            25.5              6.90        charge
 ============= ================ ================= =========== =============
 
 The first droop peaks before inject falls, so the turn-off does not move it.
@@ -1018,21 +1025,29 @@ parameters from the model bench).
 -------------
 
 Every locked row holds at the six corners on the extracted core, and every
-crossing row holds. The first-droop ratio is 0.334 to 0.435 over the six
-corners: 0.346 at tt, and 0.415 at ss with typical passives, -40 C and
-vddh 3.6 V, where it was 0.499 before the drain term pair, the kick_top
-restore and the lighter stop diode (R36). It stays above the design's
-budget of 0.40 at ss_cold (0.435), ss_cold_rc_low, ff_hot_rc_high and
-ss_cold_rc_typ, and reaches 0.442 at ss at 85 C with vdd 1.62 V and vddh
-3.0 V, where the lighter stop diode slows the edge to 1.006 ns. There one
-of eight mismatch samples, trimmed to code 16, takes 1.118 ns from the wake
-edge to half current, above the 1.1 ns that the edge row holds without
-mismatch (section 6); no row runs mismatch at that crossing. At ss_cold
+crossing row holds. The first-droop ratio is 0.302 to 0.434 over the six
+corners: 0.333 at tt and 0.374 at ss with typical passives, -40 C and vddh
+3.6 V. With the kick stop reference following the strength code (R37), it
+is 0.412 at ss with low resistors and capacitors, -40 C and vddh 3.6 V,
+where it was 0.523, and the wake edge at ff with high resistors and
+capacitors, 85 C and vdd 1.62 V is 0.945 ns, where it was 1.253 ns. The
+ratio stays above the design's budget of 0.40 at ss_cold (0.434) and
+ss_cold_rc_low (0.416), and reaches 0.438 at ss at 85 C with vdd 1.62 V and
+vddh 3.0 V, within the 0.45 row. There one of eight mismatch samples,
+trimmed to code 19, takes 1.106 ns from the wake edge to half current,
+above the 1.1 ns that the edge row holds without mismatch (section 6); no
+row runs mismatch at that crossing. Over 12 trimmed mismatch samples the
+current 5 ns after the edge reaches 1.096 of held at tt and 1.095 at
+ss_cold_rc_typ, inside the 1.1 of the mismatch rows but near it. At ss_cold
 the two kick stop diodes need more than vddh, so the kick ends on its
 follower's threshold above vss, short of the held gate level, and the drawn
 driver's enable path turns the array on 0.11 ns later than its schematic
-(gate driver enable wiring and kick stop level notes). The model's first
-droop is 9.6% below the drawn core's at tt, inside the 10% row but near it.
-The stretch row on the rail's excursion to the end of the ramp is unmet at
-four corners, and its cause lies in the vddh package tank (R27). The
-pending list of the signoff configurations holds it with its figures.
+(gate driver enable wiring and kick stop level notes). The idle current at
+tt is 37.8 uA against the 40 uA row, 1.7 uA more than before, because the
+stop reference's two copies of the sink diode draw 1.16 times the one they
+replace.
+The model's first droop is 9.2% below the drawn core's at tt, inside the
+10% row but near it. The stretch row on the rail's excursion to the end of
+the ramp is unmet at ss_cold, ss_cold_rc_low and ss_cold_rc_typ, and its
+cause lies in the vddh package tank (R27). The pending list of the signoff
+configurations holds it with its figures.

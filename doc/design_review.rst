@@ -266,7 +266,8 @@ extracted, and the failure notes give the attempts.
        a kick moves the gate a fifth as far, and the strength bits switch
        with the base through static pass gates. The top code holds at every
        corner. Code 0 stayed above 1.1 at tt and ff_hot until the kick_top
-       restore of R36, and now gives 1.095 and 1.065 at tt at 5 and 9 ns.
+       restore of R36, and with the stop of R37 gives 1.014 and 1.059 at
+       tt at 5 and 9 ns.
      - turnon rows at code 0 and the top code, every corner, met
    * - R19
      - The wake bench at ss -40 C, vdd 1.98 V and vddh 3.0 V stops at its
@@ -274,8 +275,8 @@ extracted, and the failure notes give the attempts.
      - Major
      - The run completes at that crossing. The cause of the earlier stop
        was not isolated. With the sink gate reservoir and the deeper kick
-       the ratio there is 0.415 (wake bench, extracted core, whole signoff
-       run).
+       the ratio there is 0.390 (wake bench, extracted core, CI run of
+       the datasheet's section 5).
      - wake row first_droop_ratio_cold_headroom, every corner
    * - R20
      - A latch that powers up set fires the array once, and the ramp benches
@@ -298,7 +299,7 @@ case, the fix and the row or run that covers it. R21 to R23 and R27 belong
 to the revision of the injected current in the architecture's section 7,
 now built. Figures are from the clean-clone CI run of commit 0aa4919
 (extracted core) unless a schematic run is named, and those after the kick
-stop change of R35 and the changes of R36 from the CI run of the
+stop change of R35 and the changes of R36 and R37 from the CI run of the
 datasheet's section 5.
 
 .. list-table::
@@ -323,7 +324,7 @@ datasheet's section 5.
        crossing the trimmed part holds 45.9 mA against 43.5 mA at ss -40 C
        with vdd 1.98 V (turnon), and 46.5 mA during the on-time (wake).
        Its first-droop ratio was 0.481, with 1.125 ns to half current, and
-       is 0.421 with 0.948 ns since the kick stop change of R35.
+       is 0.438 with 0.988 ns with the stop of R37.
      - Crossing rows first_droop_ratio_ss_85c, on_time_current_ss_85c
        and the half-step rows there and at ss -40 C with vdd 1.98 V
    * - R22
@@ -346,11 +347,11 @@ datasheet's section 5.
        ss_cold (ratio 0.492), and the precharge that met both rows was
        turned down for want of first-droop margin.
      - Major
-     - Fixed at the five corners. Four diode fingers at the sink diode's
+     - Fixed at the six corners. Four diode fingers at the sink diode's
        density join the diode node for about 1 us after the ramp, fed by
        irestore, four copies of the summed bias on a gate line of its own.
-       The second wake injects 0.975 to 1.011 of the first with a ratio of
-       0.270 to 0.420, and 0.984 at ss -40 C, vdd 1.62 V and vddh 3.6 V,
+       The second wake injects 0.976 to 1.016 of the first with a ratio of
+       0.289 to 0.355, and 1.002 at ss -40 C, vdd 1.62 V and vddh 3.6 V,
        where it was 0.941 before the kick stop change of R35.
      - Rows second_wake_ratio and second_wake_current, met; crossing rows
        at ss -40 C with vddh 3.6 V and with vdd 1.98 V, met
@@ -407,7 +408,7 @@ datasheet's section 5.
        as an experiment, took the excursion at tt from 0.349 to 0.297, the
        first droop itself, but is far larger than the canceller (wake
        excursion note).
-     - Stretch row wake_excursion_stretch, 0.315 to 0.463, listed
+     - Stretch row wake_excursion_stretch, 0.302 to 0.496, listed
    * - R28
      - CI took 74 to 96 minutes against a 30-minute aim.
      - Critical
@@ -464,7 +465,7 @@ its outcome.
      - Fixed with R36. A servo on pg in place of the diode slowed the
        turn-on (replica servo note). The diode-connected replica stays, and
        a pair on pg and vdd returns about 0.45 mS times (pg - vdd) into pg.
-       The trimmed part holds 50.4 mA there (turnon), and 53.2 and 51.3 mA
+       The trimmed part holds 50.4 mA there (turnon), and 53.2 and 51.1 mA
        during the on-time at -40 C, vdd 1.62 V, vddh 3.6 V at ff and ss.
      - Crossing rows on_time_current_ff_85c_vddh_3v6,
        on_time_current_ff_cold_1v62_vddh_3v6,
@@ -506,6 +507,13 @@ its outcome.
      - Slow transistors, typical passives, -40 C, vddh 3.6 V: ratio 0.499,
        on-time 58.0 mA.
      - Critical
-     - Fixed: drain term pair, kick_top restore, MKD1 0.55 um; 0.415 and
-       52.4 mA (over-injection note).
+     - Fixed: drain term pair, kick_top restore, lighter stop diode; 0.415
+       and 52.4 mA (over-injection note). MKD1 is 0.42 um since R37.
      - Corner ss_cold_rc_typ, every row
+   * - R37
+     - Code 5 (ss, low RC, -40 C, 3.6 V): ratio 0.523. Code 26 (ff, high
+       RC, 85 C, 1.62 V): edge 1.253 ns.
+     - Critical
+     - Fixed: stop current follows the code; 0.412, 0.945 ns (kick stop
+       code note).
+     - Four crossing rows

@@ -4,9 +4,9 @@
    with typical passives, -40 C and vddh 3.6 V
    ============================================================================
 
-===========================================================
+============================================================
 Over-injection at ss, typical passives, -40 C and vddh 3.6 V
-===========================================================
+============================================================
 
 1. Failure
 ----------
@@ -122,8 +122,7 @@ lighter than the array: 0.781 against 0.736 ns at tt, 1.006 against
 0.442 against 0.421, and the tt ratio went from 0.323 to 0.346. At that
 85 C crossing one of eight trimmed mismatch samples (code 16) takes
 1.118 ns to half current (`signoff sim` with 8 samples, outside CI), over
-the 1.1 ns that the edge row holds without mismatch. A stop reference
-weighted by the code would take the stop back to the array's density at
-every code; it needs units of one length, as section 3 says, and is not
-built.
+the 1.1 ns that the edge row holds without mismatch. The stop reference
+now follows the code through one copy of the bit sinks split into units of
+one size, and MKD1 is 0.42 um (kick stop code note).
 

@@ -113,7 +113,8 @@ held, too near the row's 1.1 before mismatch, and was not carried further.
 ------
 
 MKD1 is 0.5 um and runs the sink diode's copy at the array's density at
-the middle code, MKD2 is 56 um, MKF is 600 um, the wells of all three stay
+the middle code (since the kick stop code note, 0.42 um on a copy that
+follows the code), MKD2 is 56 um, MKF is 600 um, the wells of all three stay
 on vddh, and CKREF is five 32 um MIM units (10.5 pF) in a row of their own
 at the bottom of the cell. The whole signoff run of droop_canceller.toml on
 the extracted core gives the figures below, before against after.

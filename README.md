@@ -42,7 +42,7 @@ a trimmed current and a slew-controlled ramp.
 
 The table below gives the main figures at the six signed-off corners. The
 extracted figure (right of the slash, or alone) is from the whole CI run on a
-clean clone of commit 21d5c9c, which simulates the drawn reference, level
+clean clone of commit 3ba3db6, which simulates the drawn reference, level
 shifter, gate driver and the 60 injection units from their extracted layouts
 (capacitance), and the kit buffers of the benches from the kit's layout. The
 schematic figure (left of the slash) is from benches/wake.py and
@@ -56,32 +56,32 @@ ss_cold_rc_typ is ss transistors with typical resistors and capacitors at
 
 | Figure | tt | ss_cold | ff_hot | ss_cold_rc_low | ff_hot_rc_high | ss_cold_rc_typ | Limit | Bench |
 |---|---|---|---|---|---|---|---|---|
-| First-droop ratio | 0.278 / 0.346 | 0.346 / 0.435 | 0.278 / 0.334 | 0.326 / 0.403 | 0.337 / 0.412 | 0.395 / 0.415 | 0.45 max | wake |
-| Second droop (mV) | 29.0 / 23.7 | 30.9 / 27.0 | 29.2 / 26.0 | 24.1 / 30.3 | 35.8 / 33.5 | 18.8 / 27.9 | 40 max | wake |
-| Largest excursion to ramp end over uncancelled droop | 0.354 / 0.346 | 0.396 / 0.435 | 0.336 / 0.334 | 0.348 / 0.488 | 0.448 / 0.440 | 0.395 / 0.500 | 0.40 max, stretch | wake |
-| Charge from vddh per wake (nC) | 1.93 / 2.36 | 2.10 / 2.49 | 1.92 / 2.38 | 1.94 / 2.28 | 2.05 / 2.72 | 2.14 / 2.54 | 6 max at tt | wake |
-| On-time current (mA) | 48.6 / 49.0 | 48.6 / 48.4 | 49.6 / 49.2 | 51.0 / 50.7 | 47.4 / 48.1 | 51.5 / 52.4 | 42 to 54 | wake |
-| Wake edge to 50% injection (ns) | 0.640 / 0.781 | 0.839 / 0.984 | 0.597 / 0.740 | 0.787 / 0.912 | 0.775 / 0.997 | 0.709 / 0.838 | 1.1 max | turnon |
+| First-droop ratio | 0.265 / 0.333 | 0.348 / 0.434 | 0.350 / 0.302 | 0.330 / 0.416 | 0.293 / 0.323 | 0.335 / 0.374 | 0.45 max | wake |
+| Second droop (mV) | 28.6 / 20.9 | 31.1 / 26.9 | 29.9 / 20.9 | 25.5 / 31.9 | 29.2 / 25.3 | 21.9 / 27.1 | 40 max | wake |
+| Largest excursion to ramp end over uncancelled droop | 0.350 / 0.333 | 0.398 / 0.434 | 0.350 / 0.302 | 0.359 / 0.496 | 0.377 / 0.336 | 0.337 / 0.460 | 0.40 max, stretch | wake |
+| Charge from vddh per wake (nC) | 1.94 / 2.35 | 2.10 / 2.47 | 1.93 / 2.37 | 1.94 / 2.27 | 2.07 / 2.72 | 2.13 / 2.52 | 6 max at tt | wake |
+| On-time current (mA) | 48.9 / 49.0 | 48.6 / 48.3 | 50.3 / 49.4 | 50.9 / 50.4 | 48.3 / 48.6 | 51.3 / 51.7 | 42 to 54 | wake |
+| Wake edge to 50% injection (ns) | 0.620 / 0.754 | 0.844 / 0.967 | 0.538 / 0.684 | 0.815 / 0.926 | 0.575 / 0.735 | 0.732 / 0.856 | 1.1 max | turnon |
 | Out current with inject held (mA) | 47.6 / 47.5 | 48.6 / 48.3 | 48.3 / 48.0 | 49.6 / 49.1 | 48.6 / 48.5 | 49.9 / 49.3 |  | turnon |
-| Half step low, held (mA) | 47.33 / 47.33 | 48.30 / 47.89 | 48.04 / 47.78 | 48.22 / 47.79 | 48.40 / 48.05 | 49.14 / 48.97 | 42 min | turnon |
-| Half step high, held (mA) | 48.27 / 48.27 | 49.45 / 48.83 | 49.06 / 48.73 | 49.65 / 49.14 | 49.10 / 48.80 | 50.44 / 50.20 | 54 max | turnon |
-| Current at 5 ns over held value | 1.013 / 1.018 | 0.990 / 0.991 | 1.017 / 1.008 | 1.012 / 1.015 | 0.964 / 0.980 | 1.033 / 1.069 | 0.9 to 1.1 | turnon |
-| Current at 9 ns over held value | 1.034 / 1.045 | 1.012 / 1.019 | 1.042 / 1.044 | 1.043 / 1.054 | 0.989 / 1.010 | 1.026 / 1.047 | 0.9 to 1.1 | turnon |
-| Code 0, current at 5 ns over held | 1.080 / 1.095 | 1.010 / 1.031 | 1.050 / 1.059 | 1.015 / 1.032 | 1.029 / 1.016 | 1.016 / 1.079 | 0.9 to 1.1 | turnon |
-| Code 0, current at 9 ns over held | 1.038 / 1.065 | 1.030 / 1.058 | 1.033 / 1.054 | 1.044 / 1.070 | 1.000 / 1.032 | 1.025 / 1.043 | 0.9 to 1.1 | turnon |
-| Top code, current at 5 ns over held | 0.999 / 1.007 | 0.971 / 0.994 | 1.018 / 1.009 | 0.994 / 1.009 | 0.966 / 0.976 | 1.035 / 1.056 | 0.9 to 1.1 | turnon |
-| Top code, current at 9 ns over held | 1.025 / 1.036 | 1.003 / 1.018 | 1.040 / 1.044 | 1.048 / 1.057 | 0.991 / 1.002 | 1.036 / 1.051 | 0.9 to 1.1 | turnon |
-| Turn-off, code 00 (ns) | 66.7 / 83.8 | 70.2 / 84.5 | 64.2 / 84.1 | 59.1 / 72.0 | 79.8 / 103.0 | 66.3 / 79.7 | 60 to 110 | ramp |
+| Half step low, held (mA) | 47.33 / 47.33 | 48.30 / 47.89 | 48.03 / 47.78 | 48.22 / 47.79 | 48.40 / 48.05 | 49.14 / 48.97 | 42 min | turnon |
+| Half step high, held (mA) | 48.27 / 48.26 | 49.45 / 48.83 | 49.06 / 48.72 | 49.65 / 49.14 | 49.10 / 48.80 | 50.44 / 50.20 | 54 max | turnon |
+| Current at 5 ns over held value | 1.019 / 1.020 | 0.990 / 0.989 | 1.036 / 1.015 | 1.010 / 1.009 | 0.988 / 0.994 | 1.020 / 1.045 | 0.9 to 1.1 | turnon |
+| Current at 9 ns over held value | 1.037 / 1.042 | 1.012 / 1.015 | 1.046 / 1.043 | 1.042 / 1.047 | 0.996 / 1.011 | 1.032 / 1.049 | 0.9 to 1.1 | turnon |
+| Code 0, current at 5 ns over held | 1.019 / 1.014 | 0.993 / 0.997 | 1.016 / 0.999 | 1.007 / 1.015 | 0.989 / 0.969 | 1.018 / 1.033 | 0.9 to 1.1 | turnon |
+| Code 0, current at 9 ns over held | 1.049 / 1.059 | 1.020 / 1.036 | 1.043 / 1.050 | 1.041 / 1.058 | 1.008 / 1.011 | 1.032 / 1.052 | 0.9 to 1.1 | turnon |
+| Top code, current at 5 ns over held | 1.012 / 1.017 | 0.972 / 0.992 | 1.043 / 1.027 | 0.995 / 1.007 | 0.990 / 0.993 | 1.043 / 1.065 | 0.9 to 1.1 | turnon |
+| Top code, current at 9 ns over held | 1.033 / 1.036 | 1.003 / 1.013 | 1.048 / 1.043 | 1.048 / 1.051 | 0.998 / 1.003 | 1.042 / 1.053 | 0.9 to 1.1 | turnon |
+| Turn-off, code 00 (ns) | 66.6 / 83.4 | 70.2 / 84.2 | 64.1 / 83.5 | 59.1 / 71.8 | 79.7 / 102.6 | 66.3 / 79.4 | 60 to 110 | ramp |
 | Reference start-up after the ramp (us) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 2 max | powerup |
-| Idle current, both rails (uA) | 36.1 | 34.0 | 38.1 | 41.3 | 31.1 | 39.7 | 40 max at tt | powerup |
-| Array current, ramp state started set (uA) | 1.21 | 0.73 | 1.65 | 0.65 | 0.76 | 1.22 | 5 max | powerup |
+| Idle current, both rails (uA) | 37.8 | 35.3 | 40.5 | 43.2 | 33.2 | 40.8 | 40 max at tt | powerup |
+| Array current, ramp state started set (uA) | 1.22 | 0.67 | 1.73 | 0.84 | 1.51 | 1.22 | 5 max | powerup |
 | Peak reference loop gain (dB) | -8.15 | -8.01 | -8.27 | -7.76 | -8.52 | -7.95 | -1 max | loop |
-| Array current, vdd absent (uA) | 1.40 | 1.26 | 2.00 | 1.29 | 2.00 | 1.52 | 5 max | powerorder |
-| Second wake at 635 ns, ratio | 0.315 | 0.360 | 0.309 | 0.311 | 0.363 | 0.357 | 0.45 max | refire |
-| Second wake over first, peak current | 0.993 | 0.993 | 0.995 | 0.975 | 1.018 | 0.959 | 0.95 to 1.05 | refire |
-| Turn-off, 12 mismatch samples (ns) | 82.2 to 86.7 | 82.4 to 87.6 | 81.9 to 88.8 | 70.2 to 73.9 | 100.5 to 106.6 | 78.1 to 82.3 | 60 to 110 | ramp |
+| Array current, vdd absent (uA) | 1.40 | 1.26 | 2.04 | 1.29 | 2.05 | 1.52 | 5 max | powerorder |
+| Second wake at 635 ns, ratio | 0.304 | 0.355 | 0.289 | 0.323 | 0.289 | 0.319 | 0.45 max | refire |
+| Second wake over first, peak current | 0.991 | 0.992 | 0.995 | 0.976 | 1.016 | 0.987 | 0.95 to 1.05 | refire |
+| Turn-off, 12 mismatch samples (ns) | 79.3 to 86.9 | 77.5 to 85.7 | 79.0 to 85.6 | 63.9 to 72.8 | 94.3 to 104.4 | 73.8 to 87.6 | 60 to 110 | ramp |
 
-On the schematic the ramp runs shorter (59.1 to 79.8 ns) because the ramp
+On the schematic the ramp runs shorter (59.1 to 79.7 ns) because the ramp
 mirror is set for the drawn sink gate's wiring, and the schematic figures of
 the second wake, the power-up, the loop and the power order were not run on
 this design.
@@ -89,30 +89,35 @@ this design.
 The sink bias is the sum of the constant-gm current and a branch that falls
 with temperature, and the sink cascodes take their gates from a bias made on
 vddh, so a part trimmed at 27 C holds 47.5 to 49.3 mA with inject held at
-the six corners and 45.2 to 50.4 mA at the crossings of the supply and
+the six corners and 45.2 to 51.1 mA at the crossings of the supply and
 temperature ranges, which run as rows in CI. The array drains sit at vdd and
 the replica's drain at the array gate, so the array would carry more than
 its share as vddh rises; a pair on the gate and vdd returns a current
 proportional to their difference into the gate beside the replica, and the
 held current no longer rises with vddh. A restore of the sink gate after the
 ramp, fed from copies of the sink bias, lets a second wake at the shortest
-gap inject 0.959 to 1.018 of the first. The kick that carries the
-array gate through the PMOS dead zone stops on a diode near the array's
-current density, and a native follower then charges the kick follower's
-drain from vddh, so the kick lets go of the gate instead of drawing from it
-for some 15 ns. Every locked row holds at the six corners on the extracted
-core, where the first-droop ratio is 0.334 to 0.435 (0.415 at ss_cold_rc_typ,
-0.499 before this change), and every crossing row holds. The model agrees
-with the extracted core within 9.6% of the first droop at tt, against a 10%
+gap inject 0.976 to 1.016 of the first. The kick that carries the
+array gate through the PMOS dead zone stops on a diode whose current follows
+the strength code as the sink's does, so it runs at a fixed fraction of the
+array's current density whatever the trim, and a native follower then
+charges the kick follower's drain from vddh, so the kick lets go of the
+gate instead of drawing from it for some 15 ns. Every locked row holds at
+the six corners on the extracted core, where the first-droop ratio is
+0.302 to 0.434, and every crossing row holds. At ss with low resistors and
+capacitors, -40 C and vddh 3.6 V, where the trim lands on code 5, the
+ratio is 0.412 (0.523 before the stop followed the code), and at ff with
+high resistors and capacitors, 85 C and vdd 1.62 V, where it lands on
+code 26, the wake edge is 0.945 ns (1.253 ns before). The model agrees
+with the extracted core within 9.2% of the first droop at tt, against a 10%
 row (model bench, the CI run above). Still open, in signoff/pending with its
 figures and cause: the stretch row on the rail's ring after the window,
 whose cause is the vddh package tank. The first-droop ratio is above the
-design's budget of 0.40 at ss_cold (0.435) and three other corners, and
-0.442 at ss at 85 C with vdd 1.62 V and vddh 3.0 V, though within the
+design's budget of 0.40 at ss_cold (0.434) and ss_cold_rc_low (0.416), and
+0.438 at ss at 85 C with vdd 1.62 V and vddh 3.0 V, though within the
 0.45 row. At that crossing one of eight trimmed mismatch samples takes
-1.118 ns from the wake edge to half current, above the 1.1 ns of the edge
+1.106 ns from the wake edge to half current, above the 1.1 ns of the edge
 row, which judges the part without mismatch (`signoff sim` at that point,
-outside CI).
+outside CI). The idle current at tt is 37.8 uA against its 40 uA row.
 The analog configurations of the reference, the level shifter and the gate
 driver end in SIGNOFF PASS. The sequencer's bench around the model reports
 no failure and no unknown output after reset, and its OpenROAD flow routes
@@ -126,8 +131,9 @@ information and plots of the turn-on and the ramp at the six corners.
 The plot shows vdd minus vss at the synthesizer node with and without the
 canceller, with the first droop of each inside the 12 ns window, and the
 current out of the out port (wake bench, tt at its own supplies, core and
-array units extracted, `make wake` on this design, outside CI). tools/plot_wake.py
-makes it from that run's wake record as build/wake_tt.png.
+array units extracted, the wake record of the CI run above).
+tools/plot_wake.py draws it, and `make wake` makes the same plot from a run
+of its own as build/wake_tt.png.
 
 ## Use
 
@@ -142,8 +148,8 @@ bash .ci/run
 
 On a fresh clone of commit 0076c03 with an empty HOME, `make wake` took
 125 s on an otherwise idle machine, and the CI run of a clean clone of
-commit 21d5c9c, with the crossing rows and the sixth corner, took 44 minutes
-(2623 s) on 8 cores with other runs beside it for part of that time
+commit 3ba3db6, with the crossing rows and the sixth corner, took 51 minutes
+(3035 s) on 8 cores with other runs beside it for its first 20 minutes
 (datasheet, section 5). `make temperature` plots the sink bias and the
 trimmed held current from -40 to 85 C.
 
