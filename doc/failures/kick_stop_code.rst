@@ -56,8 +56,9 @@ ss, low R and C, -40 C, 1.62 V, 3.6 V, and the second ff, high R and C,
      - Result
    * - 1
      - The whole stop current split below kick_ref: MKRM of 1.2 um into 60
-       units of 1/2 um, 31 on vdd and 1, 2, 4, 7 and 15 switched by the
-       bits between kick_ref and vdd; MKD1 0.42, 0.45 and 0.48 um
+       units of 1/2 um, 31 into kick_ref with their gates on vdd and 1, 2,
+       4, 7 and 15 switched by the bits between kick_ref and vdd; MKD1
+       0.42, 0.45 and 0.48 um
      - Ratio 0.430 and 0.412 at the first point (0.45 and 0.48 um), edge
        0.99 to 1.06 ns at the second. But the units' common source sits a
        gate voltage below vdd, and where the two diodes need more than
